@@ -1,0 +1,64 @@
+KEDRI reference loop gain and phase margin
+* =============================================================================
+* loop.sp          loop gain broken at the OTA output
+* =============================================================================
+* kedri_loop is the top level of cells/kedri.spice with the OTA output and the
+* pass gate brought out, so that a probe can be inserted between them. Two
+* copies run side by side, one for each injection, because alterparam does not
+* work with the kit's models.
+
+.subckt kedri_loop vdd vss vref iout1 iout2 iout3 iout4 ota_out pass_gate
+xota    vdd vss vref n_top ota_out ibias                    kedri_ota
+xpass   mirror_in pass_gate n_top vss                       kedri_pass
+xrref   n_top vss vss                                       kedri_rcomp
+xbias   vdd vss rtop ibias n_top vbc                        kedri_bias
+xrbm    rtop vss vss                                        kedri_rcomp
+xmirror vdd mirror_in vbc iout1 iout2 iout3 iout4 n_top     kedri_mirror
+.ends kedri_loop
+
+* -----------------------------------------------------------------------------
+* Voltage injection
+* -----------------------------------------------------------------------------
+xvolt    vdd_v 0 vref_v o1_v o2_v o3_v o4_v ota_v gate_v   kedri_loop
+vinj_v   gate_v ota_v    dc 0 ac 1
+rsup_v   vsupply vdd_v   1
+rref_v   vref_src vref_v 10k
+vo1_v    o1_v vload 0
+vo2_v    o2_v vload 0
+vo3_v    o3_v vload 0
+vo4_v    o4_v vload 0
+
+* -----------------------------------------------------------------------------
+* Current injection
+* -----------------------------------------------------------------------------
+xcurr    vdd_i 0 vref_i o1_i o2_i o3_i o4_i ota_i gate_i   kedri_loop
+vinj_i   gate_i ota_i    dc 0
+iinj_i   0 ota_i         dc 0 ac 1
+rsup_i   vsupply vdd_i   1
+rref_i   vref_src vref_i 10k
+vo1_i    o1_i vload 0
+vo2_i    o2_i vload 0
+vo3_i    o3_i vload 0
+vo4_i    o4_i vload 0
+
+* -----------------------------------------------------------------------------
+* Sources
+* -----------------------------------------------------------------------------
+vsupply  vsupply 0   {vdd}
+vvref    vref_src 0  {vref}
+vload    vload 0     {vout}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save ota_v gate_v vinj_i#branch
+ac dec 40 10 1g
+let tv = -v(ota_v)/v(gate_v)
+let ti = (1 + vinj_i#branch)/(-vinj_i#branch)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata loop.dat tv_re tv_im ti_re ti_im
+.endc
+.end

@@ -1,0 +1,155 @@
+# =============================================================================
+# measure.py          figures of the KEDRI benches
+# =============================================================================
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _series(x, y, least=2):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"sweep and values differ in shape: {x.shape} and {y.shape}")
+    if x.size < least:
+        raise MeasureError(f"need at least {least} points, got {x.size}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("sweep or values hold NaN or infinity")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("sweep is not strictly increasing")
+    return x, y
+
+
+def value_at(x, y, at):
+    x, y = _series(x, y)
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at} lies outside the sweep {x[0]} .. {x[-1]}")
+    return float(np.interp(at, x, y))
+
+
+# -----------------------------------------------------------------------------
+# Temperature coefficient
+# -----------------------------------------------------------------------------
+
+def box_tc_ppm(temps, values):
+    """(max - min) / (mean * span), the box method, in ppm/C."""
+    t, v = _series(temps, values, least=3)
+    mean = float(np.mean(v))
+    if mean <= 0:
+        raise MeasureError(f"mean value {mean} is not positive")
+    return (float(np.max(v)) - float(np.min(v))) / (mean * (t[-1] - t[0])) * 1e6
+
+
+def slope_ppm(temps, values, tref=27.0):
+    """Least-squares slope of values / value(tref), in ppm/C, with its sign."""
+    t, v = _series(temps, values, least=3)
+    ref = value_at(t, v, tref)
+    if ref <= 0:
+        raise MeasureError(f"value at {tref} C is not positive")
+    slope, _ = np.polyfit(t, v / ref, 1)
+    return float(slope) * 1e6
+
+
+def skew_changes(temps, nominal, skewed):
+    """Changes of slope and box TC from the nominal sweep, both as magnitudes.
+
+    skewed maps a direction name to its sweep. The result maps each direction
+    to (|d slope|, |d box TC|) in ppm/C.
+    """
+    if not skewed:
+        raise MeasureError("no skewed sweep given")
+    slope0 = slope_ppm(temps, nominal)
+    box0 = box_tc_ppm(temps, nominal)
+    changes = {}
+    for name, values in skewed.items():
+        changes[name] = (abs(slope_ppm(temps, values) - slope0),
+                         abs(box_tc_ppm(temps, values) - box0))
+    return changes
+
+
+def worst_ratio(numerators, denominators):
+    """Largest numerator / denominator over matching directions."""
+    if not numerators or set(numerators) != set(denominators):
+        raise MeasureError("the two sets of directions differ")
+    worst = 0.0
+    for name, value in numerators.items():
+        reference = denominators[name]
+        if not reference > 0:
+            raise MeasureError(f"reference change for {name} is not positive")
+        worst = max(worst, abs(value) / reference)
+    return worst
+
+
+# -----------------------------------------------------------------------------
+# Supply and settling
+# -----------------------------------------------------------------------------
+
+def line_pct(values):
+    """Spread of values over the supply range against their mean, in %."""
+    v = np.asarray(values, dtype=float)
+    if v.size < 2 or not np.all(np.isfinite(v)):
+        raise MeasureError("need at least two finite values")
+    mean = float(np.mean(v))
+    if mean <= 0:
+        raise MeasureError(f"mean value {mean} is not positive")
+    return (float(np.max(v)) - float(np.min(v))) / mean * 100
+
+
+def settling_error_pct(times, values, at, final_from):
+    """|value(at) - final| / final in %, final the mean after final_from."""
+    t, v = _series(times, values)
+    if not t[0] <= final_from < t[-1]:
+        raise MeasureError(f"final window from {final_from} lies outside the record")
+    window = v[t >= final_from]
+    final = float(np.mean(window))
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    return abs(value_at(t, v, at) - final) / final * 100
+
+
+# -----------------------------------------------------------------------------
+# Loop gain
+# -----------------------------------------------------------------------------
+
+def middlebrook(tv, ti):
+    """Loop gain from the voltage and current injection ratios."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain.
+
+    gain is the complex loop gain T, negative feedback meaning T > 0 at DC.
+    The first crossing of |T| = 1 going down is used.
+    """
+    f = np.asarray(freq, dtype=float)
+    g = np.asarray(gain, dtype=complex)
+    if f.ndim != 1 or f.shape != g.shape or f.size < 3:
+        raise MeasureError("frequency and gain differ in shape or are too short")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(g))):
+        raise MeasureError("frequency or gain holds NaN or infinity")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency is not strictly increasing")
+    mag = np.abs(g)
+    if mag[0] <= 1:
+        raise MeasureError(f"loop gain at {f[0]:g} Hz is {mag[0]:.3g}, not above 1")
+    if g[0].real <= 0:
+        raise MeasureError("loop gain is not positive at the lowest frequency, so the feedback is not negative")
+    below = np.nonzero(mag <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls to 1")
+    k = int(below[0])
+    ldb = 20 * np.log10(mag[k - 1:k + 1])
+    lf = np.log10(f[k - 1:k + 1])
+    share = ldb[0] / (ldb[0] - ldb[1])
+    fc = 10 ** (lf[0] + share * (lf[1] - lf[0]))
+    phase = np.unwrap(np.angle(g))
+    pc = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180.0 + math.degrees(pc), float(fc)

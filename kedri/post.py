@@ -1,0 +1,83 @@
+# =============================================================================
+# post.py          figures from the tables that the benches write
+# =============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from kedri import measure
+from kedri.spicedata import DataError, read_table
+
+OUTPUTS = ("iout1", "iout2", "iout3", "iout4")
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def tc(folder):
+    table = read_table(folder / "tc.dat", ("temp-sweep",) + OUTPUTS)
+    temps = table["temp-sweep"]
+    if temps[0] > -40 or temps[-1] < 85:
+        raise measure.MeasureError(f"sweep covers {temps[0]} to {temps[-1]} C, not -40 to 85 C")
+    for name in OUTPUTS:
+        _print("tc_ppm", measure.box_tc_ppm(temps, table[name]))
+    for name in OUTPUTS:
+        _print("slope_ppm", measure.slope_ppm(temps, table[name]))
+
+
+def line(folder):
+    table = read_table(folder / "line.dat", ("v-sweep",) + OUTPUTS)
+    supply = table["v-sweep"]
+    if supply.min() > 1.62 + 1e-6 or supply.max() < 1.98 - 1e-6:
+        raise measure.MeasureError(f"supply covers {supply.min()} to {supply.max()} V, not 1.62 to 1.98 V")
+    for name in OUTPUTS:
+        _print("line_pct", measure.line_pct(table[name]))
+
+
+def startup(folder, at=20e-6, final_from=70e-6):
+    table = read_table(folder / "startup.dat", ("time",) + OUTPUTS + ("idd",))
+    time = table["time"]
+    for name in OUTPUTS:
+        _print("error_pct", measure.settling_error_pct(time, table[name], at, final_from))
+    window = table["idd"][time >= final_from]
+    _print("idd_ua", float(window.mean()) * 1e6)
+
+
+def loop(folder):
+    table = read_table(folder / "loop.dat", ("frequency", "tv_re", "tv_im", "ti_re", "ti_im"))
+    tv = table["tv_re"] + 1j * table["tv_im"]
+    ti = table["ti_re"] + 1j * table["ti_im"]
+    gain = measure.middlebrook(tv, ti)
+    margin, crossing = measure.phase_margin(table["frequency"], gain)
+    _print("pm_deg", margin)
+    _print("ugf_khz", crossing / 1e3)
+    _print("loop_gain_db", 20 * math.log10(abs(gain[0])))
+
+
+BENCHES = {"tc": tc, "line": line, "startup": startup, "loop": loop}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kedri.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[args.bench](Path(folder))
+    except (DataError, measure.MeasureError) as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

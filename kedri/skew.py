@@ -1,0 +1,198 @@
+# =============================================================================
+# skew.py          opposite sheet-skew runs of the composite resistor
+# =============================================================================
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from kedri import measure
+from kedri.spicedata import DataError, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+
+HIGH_SHEET = "sw_sky130_fd_pr__res_high_po_rs"
+GENERIC_SHEET = "sw_rp1"
+SKEW = 0.20
+
+# generic poly up and high poly down, and the reverse
+DIRECTIONS = {
+    "generic_up": {GENERIC_SHEET: 1 + SKEW, HIGH_SHEET: 1 - SKEW},
+    "generic_down": {GENERIC_SHEET: 1 - SKEW, HIGH_SHEET: 1 + SKEW},
+}
+
+OUTPUTS = ("iout1", "iout2", "iout3", "iout4")
+
+
+class SkewError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Skewed kit parameters
+# -----------------------------------------------------------------------------
+
+def scale_sheets(text, factors):
+    """Scale each named sheet parameter inside its braces.
+
+    The kit defines these with GAUSS(), so a later .param would be ignored.
+    The corner's own offset stays inside the product.
+    """
+    out = text
+    for name, factor in factors.items():
+        pattern = re.compile(r"^(\.param\s+" + re.escape(name) + r"\s*=\s*)\{([^}]*)\}", re.M)
+        out, count = pattern.subn(lambda m: f"{m.group(1)}{{({m.group(2)})*{factor:.6g}}}", out)
+        if count != 1:
+            raise SkewError(f"parameter {name} found {count} times, expected once")
+    return out
+
+
+def skewed_header(header_text, folder, direction):
+    """Header text with the resistor parameter file replaced by a skewed copy."""
+    pattern = re.compile(r"^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", re.M)
+    found = pattern.findall(header_text)
+    if len(found) != 1:
+        raise SkewError(f"header includes {len(found)} resistor parameter files, expected one")
+    source = Path(found[0])
+    if not source.is_file():
+        raise SkewError(f"{source}: no such file")
+    copy = Path(folder) / f"{source.stem}_{direction}.spice"
+    copy.write_text(scale_sheets(source.read_text(), DIRECTIONS[direction]))
+    return pattern.sub(lambda m: f".include {copy}", header_text)
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def _bench_body(deck):
+    """A bench deck without its title and its includes of the project's cells."""
+    lines = Path(deck).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if not re.match(r"^\.include\s+(cells|benches)/", line))
+
+
+def _run(folder, deck_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "spice" / "spiceinit", folder / ".spiceinit")
+    deck = folder / "run.sp"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True, timeout=900)
+    except FileNotFoundError:
+        raise SkewError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SkewError(f"{deck}: ngspice ran past 900 s") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)", result.stdout + result.stderr, re.M):
+        raise SkewError(f"{deck}: ngspice failed, see {folder / 'run.log'}")
+
+
+def _header_texts(header, folder):
+    texts = {"nominal": header}
+    for direction in DIRECTIONS:
+        texts[direction] = skewed_header(header, folder, direction)
+    return texts
+
+
+def circuit(folder, header, netlist):
+    """Output TC of the whole circuit, nominal and skewed, composite and series pair."""
+    top = (ROOT / "cells" / "kedri.spice").read_text()
+    series_top = folder / "kedri_series_top.spice"
+    swapped, count = re.subn(r"\bkedri_rcomp\b", "kedri_rseries", top)
+    if count != 2:
+        raise SkewError(f"top level holds {count} composites, expected two")
+    series_top.write_text(swapped)
+
+    body = _bench_body(ROOT / "benches" / "tc.sp")
+    harness = ROOT / "benches" / "harness.spice"
+    headers = _header_texts(header, folder)
+    sweeps = {}
+    for variant, top_file in (("rcomp", ROOT / "cells" / "kedri.spice"), ("series", series_top)):
+        for direction, text in headers.items():
+            run = folder / f"{variant}_{direction}"
+            header_file = run / "header.spice"
+            run.mkdir(parents=True, exist_ok=True)
+            header_file.write_text(text)
+            _run(run, "\n".join([f"KEDRI output TC, {variant}, {direction}",
+                                 f".include {header_file}", f".include {netlist}",
+                                 f".include {top_file}", f".include {harness}", body, ""]))
+            sweeps[variant, direction] = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
+
+    temps = sweeps["rcomp", "nominal"]["temp-sweep"]
+    for variant, figure in (("rcomp", "dtc_ppm"), ("series", "dtc_series_ppm")):
+        nominal = sweeps[variant, "nominal"]
+        if not all((sweeps[variant, d]["temp-sweep"] == temps).all() for d in headers):
+            raise SkewError("sweeps differ in their temperatures")
+        total = {d: sum(sweeps[variant, d][name] for name in OUTPUTS) for d in headers}
+        changes = measure.skew_changes(temps, total["nominal"], {d: total[d] for d in DIRECTIONS})
+        for direction in DIRECTIONS:
+            slope, box = changes[direction]
+            print(f"{figure} = {slope:.6g}")
+            print(f"{figure} = {box:.6g}")
+
+
+def resistor(folder, header, netlist):
+    """TC change of each resistor alone, and the composite against the series pair."""
+    headers = _header_texts(header, folder)
+    slopes = {}
+    for cell in ("kedri_rcomp", "kedri_rseries"):
+        sweeps = {}
+        for direction, text in headers.items():
+            run = folder / f"{cell}_{direction}"
+            header_file = run / "header.spice"
+            run.mkdir(parents=True, exist_ok=True)
+            header_file.write_text(text)
+            _run(run, "\n".join([
+                f"{cell} alone, {direction}",
+                f".include {header_file}", f".include {netlist}",
+                "vbias top 0 0.45",
+                f"xres top 0 0 {cell}",
+                ".options reltol=1e-7",
+                ".control",
+                "set wr_singlescale", "set wr_vecnames",
+                "dc temp -40 85 2.5",
+                "let resistance = -v(top)/vbias#branch",
+                "wrdata resistor.dat resistance",
+                ".endc", ".end", ""]))
+            sweeps[direction] = read_table(run / "resistor.dat", ("temp-sweep", "resistance"))
+        temps = sweeps["nominal"]["temp-sweep"]
+        changes = measure.skew_changes(
+            temps, sweeps["nominal"]["resistance"],
+            {d: sweeps[d]["resistance"] for d in DIRECTIONS})
+        slopes[cell] = {d: changes[d][0] for d in DIRECTIONS}
+        label = "rcomp" if cell == "kedri_rcomp" else "rseries"
+        print(f"tc_{label}_ppm = {measure.slope_ppm(temps, sweeps['nominal']['resistance']):.6g}")
+        for direction in DIRECTIONS:
+            print(f"dtc_{label}_ppm = {changes[direction][0]:.6g}")
+    print(f"rcomp_skew_ratio = {measure.worst_ratio(slopes['kedri_rcomp'], slopes['kedri_rseries']):.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kedri.skew")
+    parser.add_argument("what", choices=("circuit", "resistor"))
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"skew: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        if not header.is_file() or not netlist.is_file():
+            raise SkewError(f"missing {header if not header.is_file() else netlist}")
+        {"circuit": circuit, "resistor": resistor}[args.what](folder, header.read_text(), netlist)
+    except (SkewError, DataError, measure.MeasureError) as error:
+        print(f"skew {args.what}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+# =============================================================================
+# test_measure.py          known-answer tests of the bench figures
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from kedri import measure
+
+TEMPS = np.arange(-40.0, 85.0 + 1e-9, 2.5)
+
+
+def _tilt(ppm):
+    return 1 + ppm * 1e-6 * (TEMPS - 27)
+
+
+def _parabola(ppm_per_c2=1.2, centre=22.5):
+    return 1 + ppm_per_c2 * 1e-6 * (TEMPS - centre) ** 2
+
+
+# -----------------------------------------------------------------------------
+# Box TC and slope
+# -----------------------------------------------------------------------------
+
+def test_box_tc_of_a_straight_line():
+    values = _tilt(100)
+    expected = 100 * 125 / 125 / np.mean(values)
+    assert measure.box_tc_ppm(TEMPS, values) == pytest.approx(expected, rel=1e-9)
+    assert measure.box_tc_ppm(TEMPS, _tilt(-100)) == pytest.approx(100, rel=1e-3)
+
+
+def test_box_tc_of_a_parabola():
+    values = _parabola(1.2)
+    spread = 1.2e-6 * 62.5 ** 2
+    assert measure.box_tc_ppm(TEMPS, values) == pytest.approx(spread / 125 / np.mean(values) * 1e6, rel=1e-9)
+    assert measure.box_tc_ppm(TEMPS, values) == pytest.approx(37.5, rel=3e-3)
+
+
+def test_slope_keeps_its_sign():
+    assert measure.slope_ppm(TEMPS, _tilt(250)) == pytest.approx(250, rel=1e-9)
+    assert measure.slope_ppm(TEMPS, _tilt(-250)) == pytest.approx(-250, rel=1e-9)
+    assert measure.slope_ppm(TEMPS, 3e-6 * _tilt(-250)) == pytest.approx(-250, rel=1e-9)
+
+
+def test_slope_of_a_parabola_is_its_tilt_only():
+    assert abs(measure.slope_ppm(TEMPS, _parabola(1.2, centre=22.5))) < 1.0
+
+
+@pytest.mark.parametrize("temps, values", [
+    (TEMPS, _tilt(10)[:-1]),
+    (TEMPS[::-1], _tilt(10)),
+    (TEMPS[:2], _tilt(10)[:2]),
+    (TEMPS, np.where(TEMPS > 50, np.nan, 1.0)),
+])
+def test_bad_sweeps_fail(temps, values):
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc_ppm(temps, values)
+
+
+def test_negative_current_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.box_tc_ppm(TEMPS, -_tilt(10))
+
+
+# -----------------------------------------------------------------------------
+# Skew change
+# -----------------------------------------------------------------------------
+
+def test_skew_change_sees_a_tilt_that_the_box_hides():
+    nominal = _parabola(1.2)
+    tilted = {"up": nominal * _tilt(40), "down": nominal * _tilt(-40)}
+    changes = measure.skew_changes(TEMPS, nominal, tilted)
+    assert changes["up"][0] == pytest.approx(40, abs=0.5)
+    assert changes["down"][0] == pytest.approx(40, abs=0.5)
+    assert changes["up"][1] < 30 and changes["down"][1] < 30
+    assert max(max(pair) for pair in changes.values()) == pytest.approx(40, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [("up", "down"), ("down", "up")])
+def test_skew_change_in_both_orders(order):
+    nominal = _parabola(1.2)
+    sweeps = {"up": nominal * _tilt(80), "down": nominal * _tilt(-20)}
+    changes = measure.skew_changes(TEMPS, nominal, {name: sweeps[name] for name in order})
+    assert changes["up"][0] == pytest.approx(80, abs=0.5)
+    assert changes["down"][0] == pytest.approx(20, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_ratio_in_both_orders(order):
+    composite = {"a": 2.0, "b": 6.0}
+    series = {"a": 20.0, "b": 18.0}
+    result = measure.worst_ratio({k: composite[k] for k in order}, {k: series[k] for k in order})
+    assert result == pytest.approx(6.0 / 18.0)
+
+
+def test_worst_ratio_needs_matching_directions():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_ratio({"a": 1.0}, {"b": 2.0})
+    with pytest.raises(measure.MeasureError):
+        measure.worst_ratio({"a": 1.0}, {"a": 0.0})
+
+
+# -----------------------------------------------------------------------------
+# Line regulation and settling
+# -----------------------------------------------------------------------------
+
+def test_line_pct():
+    assert measure.line_pct([10.0, 10.02, 10.05]) == pytest.approx(0.05 / np.mean([10.0, 10.02, 10.05]) * 100)
+    assert measure.line_pct([10.05, 10.0]) == pytest.approx(measure.line_pct([10.0, 10.05]))
+    with pytest.raises(measure.MeasureError):
+        measure.line_pct([10.0])
+
+
+def test_settling_error_on_an_exponential():
+    time = np.linspace(0, 80e-6, 8001)
+    values = 10e-6 * (1 - np.exp(-time / 4e-6))
+    expected = math.exp(-5) * 100
+    assert measure.settling_error_pct(time, values, 20e-6, 70e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_error_sees_an_overshoot_and_a_late_edge():
+    time = np.linspace(0, 80e-6, 8001)
+    overshoot = 10e-6 * (1 + 0.03 * np.exp(-time / 10e-6))
+    assert measure.settling_error_pct(time, overshoot, 20e-6, 70e-6) == pytest.approx(
+        3 * math.exp(-2), rel=2e-2)
+    late = np.where(time < 25e-6, 0.0, 10e-6)
+    assert measure.settling_error_pct(time, late, 20e-6, 70e-6) == pytest.approx(100)
+
+
+# -----------------------------------------------------------------------------
+# Phase margin
+# -----------------------------------------------------------------------------
+
+FREQ = np.logspace(1, 9, 801)
+
+
+def _two_pole(dc=1e4, p1=100.0, p2=1e6):
+    s = 1j * FREQ
+    return dc / ((1 + s / p1) * (1 + s / p2))
+
+
+def test_phase_margin_of_two_poles():
+    gain = _two_pole()
+    crossing = FREQ[np.argmin(abs(abs(gain) - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 100) + math.atan(crossing / 1e6))
+    margin, found = measure.phase_margin(FREQ, gain)
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert found == pytest.approx(crossing, rel=0.02)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_of_one_pole_is_ninety():
+    margin, _ = measure.phase_margin(FREQ, 1e4 / (1 + 1j * FREQ / 100))
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+def test_positive_feedback_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQ, -_two_pole())
+
+
+def test_loop_without_gain_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQ, 0.5 / (1 + 1j * FREQ / 100))
+
+
+def test_middlebrook_returns_the_loop_gain():
+    true = _two_pole()
+    assert np.allclose(measure.middlebrook(true, np.full_like(true, 1e12)), true, rtol=1e-6)
+
+    # gain 1000 through 1 kOhm into 10 kOhm: T = 1000 * 10/11, T_v = 1000.1, T_i = 10010
+    assert measure.middlebrook(1000.1, 10010.0).real == pytest.approx(1000 * 10 / 11, rel=1e-6)

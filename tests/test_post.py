@@ -1,0 +1,146 @@
+# =============================================================================
+# test_post.py          bench post-processing on written tables
+# =============================================================================
+
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kedri import post, skew
+from kedri.spicedata import DataError, read_table
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _write(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.10e}" for v in row) for row in rows)
+    path.write_text(text + "\n")
+
+
+def _figures(text):
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+# -----------------------------------------------------------------------------
+# Table reader
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["tc_garbled.dat", "tc_short_row.dat", "tc_missing_column.dat",
+                                  "tc_nan.dat", "no_such_file.dat"])
+def test_bad_tables_fail(case):
+    with pytest.raises(DataError):
+        read_table(CASES / case, ("temp-sweep", "iout1", "iout2", "iout3", "iout4"))
+
+
+# -----------------------------------------------------------------------------
+# Post commands
+# -----------------------------------------------------------------------------
+
+def test_tc_post_prints_each_output(tmp_path, capsys):
+    temps = np.arange(-40, 85.01, 2.5)
+    _write(tmp_path / "tc.dat", {
+        "temp-sweep": temps,
+        "iout1": 10e-6 * (1 + 50e-6 * (temps - 27)),
+        "iout2": 10e-6 * (1 - 50e-6 * (temps - 27)),
+        "iout3": 10e-6 * (1 + 150e-6 * (temps - 27)),
+        "iout4": 10e-6 * np.ones_like(temps),
+    })
+    assert post.main(["tc", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["tc_ppm"] == pytest.approx([50, 50, 150, 0], abs=0.2)
+    assert figures["slope_ppm"] == pytest.approx([50, -50, 150, 0], abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["tc_garbled.dat", "tc_narrow_sweep.dat", "tc_missing_column.dat"])
+def test_tc_post_fails_on_bad_input(tmp_path, case, capsys):
+    shutil.copy(CASES / case, tmp_path / "tc.dat")
+    assert post.main(["tc", "--dir", str(tmp_path)]) == 1
+    assert "tc_ppm" not in capsys.readouterr().out
+
+
+def test_post_without_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["tc"]) == 2
+
+
+def test_line_post(tmp_path, capsys):
+    supply = np.arange(1.62, 1.9801, 0.02)
+    _write(tmp_path / "line.dat", {
+        "v-sweep": supply,
+        "iout1": 10e-6 * (1 + 0.01 * (supply - 1.62)),
+        "iout2": 10e-6 * (1 - 0.01 * (supply - 1.62)),
+        "iout3": 10e-6 * np.ones_like(supply),
+        "iout4": 10e-6 * (1 + 0.02 * (supply - 1.8) ** 2),
+    })
+    assert post.main(["line", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["line_pct"] == pytest.approx([0.36, 0.36, 0.0, 0.02 * 0.18 ** 2 * 100], rel=0.01, abs=1e-4)
+
+
+def test_startup_post_reads_error_at_20_us(tmp_path, capsys):
+    time = np.linspace(0, 80e-6, 4001)
+    fast = 10e-6 * (1 - np.exp(-time / 1e-6))
+    slow = 10e-6 * (1 - np.exp(-time / 5e-6))
+    _write(tmp_path / "startup.dat", {
+        "time": time, "iout1": fast, "iout2": slow, "iout3": fast, "iout4": fast,
+        "idd": 60e-6 * np.ones_like(time),
+    })
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["error_pct"][1] == pytest.approx(np.exp(-4) * 100, rel=1e-3)
+    assert figures["error_pct"][0] < 1e-3
+    assert figures["idd_ua"] == pytest.approx([60.0])
+
+
+def test_loop_post_on_two_poles(tmp_path, capsys):
+    freq = np.logspace(1, 9, 321)
+    gain = 1e4 / ((1 + 1j * freq / 100) * (1 + 1j * freq / 1e6))
+    ideal = np.full_like(gain, 1e12)
+    _write(tmp_path / "loop.dat", {
+        "frequency": freq, "tv_re": gain.real, "tv_im": gain.imag,
+        "ti_re": ideal.real, "ti_im": ideal.imag,
+    })
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert 45 < figures["pm_deg"][0] < 60
+    assert figures["loop_gain_db"][0] == pytest.approx(80 - 10 * np.log10(1.01), abs=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Sheet skew
+# -----------------------------------------------------------------------------
+
+def test_scale_sheets_keeps_the_corner_offset_inside():
+    text = (CASES / "parameters_res_sample.spice").read_text()
+    out = skew.scale_sheets(text, skew.DIRECTIONS["generic_up"])
+    assert ".param sw_sky130_fd_pr__res_high_po_rs = {(325.0+corner_factor*45.0)*0.8} +" in out
+    assert ".param sw_rp1 = {(48.2+corner_factor*7.4)*1.2} +" in out
+    assert ".param sw_rp1_dw = {0.0+corner_factor*0.0}" in out
+    assert "{2000.0+corner_factor*0.0}" in out
+    reverse = skew.scale_sheets(text, skew.DIRECTIONS["generic_down"])
+    assert "{(325.0+corner_factor*45.0)*1.2}" in reverse and "{(48.2+corner_factor*7.4)*0.8}" in reverse
+
+
+def test_scale_sheets_fails_without_the_parameter():
+    text = (CASES / "parameters_res_sample.spice").read_text().replace("sw_rp1 =", "sw_rp9 =")
+    with pytest.raises(skew.SkewError):
+        skew.scale_sheets(text, skew.DIRECTIONS["generic_up"])
+
+
+def test_skewed_header_swaps_one_include(tmp_path):
+    sample = CASES / "parameters_res_sample.spice"
+    header = f"* tt\n.include /kit/models_fet.spice\n.include {sample}\n.temp 27\n"
+    out = skew.skewed_header(header, tmp_path, "generic_down")
+    assert str(sample) not in out
+    copy = tmp_path / "parameters_res_sample_generic_down.spice"
+    assert f".include {copy}" in out and copy.is_file()
+    with pytest.raises(skew.SkewError):
+        skew.skewed_header("* no resistor parameters\n", tmp_path, "generic_up")
