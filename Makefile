@@ -10,7 +10,7 @@ TYPICAL  := dc tc line loop startup
 # composite target TC at 27 C, from the bias bench's d ln V(rtop)/dT
 TARGET_PPM ?= 553
 
-.PHONY: all typical check test signoff sizing clean
+.PHONY: all typical check test signoff sizing crossings clean
 
 all: typical
 
@@ -44,6 +44,18 @@ signoff:
 
 sizing:
 	$(PYTHON) -m kedri.sizing --target-ppm $(TARGET_PPM)
+
+# Shortest benches at the crossing corners, outside CI. iout_typ is a typical
+# row, so its misses there are expected and listed.
+CROSSINGS := ss_reslow,ff_reshigh,ff_hot_low
+
+crossings:
+	-$(SIGNOFF) sim crossings/kedri_crossings.toml dc tc line loop startup \
+		--corner $(CROSSINGS) --out build/crossings
+	{ echo "Written by make crossings from build/crossings/spec/table.md, on the schematic,"; \
+	  echo "at the corners ss_reslow, ff_reshigh and ff_hot_low of crossings/kedri_crossings.toml."; \
+	  echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
+	  echo; cat build/crossings/spec/table.md; } > crossings/results.md
 
 clean:
 	rm -rf build

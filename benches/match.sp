@@ -12,9 +12,14 @@ vload    vload 0    pwl(0 0 10u {vout})
 .control
 save vo1#branch vo4#branch
 tran 50n 50u
-meas tran m_i1 avg vo1#branch from=40u to=50u
-meas tran m_i4 avg vo4#branch from=40u to=50u
-let mismatch_pct = 200*(m_i1-m_i4)/(m_i1+m_i4)
+
+* settled currents, the mean of the last 10 us
+linearize
+let last = length(time) - 1
+let first = last - 200
+let current1 = mean(vo1#branch[$&first,$&last])
+let current4 = mean(vo4#branch[$&first,$&last])
+let mismatch_pct = 200*(current1-current4)/(current1+current4)
 echo "mismatch_pct = $&mismatch_pct"
 .endc
 .end

@@ -7,60 +7,70 @@
 * -----------------------------------------------------------------------------
 * PMOS mirror
 * -----------------------------------------------------------------------------
-* L=8 keeps the copy into nbias within 0.1 % over the supply range.
-xp1     p2    p2   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2     nbias p2   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp3     vcn   p2   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xp1      p2      p2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 2 uA, L=8 for output resistance
+xp2      nbias   p2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 2 uA, matched to xp1
+xp3      vcn     p2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 2 uA into the cascode bias
 
 * -----------------------------------------------------------------------------
 * NMOS core
 * -----------------------------------------------------------------------------
-* Both bulks go to vss, so V(rtop) is set by the width ratio K = 16 and the
-* subthreshold slope, not by the body-effect factor. W/L=20 for mn1 keeps it
-* in weak inversion at 2 uA, and L=2 keeps TC of V(rtop) near 1/T.
-xmn1    nbias nbias vss vss  sky130_fd_pr__nfet_01v8 w=10 l=2 m=4  ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmn2    c2    nbias rtop vss sky130_fd_pr__nfet_01v8 w=10 l=2 m=64 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Both bulks go to vss, so V(rtop) follows from K = 16 and the subthreshold
+* slope. It is 1.25 times UT ln K in the kit's model, not UT ln K.
+xmn1     nbias   nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=4  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 2 uA, W/L=20 for weak inversion
+xmn2     c2      nbias rtop   vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=64 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 2 uA, K=16 sets V(rtop)
 
-* The cascode holds the drain of mn2 still. Without it DIBL in mn2 moves V(rtop)
-* by 3 % from 1.62 to 1.98 V.
-xmcas   p2    vcn  c2   vss  sky130_fd_pr__nfet_01v8 w=10 l=1 m=8  ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcasb  vcn   vcn  vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=4      ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The cascode holds the drain of mn2 still. Without it DIBL in mn2 moves
+* V(rtop) by 3 % from 1.62 to 1.98 V.
+xmcas    p2      vcn   c2     vss  sky130_fd_pr__nfet_01v8     w=10   l=1 m=8  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 2 uA, W/L=80 so c2 sits 0.2 V up
+xmcasb   vcn     vcn   vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=4      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 2 uA, strong inversion sets vcn near 0.82 V
 
 * -----------------------------------------------------------------------------
 * Start-up
 * -----------------------------------------------------------------------------
-* msuinj pulls p2 down into nbias only while nbias is low. Its gate falls to
-* a few mV once the core runs, so its leakage stays far below the core current.
-xmsupu1 su1   vss  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsupu2 su2   vss  su1  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsupu3 st    vss  su2  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsudet st    nbias vss vss  sky130_fd_pr__nfet_01v8 w=10 l=2 m=4  ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmsuinj p2    st   nbias vss sky130_fd_pr__nfet_01v8 w=1  l=1      ad=0.29 as=0.29 pd=2.58 ps=2.58
+* msuinj pulls p2 into nbias only while nbias is low. Its gate falls to a few
+* mV once the core runs, so its leakage stays far below the core current.
+xmsupu1  su1     vss   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak pull-up, 0.4 uA at tt
+xmsupu2  su2     vss   su1    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ three in series for a long channel
+xmsupu3  st      vss   su2    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ three in series for a long channel
+xmsudet  st      nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=4  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ copy of mn1, overpowers the pull-up
+xmsuinj  p2      st    nbias  vss  sky130_fd_pr__nfet_01v8     w=1    l=1      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ start-up injection
 
 * -----------------------------------------------------------------------------
 * Output sinks
 * -----------------------------------------------------------------------------
-* itc carries m I_bm into node N. m=1 (4 units against 4 in mn1).
-xmitc   itc   nbias vss vss  sky130_fd_pr__nfet_01v8 w=10 l=2 m=4  ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmibias ibias nbias vss vss  sky130_fd_pr__nfet_01v8 w=10 l=2 m=3  ad=2.9 as=2.9 pd=20.58 ps=20.58
+* itc sinks m I_bm from node N. m = 0.95 (w=9.5 against 10 in mn1) puts the
+* output's zero TC near 22 C, the middle of -40 to 85 C, which lowers the box
+* TC of the curvature. At m = 1 the zero sat at 35 C.
+xmitc    itc     nbias vss    vss  sky130_fd_pr__nfet_01v8     w=9.5  l=2 m=4  ad=2.755 as=2.755 pd=19.58 ps=19.58  $ 1.9 uA, m = 0.95
+xmibias  ibias   nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=3  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 1.5 uA, 0.75 I_bm for the OTA
 
 * -----------------------------------------------------------------------------
 * Mirror cascode bias
 * -----------------------------------------------------------------------------
-xmvbcs  vbc   nbias vss vss  sky130_fd_pr__nfet_01v8 w=10 l=2 m=4  ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmvbcd  vbc   vbc  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Replica of one kedri_mirror branch. Two main units in series act as the
+* main device and a diode-connected cascode unit copies the cascode's Vsg and
+* body effect, so vbc tracks the units' threshold from ss cold to ff hot. The
+* sink of 0.875 I_bm keeps every mirror device 50 mV above Vdsat.
+xmvbcs   vbc     nbias vss    vss  sky130_fd_pr__nfet_01v8     w=8.75 l=2 m=4  ad=2.54  as=2.54  pd=18.08 ps=18.08  $ 1.75 uA, 0.875 I_bm
+xrepm1   stack1  vbc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
+xrepm2   stack2  vbc   stack1 vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
+xrepc    vbc     vbc   stack2 vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1 nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ mirror cascode unit
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------
-cw_p2    p2    vss 5f
-cw_nbias nbias vss 10f
-cw_c2    c2    vss 5f
-cw_vcn   vcn   vss 3f
-cw_st    st    vss 2f
-cw_rtop  rtop  vss 5f
-cw_itc   itc   vss 5f
-cw_ibias ibias vss 5f
-cw_vbc   vbc   vss 5f
+cw_p2     p2      vss  5f
+cw_nbias  nbias   vss  10f
+cw_c2     c2      vss  5f
+cw_vcn    vcn     vss  3f
+cw_su1    su1     vss  1f
+cw_su2    su2     vss  1f
+cw_st     st      vss  2f
+cw_rtop   rtop    vss  5f
+cw_itc    itc     vss  5f
+cw_ibias  ibias   vss  5f
+cw_vbc    vbc     vss  10f
+cw_stack1 stack1  vss  2f
+cw_stack2 stack2  vss  2f
 
 .ends kedri_bias

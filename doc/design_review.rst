@@ -1,0 +1,107 @@
+=============
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Each finding below was shown
+by a concrete failing case. The table gives its severity, the fix and the run
+that covers it. Figures are from ``signoff run signoff/kedri.toml`` on the
+schematic (no block is drawn yet) unless another run is named. The crossing
+corners come from ``make crossings`` (crossings/results.md).
+
+1. Findings on the plan
+=======================
+
+The first review gave these seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 30 um2 mirror unit at 0.25 V overdrive gives sigma(I1 - I4)/I near
+       2.2 % over 30 samples at tt.
+     - serious
+     - Each output main device is five repeated units of 6.5/8.5, 276 um2 in
+       all. The 7.8 pF gate line is carried in the loop and start-up benches.
+     - match bench, 30 samples at tt: sigma 0.42 %. loop bench at every
+       corner: at least 75.8 deg.
+   * - R2
+     - At ff, 85 C the PMOS pair with its n-well on its source sits in triode
+       against the NMOS load, and the error at node N shows only when hot.
+     - serious
+     - The pair's n-well goes to VDD.
+     - Row ota_pair_margin (dc bench, every corner): at least 267 mV at ff.
+       loop bench DC gain 87 dB at ff. make crossings at ff, 85 C, 1.62 V:
+       213 mV.
+   * - R3
+     - At ff, 85 C, 1.62 V the input cascode of the wide-swing mirror leaves
+       saturation, and no single PTAT cascode bias holds at both ss cold and
+       ff hot.
+     - moderate
+     - Cascodes of 60/1 stay in weak inversion (overdrive below -0.04 V).
+       vbc comes from a replica of one mirror branch (two main units in series
+       and a diode-connected cascode unit) fed 0.875 I_bm.
+     - Row mirror_margin (dc bench, every corner): at least 86 mV. make
+       crossings: 94 mV at ff, 85 C, 1.62 V and 79 mV at ff with res high.
+   * - R4
+     - Sized for V(rtop) = n UT ln K, m I_bm comes out near 1.5 uA, I_ref is
+       9.6 uA and the output TC near 100 ppm/C.
+     - moderate
+     - K = 16 and m are set from the simulated V(rtop). The composite's target
+       TC comes from the simulated d ln V(rtop)/dT. V(rtop) is in fact 1.25
+       times UT ln K (see doc/failures.rst).
+     - dc bench at tt: V(rtop) 89.4 mV against UT ln K of 71.7 mV,
+       iout_ua 9.90. tc bench at tt: 29.9 ppm/C.
+   * - R5
+     - The box TC is blind to sign. A real slope change of 80 ppm/C on
+       40 ppm/C of curvature reads as 39 to 55 ppm/C and passes 60 ppm/C.
+     - moderate
+     - dtc_ppm is printed for each direction as the change of the
+       least-squares slope and of the box TC, both magnitudes, and the worst of
+       the four is judged.
+     - tests/test_measure.py: parabola plus tilts of +40 and -40 ppm/C, sweeps
+       given in both orders, garbled and missing tables.
+   * - R6
+     - With the zero at 27 C the curvature alone gives 47 ppm/C, because
+       -40 to 85 C is lopsided about 27 C.
+     - moderate
+     - m is set 5 % low (0.95), which moves the zero from 35 C to 22 C and
+       I_ref at 27 C by 0.9 %.
+     - tc bench: 29.9, 33.1 and 29.5 ppm/C at tt, ss and ff. rskew bench for
+       the composite alone.
+   * - R7
+     - The plan gave the composite as 3.6 times 45 kOhm of resistance.
+     - minor
+     - Corrected. The kit's units give 1.84 times, because the heads of
+       res_high_po lower its TC to 490 ppm/C at 27 C.
+     - make sizing. The drawn area is not known until the composite is drawn.
+
+2. Second review of the plan
+============================
+
+One further case was found by reading the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A simple series pair changes the output TC by at most about 38 ppm/C
+       under opposite 20 % skew, so tc_skew (60) and its stretch row (30)
+       cannot tell a wrongly sized or wired composite from the required one.
+     - moderate
+     - Project row rcomp_skew_ratio on kedri_rcomp alone: under each skew
+       direction its slope change must be at most one third of the series
+       pair's. The series pair is planted as the fault rcomp_series.
+     - rskew bench at tt: 2.93 and 2.77 ppm/C against 22.7 and 17.7 ppm/C,
+       ratio 0.157. The fault reads 1.0 and fails the row.

@@ -1,0 +1,59 @@
+===============
+Design failures
+===============
+
+Each entry gives what failed in simulation, its cause and the fix. Figures
+are from the schematic at tt unless a corner is named.
+
+1. V(rtop) of the beta-multiplier
+=================================
+
+With both NMOS bulks on VSS, V(rtop) was expected to be UT ln K. The kit's
+model gave 1.25 to 1.39 times UT ln K (67 to 74 mV for K = 8 over the widths
+tried), because the subthreshold slope factor of nfet_01v8 is larger than its
+body-effect factor. K = 16 and the correction ratio m = 1 were therefore set
+from the simulated V(rtop) of 89.4 mV, and the composite's target TC from its
+simulated d ln V(rtop)/dT.
+
+2. Supply sensitivity of the beta-multiplier
+============================================
+
+The first core moved V(rtop) by 2.9 % from 1.62 to 1.98 V against a budget of
+0.6 %. DIBL in the K-times device mn2, whose drain follows the supply in weak
+inversion, was the cause. Lengthening the PMOS mirror changed nothing. An NMOS
+cascode on mn2, biased from a diode-connected long NMOS, brought it to 0.22 %.
+
+3. Start-up device left on
+==========================
+
+The start-up node stayed at 1.26 V with the core running, so the injection
+device kept pushing current into the core and V(rtop) read 12 % high and
+supply dependent. One pull-up of W/L = 0.42/20 was stronger than a detector
+of one mn1 unit. Three pull-ups in series and a detector of four units now
+hold the node below 10 mV at every corner.
+
+4. alterparam with the kit's models
+===================================
+
+An AC run after ``alterparam`` and ``reset`` stopped with an undefined
+``swx_nrds`` in the kit's FET subcircuits. The loop bench runs two copies of
+the circuit side by side instead, one for each Middlebrook injection.
+
+5. OTA offset
+=============
+
+The first OTA (pair 2 x 10/8 per side, load 2/8) gave 1.30 mV of random offset
+sigma over 30 samples, and the NMOS load contributed as much as the pair. The
+pair went to 2 x 12/10 and the load units to 3/12, with the second-stage
+driver kept at the load's current density. Sigma is 1.09 mV and the systematic
+offset 0.1 mV.
+
+6. Composite sized by the paper's equations alone
+=================================================
+
+Sized by equations 8 and 9 of the composite-resistor paper, the composite still
+moved by -4.9 and -0.6 ppm/C under opposite 20 % skew. The head of
+res_high_po has no TC and does not follow the body sheet, so the unit's own TC
+falls with its sheet. The sizing command now moves beta from 0.730 to 0.574
+until the slope with the heads included is zero. The composite moves by 2.9 and
+2.8 ppm/C.
