@@ -44,13 +44,35 @@ vo4_i    o4_i vload 0
 * -----------------------------------------------------------------------------
 * Sources
 * -----------------------------------------------------------------------------
-vsupply  vsupply 0   {vdd}
+vsupply  vsupply 0   dc {vdd}  pwl(0 0 10u {vdd})
 vvref    vref_src 0  {vref}
-vload    vload 0     {vout}
+vload    vload 0     dc {vout} pwl(0 0 10u {vout})
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The operating point is checked against a power-up transient, because a DC
+* solution of a self-biased circuit can land in another state.
+save vo1_v#branch vo2_v#branch vo3_v#branch vo4_v#branch
+tran 50n 60u
+linearize
+let last = length(time) - 1
+let first = last - 200
+let settle1 = mean(vo1_v#branch[$&first,$&last])
+let settle2 = mean(vo2_v#branch[$&first,$&last])
+let settle3 = mean(vo3_v#branch[$&first,$&last])
+let settle4 = mean(vo4_v#branch[$&first,$&last])
+echo "iout1 iout2 iout3 iout4" > settle.dat
+echo "$&settle1 $&settle2 $&settle3 $&settle4" >> settle.dat
+op
+let point1 = vo1_v#branch
+let point2 = vo2_v#branch
+let point3 = vo3_v#branch
+let point4 = vo4_v#branch
+echo "iout1 iout2 iout3 iout4" > op.dat
+echo "$&point1 $&point2 $&point3 $&point4" >> op.dat
+
 save ota_v gate_v vinj_i#branch
 ac dec 40 10 1g
 let tv = -v(ota_v)/v(gate_v)

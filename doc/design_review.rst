@@ -2,14 +2,14 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed. Each finding below was shown
-by a concrete failing case. The table gives its severity, the fix and the run
-that covers it. Figures are from ``signoff run signoff/kedri.toml`` on the
+The architecture (KEDRI architecture, sections 1 to 5) was reviewed before
+any circuit existed. Each finding below was shown by a concrete failing case.
+The table gives its severity, the fix and the run that covers it. Figures are from ``signoff run signoff/kedri.toml`` on the
 schematic (no block is drawn yet) unless another run is named. The crossing
 corners come from ``make crossings`` (crossings/results.md).
 
-1. Findings on the plan
-=======================
+1. Findings on the architecture
+===============================
 
 The first review gave these seven findings.
 
@@ -75,16 +75,18 @@ The first review gave these seven findings.
      - tc bench: 29.9, 33.1 and 29.5 ppm/C at tt, ss and ff. rskew bench for
        the composite alone.
    * - R7
-     - The plan gave the composite as 3.6 times 45 kOhm of resistance.
+     - The architecture gave the composite as 3.6 times 45 kOhm of
+       resistance.
      - minor
      - Corrected. The kit's units give 1.84 times, because the heads of
        res_high_po lower its TC to 490 ppm/C at 27 C.
      - make sizing. The drawn area is not known until the composite is drawn.
 
-2. Second review of the plan
-============================
+2. Second review
+================
 
-One further case was found by reading the plan.
+One further case was found by reading the architecture and the
+specification.
 
 .. list-table::
    :header-rows: 1

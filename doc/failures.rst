@@ -57,3 +57,23 @@ res_high_po has no TC and does not follow the body sheet, so the unit's own TC
 falls with its sheet. The sizing command now moves beta from 0.730 to 0.574
 until the slope with the heads included is zero. The composite moves by 2.9 and
 2.8 ppm/C.
+
+7. Zero TC at 35 C
+==================
+
+With m = 1 the output TC read 43 ppm/C at tt, with a slope of +23 ppm/C and
+its zero at 35 C. The correction's weight was set from the bias block alone,
+and the mirror's q leg and the composite's own curvature moved the zero. m was
+lowered to 0.95 (itc units of w = 9.5 against 10). The zero moved to 22 C and
+the TC fell to 29.9 ppm/C, at the cost of 0.9 % of output current.
+
+8. Cascode bias of the output mirror
+====================================
+
+A single strong-inversion replica fed by the PTAT bias current doubled its
+overdrive from ss cold to ff hot, while the window in which every mirror device
+stays 50 mV above Vdsat allows about 1.6 times. A first self-cascode replica
+with 20/1 cascode units set VDD - vbc to 0.92 V at ss, -40 C, 0.1 V short.
+The replica is now two main units in series over a diode-connected 60/1
+cascode unit, fed 0.875 I_bm. The smallest margin over the corners and the
+crossings is 79 mV.

@@ -18,11 +18,31 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
+SETTLE_AGREEMENT = 0.002
+
+
+def check_settled(folder, sweep, values, key):
+    """The DC sweep must agree with the power-up transient at the corner.
+
+    A DC solution of a self-biased circuit can land in a state that the
+    circuit never reaches from power-up.
+    """
+    settled = read_table(folder / "settle.dat", (key,) + OUTPUTS)
+    at = float(settled[key][0])
+    for name in OUTPUTS:
+        swept = measure.value_at(sweep, values[name], at)
+        final = float(settled[name][0])
+        if not final > 0 or abs(swept / final - 1) > SETTLE_AGREEMENT:
+            raise measure.MeasureError(
+                f"{name}: DC sweep gives {swept:.6g} A at {key} = {at:g}, the power-up transient {final:.6g} A")
+
+
 def tc(folder):
     table = read_table(folder / "tc.dat", ("temp-sweep",) + OUTPUTS)
     temps = table["temp-sweep"]
     if temps[0] > -40 or temps[-1] < 85:
         raise measure.MeasureError(f"sweep covers {temps[0]} to {temps[-1]} C, not -40 to 85 C")
+    check_settled(folder, temps, table, "temp")
     for name in OUTPUTS:
         _print("tc_ppm", measure.box_tc_ppm(temps, table[name]))
     for name in OUTPUTS:
@@ -34,6 +54,7 @@ def line(folder):
     supply = table["v-sweep"]
     if supply.min() > 1.62 + 1e-6 or supply.max() < 1.98 - 1e-6:
         raise measure.MeasureError(f"supply covers {supply.min()} to {supply.max()} V, not 1.62 to 1.98 V")
+    check_settled(folder, supply, table, "vdd")
     for name in OUTPUTS:
         _print("line_pct", measure.line_pct(table[name]))
 
@@ -48,6 +69,13 @@ def startup(folder, at=20e-6, final_from=70e-6):
 
 
 def loop(folder):
+    settled = read_table(folder / "settle.dat", OUTPUTS)
+    point = read_table(folder / "op.dat", OUTPUTS)
+    for name in OUTPUTS:
+        final, static = float(settled[name][0]), float(point[name][0])
+        if not final > 0 or abs(static / final - 1) > SETTLE_AGREEMENT:
+            raise measure.MeasureError(
+                f"{name}: operating point gives {static:.6g} A, the power-up transient {final:.6g} A")
     table = read_table(folder / "loop.dat", ("frequency", "tv_re", "tv_im", "ti_re", "ti_im"))
     tv = table["tv_re"] + 1j * table["tv_im"]
     ti = table["ti_re"] + 1j * table["ti_im"]

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from kedri import measure
+from kedri.post import check_settled
 from kedri.spicedata import DataError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,7 +123,9 @@ def circuit(folder, header, netlist):
             _run(run, "\n".join([f"KEDRI output TC, {variant}, {direction}",
                                  f".include {header_file}", f".include {netlist}",
                                  f".include {top_file}", f".include {harness}", body, ""]))
-            sweeps[variant, direction] = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
+            table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
+            check_settled(run, table["temp-sweep"], table, "temp")
+            sweeps[variant, direction] = table
 
     temps = sweeps["rcomp", "nominal"]["temp-sweep"]
     for variant, figure in (("rcomp", "dtc_ppm"), ("series", "dtc_series_ppm")):

@@ -22,6 +22,10 @@ def _write(path, columns):
     path.write_text(text + "\n")
 
 
+def _settle(path, key, at, values):
+    path.write_text(f"{key} iout1 iout2 iout3 iout4\n{at} " + " ".join(f"{v:.10e}" for v in values) + "\n")
+
+
 def _figures(text):
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
@@ -53,14 +57,30 @@ def test_tc_post_prints_each_output(tmp_path, capsys):
         "iout3": 10e-6 * (1 + 150e-6 * (temps - 27)),
         "iout4": 10e-6 * np.ones_like(temps),
     })
+    _settle(tmp_path / "settle.dat", "temp", 27, [10e-6] * 4)
     assert post.main(["tc", "--dir", str(tmp_path)]) == 0
     figures = _figures(capsys.readouterr().out)
     assert figures["tc_ppm"] == pytest.approx([50, 50, 150, 0], abs=0.2)
     assert figures["slope_ppm"] == pytest.approx([50, -50, 150, 0], abs=0.01)
 
 
+def _flat_tc(folder):
+    temps = np.arange(-40, 85.01, 2.5)
+    _write(folder / "tc.dat", {"temp-sweep": temps, **{f"iout{k}": 10e-6 * np.ones_like(temps) for k in range(1, 5)}})
+
+
+@pytest.mark.parametrize("settled", [[10e-6, 10e-6, 10e-6, 5e-6], [5e-6, 10e-6, 10e-6, 10e-6], None])
+def test_tc_post_fails_when_the_sweep_left_the_powered_up_state(tmp_path, settled, capsys):
+    _flat_tc(tmp_path)
+    if settled is not None:
+        _settle(tmp_path / "settle.dat", "temp", 27, settled)
+    assert post.main(["tc", "--dir", str(tmp_path)]) == 1
+    assert "tc_ppm" not in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("case", ["tc_garbled.dat", "tc_narrow_sweep.dat", "tc_missing_column.dat"])
 def test_tc_post_fails_on_bad_input(tmp_path, case, capsys):
+    _settle(tmp_path / "settle.dat", "temp", 27, [10e-6] * 4)
     shutil.copy(CASES / case, tmp_path / "tc.dat")
     assert post.main(["tc", "--dir", str(tmp_path)]) == 1
     assert "tc_ppm" not in capsys.readouterr().out
@@ -80,6 +100,7 @@ def test_line_post(tmp_path, capsys):
         "iout3": 10e-6 * np.ones_like(supply),
         "iout4": 10e-6 * (1 + 0.02 * (supply - 1.8) ** 2),
     })
+    _settle(tmp_path / "settle.dat", "vdd", 1.8, [10e-6 * 1.0018, 10e-6 * 0.9982, 10e-6, 10e-6])
     assert post.main(["line", "--dir", str(tmp_path)]) == 0
     figures = _figures(capsys.readouterr().out)
     assert figures["line_pct"] == pytest.approx([0.36, 0.36, 0.0, 0.02 * 0.18 ** 2 * 100], rel=0.01, abs=1e-4)
@@ -108,10 +129,23 @@ def test_loop_post_on_two_poles(tmp_path, capsys):
         "frequency": freq, "tv_re": gain.real, "tv_im": gain.imag,
         "ti_re": ideal.real, "ti_im": ideal.imag,
     })
+    (tmp_path / "settle.dat").write_text("iout1 iout2 iout3 iout4\n1e-5 1e-5 1e-5 1e-5\n")
+    (tmp_path / "op.dat").write_text("iout1 iout2 iout3 iout4\n1e-5 1e-5 1e-5 1.00001e-5\n")
     assert post.main(["loop", "--dir", str(tmp_path)]) == 0
     figures = _figures(capsys.readouterr().out)
     assert 45 < figures["pm_deg"][0] < 60
     assert figures["loop_gain_db"][0] == pytest.approx(80 - 10 * np.log10(1.01), abs=0.01)
+
+
+def test_loop_post_fails_on_a_wrong_operating_point(tmp_path, capsys):
+    freq = np.logspace(1, 9, 321)
+    gain = 1e4 / (1 + 1j * freq / 100)
+    _write(tmp_path / "loop.dat", {"frequency": freq, "tv_re": gain.real, "tv_im": gain.imag,
+                                   "ti_re": np.full_like(freq, 1e12), "ti_im": np.zeros_like(freq)})
+    (tmp_path / "settle.dat").write_text("iout1 iout2 iout3 iout4\n1e-5 1e-5 1e-5 1e-5\n")
+    (tmp_path / "op.dat").write_text("iout1 iout2 iout3 iout4\n1e-5 1e-5 1e-5 1e-12\n")
+    assert post.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
 
 
 # -----------------------------------------------------------------------------
