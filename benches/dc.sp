@@ -13,6 +13,7 @@ vload    vload 0    pwl(0 0 10u {vout})
 but      ut 0  v={8.617333e-5*(temper+273.15)}
 
 .control
+* margins read on the first unit of each group of identical parallel units
 save ut vref_src xdut.rtop xdut.n_top vo1#branch vo2#branch vo3#branch vo4#branch
 save @m.xdut.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xota.xinp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xota.xinn1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xota.xinn1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -20,6 +21,10 @@ save @m.xdut.xmirror.xmain_in1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror
 save @m.xdut.xmirror.xcasc_in1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcasc_in1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmirror.xmain1_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xmain1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmirror.xcasc1_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcasc1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmirror.xmain2_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xmain2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmirror.xcasc2_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcasc2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmirror.xmain3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xmain3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmirror.xcasc3_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcasc3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmirror.xmain4_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xmain4_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmirror.xcasc4_1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xcasc4_1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmirror.xmain_q.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmirror.xmain_q.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -58,6 +63,14 @@ echo "mirror_margin_mv = $&margin"
 let margin = (abs(@m.xdut.xmirror.xmain1_1.msky130_fd_pr__pfet_01v8_lvt[vds][$&last])-@m.xdut.xmirror.xmain1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][$&last])*1e3
 echo "mirror_margin_mv = $&margin"
 let margin = (abs(@m.xdut.xmirror.xcasc1_1.msky130_fd_pr__pfet_01v8_lvt[vds][$&last])-@m.xdut.xmirror.xcasc1_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][$&last])*1e3
+echo "mirror_margin_mv = $&margin"
+let margin = (abs(@m.xdut.xmirror.xmain2_1.msky130_fd_pr__pfet_01v8_lvt[vds][$&last])-@m.xdut.xmirror.xmain2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][$&last])*1e3
+echo "mirror_margin_mv = $&margin"
+let margin = (abs(@m.xdut.xmirror.xcasc2_1.msky130_fd_pr__pfet_01v8_lvt[vds][$&last])-@m.xdut.xmirror.xcasc2_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][$&last])*1e3
+echo "mirror_margin_mv = $&margin"
+let margin = (abs(@m.xdut.xmirror.xmain3_1.msky130_fd_pr__pfet_01v8_lvt[vds][$&last])-@m.xdut.xmirror.xmain3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][$&last])*1e3
+echo "mirror_margin_mv = $&margin"
+let margin = (abs(@m.xdut.xmirror.xcasc3_1.msky130_fd_pr__pfet_01v8_lvt[vds][$&last])-@m.xdut.xmirror.xcasc3_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][$&last])*1e3
 echo "mirror_margin_mv = $&margin"
 let margin = (abs(@m.xdut.xmirror.xmain4_1.msky130_fd_pr__pfet_01v8_lvt[vds][$&last])-@m.xdut.xmirror.xmain4_1.msky130_fd_pr__pfet_01v8_lvt[vdsat][$&last])*1e3
 echo "mirror_margin_mv = $&margin"

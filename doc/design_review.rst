@@ -46,7 +46,7 @@ The first review gave these seven findings.
      - Cascodes of 60/1 stay in weak inversion (overdrive below -0.04 V).
        vbc comes from a replica of one mirror branch (two main units in series
        and a diode-connected cascode unit) fed 0.875 I_bm.
-     - Row mirror_margin (dc bench, every corner): at least 86 mV. make
+     - Row mirror_margin (dc bench, every corner): at least 84 mV. make
        crossings: 94 mV at ff, 85 C, 1.62 V and 79 mV at ff with res high.
    * - R4
      - Sized for V(rtop) = n UT ln K, m I_bm comes out near 1.5 uA, I_ref is

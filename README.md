@@ -34,7 +34,7 @@ The table gives the figures of `signoff run signoff/kedri.toml` on the schematic
 | Line regulation, 1.62 to 1.98 V | 0.5 % max | 0.22 % | ss | schematic |
 | Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.42 % | tt | schematic |
 | OTA loop phase margin | 55 deg min | 75.8 deg | ff | schematic |
-| Output error 20 us after the start of the supply ramp | 1 % max | 9e-6 % | ss | schematic |
+| Output error 20 us after the start of the supply ramp | 1 % max | below 1e-5 % | ss | schematic |
 | Supply current, outputs included | 150 uA max | 66.0 uA | tt | schematic |
 | Model against transistors | 0.5 % max | not built | | |
 

@@ -9,8 +9,8 @@ iout_typ holds at tt only, so its misses here are expected; iout_all bounds thes
 | Output TC, box method over -40 to 85 C | at most 200 | 32.051 | ppm/C | ss_reslow | 29.131 | 32.051 | met on the schematic |
 | Line regulation over 1.62 to 1.98 V, outputs at 0.9 V | at most 0.5 | 0.206 | % | ss_reslow | 0.12375 | 0.206 | met on the schematic |
 | OTA loop phase margin, pass device and composite as load | at least 55 | 75.216 | deg | ss_reslow | 75.216 | 81.614 | met on the schematic |
-| Worst output error 20 us after the start of a 10 us supply ramp | at most 1 | 6.9873e-06 | % | ss_reslow | 3.4321e-08 | 6.9873e-06 | met on the schematic |
+| Worst output error 20 us after the start of a 10 us supply ramp | at most 1 | 8.5266e-06 | % | ss_reslow | 3.2846e-08 | 8.5266e-06 | met on the schematic |
 | Supply current with every output at 0.9 V | at most 150 | 79.167 | uA | ff_hot_low | 60.209 | 79.167 | met on the schematic |
-| OTA input pair, \|Vds\| - Vdsat of each side | at least 50 | 213.37 | mV | ff_hot_low | 213.37 | 511.8 | met on the schematic |
-| Output mirror, \|Vds\| - Vdsat of each main and cascode device of the input, out1, out4 and q branches | at least 50 | 79.388 | mV | ff_reshigh | 79.388 | 947.85 | met on the schematic |
+| OTA input pair, \|Vds\| - Vdsat of each side | at least 50 | 213.37 | mV | ff_hot_low | 213.37 | 511.79 | met on the schematic |
+| Output mirror, \|Vds\| - Vdsat of the main and cascode devices of every branch | at least 50 | 79.388 | mV | ff_reshigh | 79.388 | 947.85 | met on the schematic |
 | Pass device, Vds - Vdsat | at least 80 | 135.95 | mV | ss_reslow | 135.95 | 808.42 | met on the schematic |
