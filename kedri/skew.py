@@ -190,6 +190,7 @@ def main(argv=None):
     try:
         if not header.is_file() or not netlist.is_file():
             raise SkewError(f"missing {header if not header.is_file() else netlist}")
+        folder.mkdir(parents=True, exist_ok=True)
         {"circuit": circuit, "resistor": resistor}[args.what](folder, header.read_text(), netlist)
     except (SkewError, DataError, measure.MeasureError) as error:
         print(f"skew {args.what}: {error}", file=sys.stderr)
