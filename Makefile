@@ -10,7 +10,7 @@ TYPICAL  := dc tc line loop startup
 # composite target TC at 27 C, from the bias bench's d ln V(rtop)/dT
 TARGET_PPM ?= 553
 
-.PHONY: all typical check test signoff sizing crossings clean
+.PHONY: all typical check test signoff layout sizing crossings clean
 
 all: typical
 
@@ -22,15 +22,34 @@ typical:
 	@for bench in $(TYPICAL); do $(SIGNOFF) sim signoff/kedri.toml $$bench --corner tt || exit 1; done
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# Magic runs each script in batch from build/layout, where it writes the .mag
+# files and a GDS. Magic can exit 0 after a Tcl error, so the rule deletes the
+# old view first and fails when no new one was written.
+
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN    := kedri_rcomp kedri_mirror
+
+layout: $(DRAWN:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 \
+		|| { cat $*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

@@ -50,8 +50,10 @@ xmibias  ibias   nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=3  a
 * Replica of one kedri_mirror branch. Two main units in series act as the
 * main device and a diode-connected cascode unit copies the cascode's Vsg and
 * body effect, so vbc tracks the units' threshold from ss cold to ff hot. The
-* sink of 0.875 I_bm keeps every mirror device 50 mV above Vdsat.
-xmvbcs   vbc     nbias vss    vss  sky130_fd_pr__nfet_01v8     w=8.75 l=2 m=4  ad=2.54  as=2.54  pd=18.08 ps=18.08  $ 1.75 uA, 0.875 I_bm
+* sink of 0.725 I_bm splits the window between the main devices at ss cold
+* and the input cascode at fs hot, which leaves each at least 68 mV above
+* Vdsat over the corners and crossings.
+xmvbcs   vbc     nbias vss    vss  sky130_fd_pr__nfet_01v8     w=7.25 l=2 m=4  ad=2.10  as=2.10  pd=15.08 ps=15.08  $ 1.45 uA, 0.725 I_bm
 xrepm1   stack1  vbc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
 xrepm2   stack2  vbc   stack1 vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
 xrepc    vbc     vbc   stack2 vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1 nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ mirror cascode unit

@@ -89,21 +89,4 @@ xcasc4_5    out4   vbc mid4   vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 a
 xmain_q     mid_q  in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA, one unit sets q = 1/5
 xcasc_q     outq   vbc mid_q  vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ 2 uA, one unit sets q = 1/5
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-cw_in      in      vdd  40f
-cw_vbc     vbc     vdd  25f
-cw_mid_in  mid_in  vdd  4f
-cw_mid1    mid1    vdd  4f
-cw_mid2    mid2    vdd  4f
-cw_mid3    mid3    vdd  4f
-cw_mid4    mid4    vdd  4f
-cw_mid_q   mid_q   vdd  2f
-cw_out1    out1    vdd  5f
-cw_out2    out2    vdd  5f
-cw_out3    out3    vdd  5f
-cw_out4    out4    vdd  5f
-cw_outq    outq    vdd  5f
-
 .ends kedri_mirror

@@ -20,7 +20,7 @@ from kedri.spicedata import DataError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
-RESISTANCE = 45.0e3
+RESISTANCE = 44.56e3
 RESISTANCE_TOLERANCE = 0.005
 TARGET_PPM = 555.0
 SKEW = 0.20
@@ -41,9 +41,9 @@ HIGH_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
 # units of cells/kedri_rcomp.spice and cells/kedri_rseries.spice
 HIGH_WIDTH = 2.85
-HIGH_LENGTH = 28.49
+HIGH_LENGTH = 28.2
 GENERIC_WIDTH = 2.0
-GENERIC_LENGTH = 28.25
+GENERIC_LENGTH = 27.92
 
 # one unit as Magic's generator draws it, guard ring apart
 END_LENGTH = {"generic": 4.30, "high": 4.16}
