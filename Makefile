@@ -64,17 +64,25 @@ signoff: layout
 sizing:
 	$(PYTHON) -m kedri.sizing --target-ppm $(TARGET_PPM)
 
-# Shortest benches at the crossing corners, outside CI. iout_typ is a typical
-# row, so its misses there are expected and listed.
-CROSSINGS := ss_reslow,ff_reshigh,ff_hot_low
+# Shortest benches at the crossing corners, outside CI. The corners are those
+# of crossings/kedri_crossings.toml. iout_typ is a typical row, so its misses
+# there are expected and listed.
+CROSSING_CONFIG := crossings/kedri_crossings.toml
+CROSSING_BENCHES := dc tc line loop startup
 
-crossings:
-	-$(SIGNOFF) sim crossings/kedri_crossings.toml dc tc line loop startup \
-		--corner $(CROSSINGS) --out build/crossings
-	{ echo "Written by make crossings from build/crossings/spec/table.md, on the schematic,"; \
-	  echo "at the corners ss_reslow, ff_reshigh and ff_hot_low of crossings/kedri_crossings.toml."; \
-	  echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
-	  echo; cat build/crossings/spec/table.md; } > crossings/results.md
+crossings: layout
+	@mkdir -p build
+	@corners=$$($(PYTHON) -c 'import sys, tomllib; print(",".join(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' $(CROSSING_CONFIG)) \
+	&& echo "== corners $$corners" \
+	&& { $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corners --out build/crossings \
+	     > build/crossings.log 2>&1; echo "signoff sim exit status $$?" >> build/crossings.log; } \
+	&& netlists=$$(grep -h '^Not a sign-off' build/crossings.log | head -n 1 | sed 's/^Not a sign-off. //; s/; runs in.*//') \
+	&& { echo "Written by make crossings from build/crossings/spec/table.md."; \
+	     echo "Benches: $(CROSSING_BENCHES), at the corners $$corners of $(CROSSING_CONFIG)."; \
+	     echo "Netlists: $$netlists."; \
+	     echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
+	     echo; cat build/crossings/spec/table.md; } > crossings/results.md
+	@tail -n 1 build/crossings.log
 
 clean:
 	rm -rf build

@@ -77,3 +77,29 @@ with 20/1 cascode units set VDD - vbc to 0.92 V at ss, -40 C, 0.1 V short.
 The replica is now two main units in series over a diode-connected 60/1
 cascode unit, fed 0.875 I_bm. The smallest margin over the corners and the
 crossings is 79 mV.
+
+9. Input cascode of the mirror at fs hot
+========================================
+
+At fs, 85 C and 1.62 V with res and cap low, the input cascode (casc_in)
+had only 34 mV above Vdsat against the 50 mV of mirror_margin, while the main
+devices there kept 180 mV. The replica that sets vbc was fed 0.875 I_bm, and
+the Vsd it gave the main devices grew with temperature, because their
+overdrive grows while the window between the main device's Vsg and the two
+saturation voltages shrinks as |Vth| falls. A smaller replica current lowers
+the main devices' Vsd most where their overdrive is largest, which is hot.
+The sink went to 0.725 I_bm (xmvbcs w=7.25). The smallest margin over tt, ss,
+ff and the five crossings is now 68 mV (main devices at ss, res low) and
+73 mV (input cascode at fs hot).
+
+10. Output current 1 % low at typical
+=====================================
+
+The output read 9.90 uA at tt, and the dc bench over 30 mismatch samples
+spread it with a sigma of 0.72 %, so one sample of 120 outputs fell below
+9.7 uA. The correction ratio m is set 5 % low to put the zero TC near 22 C,
+which costs 0.9 % of current. Raising m would move the zero again, so both
+composites were shortened instead. The correction's weight m V(rtop) / vref
+does not depend on R, so the zero stays where it was. The units went from
+l = 28.25 and 28.49 um to 27.92 and 28.2 um (44.56 kOhm), and the output
+reads 10.00 uA at tt.
