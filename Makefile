@@ -10,7 +10,7 @@ TYPICAL  := dc tc line loop startup
 # composite target TC at 27 C, from the bias bench's d ln V(rtop)/dT
 TARGET_PPM ?= 553
 
-.PHONY: all typical check test signoff layout sizing crossings clean
+.PHONY: all typical check test signoff layout pictures sizing crossings clean
 
 all: typical
 
@@ -18,7 +18,7 @@ all: typical
 # Reference at typical
 # -----------------------------------------------------------------------------
 
-typical:
+typical: layout
 	@for bench in $(TYPICAL); do $(SIGNOFF) sim signoff/kedri.toml $$bench --corner tt || exit 1; done
 
 # -----------------------------------------------------------------------------
@@ -39,6 +39,12 @@ build/layout/%.mag: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 \
 		|| { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
+
+# Layout pictures for the documents, KLayout in batch from the GDS
+pictures: layout
+	@for cell in $(DRAWN); do \
+		klayout -b -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -79,7 +85,7 @@ crossings: layout
 	&& netlists=$$(grep -h '^Not a sign-off' build/crossings.log | head -n 1 | sed 's/^Not a sign-off. //; s/; runs in.*//') \
 	&& { echo "Written by make crossings from build/crossings/spec/table.md."; \
 	     echo "Benches: $(CROSSING_BENCHES), at the corners $$corners of $(CROSSING_CONFIG)."; \
-	     echo "Netlists: $$netlists."; \
+	     echo "Netlists: $$netlists. Every other block is simulated from its extracted layout, wiring capacitance only."; \
 	     echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
 	     echo; cat build/crossings/spec/table.md; } > crossings/results.md
 	@tail -n 1 build/crossings.log

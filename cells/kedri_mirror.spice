@@ -7,8 +7,8 @@
 * Input branch
 * -----------------------------------------------------------------------------
 * Every main unit (input, out1 to out4, outq) is matched and placed in one
-* common-centroid array with a dummy ring. Out1 and out4 lie farthest
-* apart, so that pair sets the matching figure.
+* common-centroid array with a dummy ring. The input and each output are
+* centred on the array, and outq stands one column off its centre.
 xmain_in1   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V
 xmain_in2   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V
 xmain_in3   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V

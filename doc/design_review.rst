@@ -107,3 +107,57 @@ specification.
        pair's. The series pair is planted as the fault rcomp_series.
      - rskew bench at tt: 2.93 and 2.77 ppm/C against 22.7 and 17.7 ppm/C,
        ratio 0.157. The fault reads 1.0 and fails the row.
+
+3. Review of the drawing and model plans
+========================================
+
+Four cases were found in the plans to draw the composite and the mirror and
+to build the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The dc bench read the mirror's margins through @m probes, which stop
+       with "no such vector" once the mirror is extracted and renumbered,
+       and that would void every dc run.
+     - serious
+     - The margins are read from twelve shadow devices in the bench, driven
+       by copies of the mirror's net voltages (mid_in, mid1 to mid4, mid_q,
+       in, vbc and the outputs), which survive extraction. At tt on the
+       schematic they gave the same 117.8 to 890.1 mV as the probes.
+     - signoff run signoff/kedri.toml, dc bench at tt, ss and ff on the
+       extracted mirror: mirror_margin at least 72.8 mV (ss). make
+       crossings for the fs crossing.
+   * - D2
+     - A fault on a drawn block that patches only its schematic is not
+       simulated, because the extraction is.
+     - serious
+     - rcomp_series patches cells/kedri_rcomp.spice and
+       layout/kedri_rcomp.tcl together and is built by make layout. The
+       layout fault rcomp_dummy_strap patches the layout script alone.
+     - signoff run signoff/kedri.toml, faults group: rcomp_series fails
+       rcomp_skew_ratio on the extracted composite. signoff run
+       signoff/kedri_rcomp.toml: rcomp_dummy_strap fails LVS.
+   * - D3
+     - A model bench that fits R(T), V(rtop), the mirror and the offset,
+       but not the correction ratio m, leaves every model figure unchanged
+       when the sink is doubled.
+     - moderate
+     - The model bench will also simulate m = I(itc)/I_bm over temperature.
+     - Not covered yet. The model bench is not built, and fault_model stays
+       in signoff/pending.
+   * - D4
+     - make crossings listed its corners in the Makefile and called every
+       figure schematic.
+     - minor
+     - The corner list is read from crossings/kedri_crossings.toml, the
+       layouts are built first, and the header names the netlists that
+       signoff sim reports.
+     - make crossings, crossings/results.md.

@@ -103,3 +103,26 @@ composites were shortened instead. The correction's weight m V(rtop) / vref
 does not depend on R, so the zero stays where it was. The units went from
 l = 28.25 and 28.49 um to 27.92 and 28.2 um (44.56 kOhm), and the output
 reads 10.00 uA at tt.
+
+11. Mirror bench stuck off in mismatch samples
+==============================================
+
+The mirror's own bench first drew its 10 uA input sink and the 1.45 uA vbc
+sink at full value from a dead supply. The initial operating point then put
+the input near -400 kV, and in 12 of 30 mismatch samples the mirror never
+recovered, so its outputs read 94 % low while the nominal run was right.
+Both sinks now ramp with the supply, as the bias block's currents do, and
+every sample settles.
+
+12. Mirror layout DRC
+=====================
+
+The first drawing of kedri_mirror failed DRC in four ways. The cascode rows
+abutted the main array ring to ring, but their units have another pitch, so
+the two rings' contacts overlapped out of step (licon.2). The ring metal of
+the outer dummy columns stopped 0.05 um short of the next row's (met1.2). The
+metal2 tracks ended at the last via (m2.5), and the via1 contacts sat on
+stripes narrower than the contact (via.5a). The cascode rows now stand
+0.45 um clear of the main ring, close enough that the n-wells still merge,
+one metal1 bar joins each outer dummy column, the tracks run 0.4 um past the
+array, and every via1 has a metal1 pad 0.03 um longer than the contact.

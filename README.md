@@ -22,33 +22,53 @@ A two-stage Miller OTA and an NMOS pass device force the 0.45 V reference across
 
 ## Results
 
-The table gives the figures of `signoff run signoff/kedri.toml` on the schematic, with every block as transistors and estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low).
+The table gives the figures of `signoff run signoff/kedri.toml`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only), while kedri_ota, kedri_pass and kedri_bias are simulated from their schematics with estimated wire loads. The Netlist column names what each figure came from. The Verilog-A model is not built yet.
 
 | Row | Limit | Worst | Corner | Netlist |
 | --- | --- | --- | --- | --- |
-| Output current at typical | 9.7 to 10.3 uA | 9.90 uA | tt | schematic |
-| Output current at every corner | 8.0 to 12.5 uA | 8.64 to 11.53 uA | ss, ff | schematic |
-| Output TC, box method, -40 to 85 C | 200 ppm/C max | 33.1 ppm/C | ss | schematic |
-| Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 3.4 ppm/C | tt | schematic |
-| The same for a simple series pair | printed only | 23.6 ppm/C | tt | schematic |
-| Line regulation, 1.62 to 1.98 V | 0.5 % max | 0.22 % | ss | schematic |
-| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.42 % | tt | schematic |
-| OTA loop phase margin | 55 deg min | 75.8 deg | ff | schematic |
-| Output error 20 us after the start of the supply ramp | 1 % max | below 1e-5 % | ss | schematic |
-| Supply current, outputs included | 150 uA max | 66.0 uA | tt | schematic |
+| Output current at typical | 9.7 to 10.3 uA | 10.00 uA | tt | extracted composite and mirror |
+| Output current at every corner | 8.0 to 12.5 uA | 8.72 to 11.65 uA | ss, ff | extracted composite and mirror |
+| Output TC, box method, -40 to 85 C | 200 ppm/C max | 34.8 ppm/C | ss | extracted composite and mirror |
+| Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 3.3 ppm/C | tt | extracted composite and mirror |
+| The same for a simple series pair | printed only | 23.4 ppm/C | tt | extracted mirror, schematic series pair |
+| Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, schematic series pair |
+| Line regulation, 1.62 to 1.98 V | 0.5 % max | 0.26 % | ss | extracted composite and mirror |
+| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.37 % | tt | extracted composite and mirror |
+| OTA loop phase margin | 55 deg min | 75.8 deg | ff | extracted composite and mirror |
+| Output error 20 us after the start of the supply ramp | 1 % max | below 1e-4 % | ss | extracted composite and mirror |
+| Supply current, outputs included | 150 uA max | 66.4 uA | tt | extracted composite and mirror |
+| Mirror margin, every device above Vdsat | 50 mV min | 72.8 mV | ss | extracted mirror |
 | Model against transistors | 0.5 % max | not built | | |
+
+On the schematic alone (`signoff sim signoff/kedri.toml tc line --corner tt,ss,ff --schematic`) the output TC is 30.47, 34.72 and 29.66 ppm/C and the line regulation 0.17, 0.26 and 0.13 % at tt, ss and ff. The extracted blocks move them by less than 0.05 ppm/C and 0.001 %.
+
+The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 10.02 uA, a sigma of 0.68 % and a range of 9.87 to 10.26 uA.
+
+Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own rows on the extracted netlist at tt, ss and ff.
+
+| Block | Row | Limit | Figure | Area |
+| --- | --- | --- | --- | --- |
+| kedri_rcomp | resistance at 27 C, tt | 44.11 to 45.01 kOhm | 44.55 kOhm | 6762 um2 |
+| kedri_rcomp | TC at 27 C | 540 to 566 ppm/C | 552.8 to 553.4 ppm/C | |
+| kedri_mirror | mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | 9522 um2 |
+| kedri_mirror | copy gain error of outputs 1 and 4 | -1 to 1 % | -0.07 to 0.08 % | |
+| kedri_mirror | outq to input ratio | 0.195 to 0.205 | 0.2001 to 0.2003 | |
+
+The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, where every row that applies is met.
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which every run prints. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## Commands
 
-`make` simulates the reference at typical (dc, tc, line, loop and startup benches) and prints each row's figure. `make check` runs the measurement tests and then `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`.
+`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It takes about RUNTIME on 8 cores.
 
-Two design commands are kept beside them. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`.
+`make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`. No GDS or extracted netlist is committed.
+
+Three design commands are kept beside them. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`, and `make pictures` draws the layout pictures in `doc/` with KLayout.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3 with numpy and pytest, and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
 
 ## Layout of the repository
 
@@ -58,6 +78,7 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with n
 | benches/ | ngspice decks, one for each row group, and the shared harness |
 | kedri/ | measurements, the skew runs and the composite sizing, in Python |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | one Magic Tcl script for each drawn block, and the picture script |
 | tests/ | pytest cases, the test inputs in tests/cases and the planted faults in tests/faults |
 | crossings/ | the crossing-corner configuration and its recorded results |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and layout pictures |
