@@ -116,6 +116,21 @@ proc place {name params x y} {
     return [list [expr {($urx - $llx) / 200.0}] [expr {($ury - $lly) / 200.0}]]
 }
 
+# Spread one row's tracks evenly over +-half about y, the first at the bottom.
+proc spread_tracks {nets y half right} {
+    global bus_left track_width
+    set step [expr {[llength $nets] > 1 ? 2.0 * $half / ([llength $nets] - 1) : 0}]
+    set placed {}
+    set index 0
+    foreach net $nets {
+        set track [expr {$y - $half + $index * $step}]
+        track $net $track $bus_left $right $track_width
+        lappend placed $net $track
+        incr index
+    }
+    return $placed
+}
+
 proc group_nets {map} {
     global drain_net
     set nets {}
@@ -167,15 +182,8 @@ for {set row 0} {$row < $main_rows} {incr row} {
         }
         if {$net eq "vdd"} { lappend nets vdd }
     }
-    set span  [expr {2.0 * ($main_stripe_h - 0.35)}]
-    set step  [expr {[llength $nets] > 1 ? $span / ([llength $nets] - 1) : 0}]
     array unset track_y
-    set index 0
-    foreach net $nets {
-        set track_y($net) [expr {$y - $span / 2.0 + $index * $step}]
-        track $net $track_y($net) $bus_left [expr {$main_right + $track_overrun}] $track_width
-        incr index
-    }
+    array set track_y [spread_tracks $nets $y [expr {$main_stripe_h - 0.35}] [expr {$main_right + $track_overrun}]]
     if {[llength $present] > 0} {
         track in [expr {$y + $main_pad_y}] $bus_left [expr {$main_right + $track_overrun}] $gate_width
     }
@@ -245,15 +253,8 @@ foreach entry $casc_rows {
             if {$drain_net($group) eq $net || $out_net($group) eq $net} { lappend nets $net }
         }
     }
-    set span  [expr {2.0 * ($casc_stripe_h - 0.6)}]
-    set step  [expr {$span / ([llength $nets] - 1)}]
     array unset track_y
-    set index 0
-    foreach net $nets {
-        set track_y($net) [expr {$y - $span / 2.0 + $index * $step}]
-        track $net $track_y($net) $bus_left [expr {$right_edge + $track_overrun}] $track_width
-        incr index
-    }
+    array set track_y [spread_tracks $nets $y [expr {$casc_stripe_h - 0.6}] [expr {$right_edge + $track_overrun}]]
     track vbc [expr {$y + $casc_pad_y}] $bus_left [expr {$right_edge + $track_overrun}] $gate_width
 
     # units
