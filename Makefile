@@ -10,7 +10,7 @@ TYPICAL  := dc tc line loop startup
 # composite target TC at 27 C, from the bias bench's d ln V(rtop)/dT
 TARGET_PPM ?= 553
 
-.PHONY: all typical check test signoff layout pictures sizing crossings clean
+.PHONY: all typical check test signoff layout model pictures plots records sizing crossings clean
 
 all: typical
 
@@ -40,24 +40,52 @@ build/layout/%.mag: layout/%.tcl
 		|| { cat $*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $< wrote no $@" >&2; exit 1; }
 
+# -----------------------------------------------------------------------------
+# Behavioural model
+# -----------------------------------------------------------------------------
+
+model: build/model/kedri.osdi
+
+build/model/kedri.osdi: model/kedri.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf $< -o $@
+	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Datasheet pictures and plots
+# -----------------------------------------------------------------------------
+
 # Layout pictures for the documents, KLayout in batch from the GDS
 pictures: layout
 	@for cell in $(DRAWN); do \
 		klayout -b -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
 	done
 
+# Curves for the datasheet from fresh bench runs. The old runs are removed
+# first, so that no sample of an earlier, longer run is plotted.
+PLOT_RUNS := build/plots
+
+plots: layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	rm -rf $(PLOT_RUNS)
+	$(SIGNOFF) sim signoff/kedri.toml tc line startup loop --corner tt,ss,ff --out $(PLOT_RUNS)/corners
+	$(SIGNOFF) sim signoff/kedri.toml skew --corner tt --out $(PLOT_RUNS)/skew
+	$(SIGNOFF) sim signoff/kedri.toml match --corner tt --samples 30 --out $(PLOT_RUNS)/match
+	$(PYTHON) -m kedri.plots --runs $(PLOT_RUNS) --out doc
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-check: test layout signoff
+check: test layout model signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row is pending)"; fi
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -89,6 +117,17 @@ crossings: layout
 	     echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
 	     echo; cat build/crossings/spec/table.md; } > crossings/results.md
 	@tail -n 1 build/crossings.log
+
+# Model records over opposite sheet skew up to 30 %, supply and temperature,
+# outside CI. A few of the points run on the transistors as well.
+RECORD_RUNS := build/records
+
+records: layout model
+	$(PYTHON) -m pip install --quiet matplotlib
+	rm -rf $(RECORD_RUNS)
+	$(SIGNOFF) sim records/kedri_records.toml records --corner tt --out $(RECORD_RUNS)
+	cp $(RECORD_RUNS)/spec/records/tt/records.csv $(RECORD_RUNS)/spec/records/tt/samples.csv records/
+	$(PYTHON) -m kedri.records report --runs records --table records/results.md --plot doc/records.png
 
 clean:
 	rm -rf build

@@ -150,9 +150,11 @@ to build the model.
        but not the correction ratio m, leaves every model figure unchanged
        when the sink is doubled.
      - moderate
-     - The model bench will also simulate m = I(itc)/I_bm over temperature.
-     - Not covered yet. The model bench is not built, and fault_model stays
-       in signoff/pending.
+     - The model bench also simulates the bias block alone and fits
+       m = I(itc)/I_bm over temperature (0.946 at tt, 27 C).
+     - signoff run signoff/kedri.toml, faults group: itc_doubled_model fails
+       the project row model_tc, with the model's box TC at 391 to 403 ppm/C
+       against 30 to 35 ppm/C without the patch.
    * - D4
      - make crossings listed its corners in the Makefile and called every
        figure schematic.

@@ -126,3 +126,14 @@ stripes narrower than the contact (via.5a). The cascode rows now stand
 0.45 um clear of the main ring, close enough that the n-wells still merge,
 one metal1 bar joins each outer dummy column, the tracks run 0.4 um past the
 array, and every via1 has a metal1 pad 0.03 um longer than the contact.
+
+13. Mirror fit of the model bench in the wrong state
+====================================================
+
+The model bench's mirror deck first sank the input with a plain 10 uA
+source. Its DC operating point then found the bias block off, with vbc near
+the supply and the input far below ground, and the temperature sweep read
+0.58 uA per output while the power-up transient gave 10.0 uA. The bench's
+start-up check stopped the run. The sink is now a behavioural source that
+fades out below 0.2 V at the input, so the off state is no longer a
+solution, and every DC sweep agrees with its power-up transient.

@@ -153,3 +153,77 @@ def phase_margin(freq, gain):
     phase = np.unwrap(np.angle(g))
     pc = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return 180.0 + math.degrees(pc), float(fc)
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+
+
+def density_at(freq, density, at):
+    """Noise density at a frequency, interpolated on log-log axes."""
+    f, d = _series(freq, density)
+    if np.any(f <= 0) or np.any(d <= 0):
+        raise MeasureError("frequency or density is not positive")
+    if not f[0] <= at <= f[-1]:
+        raise MeasureError(f"{at} Hz lies outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
+    return float(10 ** np.interp(math.log10(at), np.log10(f), np.log10(d)))
+
+
+def thermal_noise(ohms, temp_c):
+    """sqrt(4kTR) in V/sqrt(Hz)."""
+    if not ohms > 0:
+        raise MeasureError(f"resistance {ohms} is not positive")
+    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * ohms)
+
+
+# -----------------------------------------------------------------------------
+# Minimum supply
+# -----------------------------------------------------------------------------
+
+def min_supply(supply, values, band=0.01):
+    """Lowest supply down to which values stay within band of the top value.
+
+    The sweep is walked down from its highest supply, and the first exit from
+    the band is placed by linear interpolation between the two points around it.
+    """
+    order = np.argsort(np.asarray(supply, dtype=float))
+    s, v = _series(np.asarray(supply, dtype=float)[order], np.asarray(values, dtype=float)[order])
+    s, v = s[::-1], v[::-1]
+    reference = v[0]
+    if reference <= 0:
+        raise MeasureError(f"value at the top supply {reference} is not positive")
+    error = v / reference - 1
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if outside.size == 0:
+        raise MeasureError(f"values stay within {band * 100:g} % down to {s[-1]:g} V, the end of the sweep")
+    k = int(outside[0])
+    bound = math.copysign(band, error[k])
+    share = (bound - error[k - 1]) / (error[k] - error[k - 1])
+    return float(s[k - 1] + share * (s[k] - s[k - 1]))
+
+
+# -----------------------------------------------------------------------------
+# Slope and sensitivity
+# -----------------------------------------------------------------------------
+
+def slope_at(x, y, at, half_width):
+    """dy/dx at a point, from a quadratic least-squares fit within half_width."""
+    x, y = _series(x, y, least=3)
+    if not x[0] <= at <= x[-1]:
+        raise MeasureError(f"{at} lies outside the sweep {x[0]} .. {x[-1]}")
+    near = np.abs(x - at) <= half_width
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"fewer than 3 points within {half_width} of {at}")
+    curve = np.polyfit(x[near] - at, y[near], 2)
+    return float(curve[1])
+
+
+def sensitivity(x, y, at, half_width):
+    """(dy/y) / (dx/x) at a point."""
+    value = value_at(x, y, at)
+    if value == 0 or at == 0:
+        raise MeasureError("sensitivity is undefined at a zero value")
+    return slope_at(x, y, at, half_width) * at / value

@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from kedri import measure
 from kedri.spicedata import DataError, read_table
 
@@ -68,7 +70,8 @@ def startup(folder, at=20e-6, final_from=70e-6):
     _print("idd_ua", float(window.mean()) * 1e6)
 
 
-def loop(folder):
+def check_point(folder):
+    """The operating point must agree with the power-up transient."""
     settled = read_table(folder / "settle.dat", OUTPUTS)
     point = read_table(folder / "op.dat", OUTPUTS)
     for name in OUTPUTS:
@@ -76,6 +79,10 @@ def loop(folder):
         if not final > 0 or abs(static / final - 1) > SETTLE_AGREEMENT:
             raise measure.MeasureError(
                 f"{name}: operating point gives {static:.6g} A, the power-up transient {final:.6g} A")
+
+
+def loop(folder):
+    check_point(folder)
     table = read_table(folder / "loop.dat", ("frequency", "tv_re", "tv_im", "ti_re", "ti_im"))
     tv = table["tv_re"] + 1j * table["tv_im"]
     ti = table["ti_re"] + 1j * table["ti_im"]
@@ -86,7 +93,75 @@ def loop(folder):
     _print("loop_gain_db", 20 * math.log10(abs(gain[0])))
 
 
-BENCHES = {"tc": tc, "line": line, "startup": startup, "loop": loop}
+# -----------------------------------------------------------------------------
+# Datasheet benches
+# -----------------------------------------------------------------------------
+
+THERMAL_AGREEMENT = 0.03
+POLY_CHECKS = (("high", "poly_high.dat", "high_ohm"), ("generic", "poly_generic.dat", "generic_ohm"))
+
+
+def check_poly_noise(folder):
+    """Each poly check resistor must show sqrt(4kTR) over its whole sweep.
+
+    A resistor model without thermal noise would leave the output noise low
+    with no other sign.
+    """
+    point = read_table(folder / "poly.dat", ("temp",) + tuple(column for _, _, column in POLY_CHECKS))
+    temp = float(point["temp"][0])
+    for name, path, column in POLY_CHECKS:
+        ohms = float(point[column][0])
+        expected = measure.thermal_noise(ohms, temp)
+        table = read_table(folder / path, ("frequency", f"{name}_noise"))
+        density = table[f"{name}_noise"]
+        error = np.abs(density / expected - 1)
+        if error.max() > THERMAL_AGREEMENT:
+            raise measure.MeasureError(
+                f"res_{name}_po of {ohms:.6g} Ohm at {temp:g} C gives {density.min():.4g} to "
+                f"{density.max():.4g} V/sqrt(Hz), sqrt(4kTR) is {expected:.4g}")
+
+
+def noise(folder):
+    check_point(folder)
+    check_poly_noise(folder)
+    table = read_table(folder / "noise.dat", ("frequency", "onoise_spectrum"))
+    freq, density = table["frequency"], table["onoise_spectrum"]
+    _print("noise_10hz_pa", measure.density_at(freq, density, 10.0) * 1e12)
+    _print("noise_1khz_pa", measure.density_at(freq, density, 1e3) * 1e12)
+
+
+def _ascending(table, key):
+    order = np.argsort(table[key])
+    return {name: values[order] for name, values in table.items()}
+
+
+def minsupply(folder):
+    table = _ascending(read_table(folder / "minsupply.dat", ("v-sweep",) + OUTPUTS), "v-sweep")
+    supply = table["v-sweep"]
+    top = float(read_table(folder / "settle.dat", ("vdd",))["vdd"][0])
+    if abs(supply[-1] - top) > 1e-6:
+        raise measure.MeasureError(f"sweep starts at {supply[-1]} V, not at the corner's supply {top} V")
+    check_settled(folder, supply, table, "vdd")
+    _print("vdd_min_v", max(measure.min_supply(supply, table[name]) for name in OUTPUTS))
+
+
+# two 5 mV steps each side of vref, with room for the sweep's rounding
+VREF_WINDOW = 0.0101
+
+
+def vref(folder):
+    table = read_table(folder / "vref.dat", ("v-sweep",) + OUTPUTS)
+    sweep = table["v-sweep"]
+    if sweep[0] > 0.40 + 1e-6 or sweep[-1] < 0.50 - 1e-6:
+        raise measure.MeasureError(f"vref covers {sweep[0]} to {sweep[-1]} V, not 0.40 to 0.50 V")
+    check_settled(folder, sweep, table, "vref")
+    at = float(read_table(folder / "settle.dat", ("vref",))["vref"][0])
+    _print("diout_dvref_ua_per_v", measure.slope_at(sweep, table["iout1"], at, VREF_WINDOW) * 1e6)
+    _print("vref_sensitivity", measure.sensitivity(sweep, table["iout1"], at, VREF_WINDOW))
+
+
+BENCHES = {"tc": tc, "line": line, "startup": startup, "loop": loop,
+           "noise": noise, "minsupply": minsupply, "vref": vref}
 
 
 def main(argv=None):

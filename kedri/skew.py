@@ -3,14 +3,13 @@
 # =============================================================================
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from kedri import measure
+from kedri import command, measure
 from kedri.post import check_settled
 from kedri.spicedata import DataError, read_table
 
@@ -52,8 +51,11 @@ def scale_sheets(text, factors):
     return out
 
 
-def skewed_header(header_text, folder, direction):
-    """Header text with the resistor parameter file replaced by a skewed copy."""
+def skewed_header(header_text, folder, direction, factors=None):
+    """Header text with the resistor parameter file replaced by a skewed copy.
+
+    The sheets take the factors of the named direction unless factors are given.
+    """
     pattern = re.compile(r"^\.include\s+(\S*parameters_res_\w+\.spice)\s*$", re.M)
     found = pattern.findall(header_text)
     if len(found) != 1:
@@ -62,7 +64,7 @@ def skewed_header(header_text, folder, direction):
     if not source.is_file():
         raise SkewError(f"{source}: no such file")
     copy = Path(folder) / f"{source.stem}_{direction}.spice"
-    copy.write_text(scale_sheets(source.read_text(), DIRECTIONS[direction]))
+    copy.write_text(scale_sheets(source.read_text(), factors or DIRECTIONS[direction]))
     return pattern.sub(lambda m: f".include {copy}", header_text)
 
 
@@ -181,22 +183,12 @@ def main(argv=None):
     parser.add_argument("what", choices=("circuit", "resistor"))
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as missing:
-        print(f"skew: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        if not header.is_file() or not netlist.is_file():
-            raise SkewError(f"missing {header if not header.is_file() else netlist}")
-        folder.mkdir(parents=True, exist_ok=True)
-        {"circuit": circuit, "resistor": resistor}[args.what](folder, header.read_text(), netlist)
-    except (SkewError, DataError, measure.MeasureError) as error:
+        folder, header_text, netlist = command.bench_inputs()
+        {"circuit": circuit, "resistor": resistor}[args.what](folder, header_text, netlist)
+    except (command.InputError, SkewError, DataError, measure.MeasureError) as error:
         print(f"skew {args.what}: {error}", file=sys.stderr)
         return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

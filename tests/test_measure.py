@@ -172,3 +172,104 @@ def test_middlebrook_returns_the_loop_gain():
 
     # gain 1000 through 1 kOhm into 10 kOhm: T = 1000 * 10/11, T_v = 1000.1, T_i = 10010
     assert measure.middlebrook(1000.1, 10010.0).real == pytest.approx(1000 * 10 / 11, rel=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Noise density
+# -----------------------------------------------------------------------------
+
+NOISE_FREQ = np.logspace(0, 6, 40)
+
+
+def test_density_between_sweep_points_follows_a_power_law():
+    density = 50e-12 / np.sqrt(NOISE_FREQ / 10)
+    assert not np.any(np.isclose(NOISE_FREQ, 10)) and not np.any(np.isclose(NOISE_FREQ, 1e3))
+    assert measure.density_at(NOISE_FREQ, density, 10) == pytest.approx(50e-12, rel=1e-9)
+    assert measure.density_at(NOISE_FREQ, density, 1e3) == pytest.approx(5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("density, at", [
+    (np.full(NOISE_FREQ.size, 1e-12), 2e6),
+    (np.full(NOISE_FREQ.size, 1e-12), 0.5),
+    (np.where(NOISE_FREQ > 100, 0.0, 1e-12), 10),
+    (np.where(NOISE_FREQ > 100, np.nan, 1e-12), 10),
+])
+def test_bad_density_fails(density, at):
+    with pytest.raises(measure.MeasureError):
+        measure.density_at(NOISE_FREQ, density, at)
+
+
+def test_thermal_noise_of_10_kohm():
+    assert measure.thermal_noise(10e3, 27) == pytest.approx(1.28748e-8, rel=1e-4)
+    assert measure.thermal_noise(40e3, -273.15 + 75.0375) == pytest.approx(1.28748e-8, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.thermal_noise(0.0, 27)
+
+
+# -----------------------------------------------------------------------------
+# Minimum supply
+# -----------------------------------------------------------------------------
+
+SUPPLY = np.round(np.arange(1.8, 0.99999, -0.005), 6)
+
+
+def _dropout(knee, sign=-1.0):
+    """Flat above the knee, then 10 % per 100 mV, so the 1 % exit is 10 mV below it."""
+    return 10e-6 * (1 + sign * np.clip(knee - SUPPLY, 0, None))
+
+
+@pytest.mark.parametrize("sign", [-1.0, 1.0])
+def test_min_supply_of_a_knee(sign):
+    assert measure.min_supply(SUPPLY, _dropout(1.3021, sign)) == pytest.approx(1.2921, abs=1e-9)
+
+
+def test_min_supply_ignores_sweep_order_and_band():
+    values = _dropout(1.4033)
+    assert measure.min_supply(SUPPLY[::-1], values[::-1]) == pytest.approx(1.3933, abs=1e-9)
+    assert measure.min_supply(SUPPLY, values, band=0.02) == pytest.approx(1.3833, abs=1e-9)
+
+
+def test_min_supply_stops_at_the_first_exit_from_the_top():
+    values = _dropout(1.3)
+    values[SUPPLY > 1.6] *= 0.95
+    assert measure.min_supply(SUPPLY, values) > 1.6
+
+
+def test_min_supply_fails_when_the_sweep_never_leaves_the_band():
+    with pytest.raises(measure.MeasureError):
+        measure.min_supply(SUPPLY, np.full_like(SUPPLY, 10e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.min_supply(SUPPLY, -_dropout(1.3))
+
+
+# -----------------------------------------------------------------------------
+# Slope and sensitivity
+# -----------------------------------------------------------------------------
+
+VREF = np.round(np.arange(0.40, 0.50001, 0.005), 6)
+
+
+@pytest.mark.parametrize("slope", [20e-6, -20e-6])
+def test_slope_of_a_line_keeps_its_sign(slope):
+    values = 10e-6 + slope * (VREF - 0.45)
+    assert measure.slope_at(VREF, values, 0.45, 0.0101) == pytest.approx(slope, rel=1e-9)
+
+
+def test_slope_of_a_parabola_is_its_tangent():
+    values = 10e-6 + 20e-6 * (VREF - 0.45) + 3e-3 * (VREF - 0.42) ** 2
+    expected = 20e-6 + 2 * 3e-3 * (0.45 - 0.42)
+    assert measure.slope_at(VREF, values, 0.45, 0.0101) == pytest.approx(expected, rel=1e-9)
+
+
+def test_sensitivity_of_power_laws():
+    assert measure.sensitivity(VREF, 10e-6 * VREF / 0.45, 0.45, 0.0101) == pytest.approx(1.0, rel=1e-9)
+    assert measure.sensitivity(VREF, 10e-6 * (VREF / 0.45) ** 2, 0.45, 0.0101) == pytest.approx(2.0, rel=1e-6)
+    offset = 1.5e-6 + 19e-6 * VREF
+    assert measure.sensitivity(VREF, offset, 0.45, 0.0101) == pytest.approx(19e-6 * 0.45 / 10.05e-6, rel=1e-9)
+
+
+def test_slope_needs_three_points_in_its_window():
+    with pytest.raises(measure.MeasureError):
+        measure.slope_at(VREF, VREF, 0.45, 0.004)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_at(VREF, VREF, 0.55, 0.0101)

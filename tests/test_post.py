@@ -178,3 +178,138 @@ def test_skewed_header_swaps_one_include(tmp_path):
     assert f".include {copy}" in out and copy.is_file()
     with pytest.raises(skew.SkewError):
         skew.skewed_header("* no resistor parameters\n", tmp_path, "generic_up")
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+def _noise_run(folder, poly_scale=1.0, point=10e-6):
+    (folder / "settle.dat").write_text("iout1 iout2 iout3 iout4\n1e-5 1e-5 1e-5 1e-5\n")
+    (folder / "op.dat").write_text(f"iout1 iout2 iout3 iout4\n1e-5 1e-5 1e-5 {point}\n")
+    (folder / "poly.dat").write_text("temp high_ohm generic_ohm\n27 40000 1000\n")
+    freq = np.logspace(2, 4, 21)
+    for name, ohms in (("high", 40e3), ("generic", 1e3)):
+        density = np.full_like(freq, np.sqrt(4 * 1.380649e-23 * 300.15 * ohms)) * poly_scale
+        _write(folder / f"poly_{name}.dat", {"frequency": freq, f"{name}_noise": density})
+    freq = np.logspace(0, 6, 40)
+    _write(folder / "noise.dat", {"frequency": freq, "onoise_spectrum": 8e-12 * np.sqrt(1 + 1e3 / freq)})
+
+
+def test_noise_post_prints_pa_at_10_hz_and_1_khz(tmp_path, capsys):
+    _noise_run(tmp_path)
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["noise_10hz_pa"] == pytest.approx([8 * np.sqrt(101)], rel=0.01)
+    assert figures["noise_1khz_pa"] == pytest.approx([8 * np.sqrt(2)], rel=0.01)
+    assert set(figures) == {"noise_10hz_pa", "noise_1khz_pa"}
+
+
+@pytest.mark.parametrize("poly_scale", [0.0, 0.5, 0.95, 1.05, 2.0])
+def test_noise_post_fails_when_poly_is_not_thermal(tmp_path, poly_scale, capsys):
+    _noise_run(tmp_path, poly_scale=poly_scale)
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "noise_" not in capsys.readouterr().out
+
+
+def test_noise_post_fails_on_a_wrong_operating_point(tmp_path, capsys):
+    _noise_run(tmp_path, point=9.9e-6)
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "noise_" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["noise_garbled.dat", None])
+def test_noise_post_fails_on_bad_input(tmp_path, case, capsys):
+    _noise_run(tmp_path)
+    if case is None:
+        (tmp_path / "noise.dat").unlink()
+    else:
+        shutil.copy(CASES / case, tmp_path / "noise.dat")
+    assert post.main(["noise", "--dir", str(tmp_path)]) == 1
+    assert "noise_" not in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# Minimum supply
+# -----------------------------------------------------------------------------
+
+def _minsupply_run(folder, knees, top=1.8, settled=None):
+    supply = np.round(np.arange(top, 0.99999, -0.005), 6)
+    columns = {"v-sweep": supply}
+    for k, knee in enumerate(knees, start=1):
+        columns[f"iout{k}"] = 10e-6 * (1 - np.clip(knee - supply, 0, None))
+    _write(folder / "minsupply.dat", columns)
+    _settle(folder / "settle.dat", "vdd", top, settled or [10e-6] * 4)
+
+
+@pytest.mark.parametrize("knees", [(1.25, 1.3021, 1.2, 1.1), (1.1, 1.2, 1.25, 1.3021)])
+def test_minsupply_post_takes_the_worst_output(tmp_path, knees, capsys):
+    _minsupply_run(tmp_path, knees)
+    assert post.main(["minsupply", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures == {"vdd_min_v": [pytest.approx(1.2921, abs=1e-5)]}
+
+
+def test_minsupply_post_fails_when_the_sweep_left_the_powered_up_state(tmp_path, capsys):
+    _minsupply_run(tmp_path, (1.3, 1.3, 1.3, 1.3), settled=[10e-6, 10e-6, 10.5e-6, 10e-6])
+    assert post.main(["minsupply", "--dir", str(tmp_path)]) == 1
+    assert "vdd_min_v" not in capsys.readouterr().out
+
+
+def test_minsupply_post_fails_when_the_sweep_misses_the_corner_supply(tmp_path, capsys):
+    _minsupply_run(tmp_path, (1.3, 1.3, 1.3, 1.3))
+    _settle(tmp_path / "settle.dat", "vdd", 1.98, [10e-6] * 4)
+    assert post.main(["minsupply", "--dir", str(tmp_path)]) == 1
+    assert "vdd_min_v" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["minsupply_short_row.dat", "tc_garbled.dat", None])
+def test_minsupply_post_fails_on_bad_input(tmp_path, case, capsys):
+    _minsupply_run(tmp_path, (1.3, 1.3, 1.3, 1.3))
+    if case is None:
+        (tmp_path / "minsupply.dat").unlink()
+    else:
+        shutil.copy(CASES / case, tmp_path / "minsupply.dat")
+    assert post.main(["minsupply", "--dir", str(tmp_path)]) == 1
+    assert "vdd_min_v" not in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# Reference sensitivity
+# -----------------------------------------------------------------------------
+
+def _vref_run(folder, slope, lowest=0.40, settled=None):
+    sweep = np.round(np.arange(lowest, 0.50001, 0.005), 6)
+    current = 10e-6 + slope * (sweep - 0.45)
+    _write(folder / "vref.dat", {"v-sweep": sweep, **{f"iout{k}": current for k in range(1, 5)}})
+    _settle(folder / "settle.dat", "vref", 0.45, settled or [10e-6] * 4)
+
+
+@pytest.mark.parametrize("slope", [19e-6, -19e-6])
+def test_vref_post_prints_slope_and_sensitivity(tmp_path, slope, capsys):
+    _vref_run(tmp_path, slope)
+    assert post.main(["vref", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["diout_dvref_ua_per_v"] == pytest.approx([slope * 1e6], rel=1e-4)
+    assert figures["vref_sensitivity"] == pytest.approx([slope * 0.45 / 10e-6], rel=1e-4)
+
+
+def test_vref_post_reads_iout1(tmp_path, capsys):
+    _vref_run(tmp_path, 19e-6)
+    table = read_table(tmp_path / "vref.dat", ("v-sweep", "iout1", "iout2", "iout3", "iout4"))
+    table["iout2"] = 10e-6 + 38e-6 * (table["v-sweep"] - 0.45)
+    _write(tmp_path / "vref.dat", table)
+    assert post.main(["vref", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys.readouterr().out)["diout_dvref_ua_per_v"] == pytest.approx([19.0], rel=1e-4)
+
+
+@pytest.mark.parametrize("problem", ["narrow", "state", "vref_missing_column.dat", "tc_garbled.dat", "missing"])
+def test_vref_post_fails_on_bad_input(tmp_path, problem, capsys):
+    _vref_run(tmp_path, 19e-6, lowest=0.43 if problem == "narrow" else 0.40,
+              settled=[10e-6, 10e-6, 10e-6, 10.1e-6] if problem == "state" else None)
+    if problem == "missing":
+        (tmp_path / "vref.dat").unlink()
+    elif problem.endswith(".dat"):
+        shutil.copy(CASES / problem, tmp_path / "vref.dat")
+    assert post.main(["vref", "--dir", str(tmp_path)]) == 1
+    assert "vref_sensitivity" not in capsys.readouterr().out

@@ -1,0 +1,43 @@
+KEDRI minimum supply for 1 % output accuracy
+* =============================================================================
+* minsupply.sp          output currents swept down from the supply
+* =============================================================================
+
+.include cells/kedri.spice
+.include benches/harness.spice
+
+vsupply  vsupply 0  dc {vdd}  pwl(0 0 10u {vdd})
+vload    vload 0    dc {vout} pwl(0 0 10u {vout})
+
+* The sweep starts at the corner's supply and is checked against a power-up
+* transient there, because a DC solution of a self-biased circuit can land in
+* another state. Stepping down then keeps each point beside the last.
+btemp    tsense 0  v={temper}
+
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+set wr_singlescale
+set wr_vecnames
+save tsense vsupply vo1#branch vo2#branch vo3#branch vo4#branch
+tran 50n 60u
+linearize
+let last = length(time) - 1
+let first = last - 200
+let settle_temp = mean(v(tsense)[$&first,$&last])
+let settle_vdd = mean(v(vsupply)[$&first,$&last])
+let settle1 = mean(vo1#branch[$&first,$&last])
+let settle2 = mean(vo2#branch[$&first,$&last])
+let settle3 = mean(vo3#branch[$&first,$&last])
+let settle4 = mean(vo4#branch[$&first,$&last])
+echo "temp vdd iout1 iout2 iout3 iout4" > settle.dat
+echo "$&settle_temp $&settle_vdd $&settle1 $&settle2 $&settle3 $&settle4" >> settle.dat
+let top = @vsupply[dc]
+dc vsupply $&top 1.0 -5m
+let iout1 = vo1#branch
+let iout2 = vo2#branch
+let iout3 = vo3#branch
+let iout4 = vo4#branch
+wrdata minsupply.dat iout1 iout2 iout3 iout4
+.endc
+.end

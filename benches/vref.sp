@@ -1,0 +1,41 @@
+KEDRI output current against the reference voltage
+* =============================================================================
+* vref.sp          output currents swept over vref
+* =============================================================================
+
+.include cells/kedri.spice
+.include benches/harness.spice
+
+vsupply  vsupply 0  dc {vdd}  pwl(0 0 10u {vdd})
+vload    vload 0    dc {vout} pwl(0 0 10u {vout})
+
+* The sweep is checked against a power-up transient at the corner's vref,
+* because a DC solution of a self-biased circuit can land in another state.
+btemp    tsense 0  v={temper}
+
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+set wr_singlescale
+set wr_vecnames
+save tsense vref_src vo1#branch vo2#branch vo3#branch vo4#branch
+tran 50n 60u
+linearize
+let last = length(time) - 1
+let first = last - 200
+let settle_temp = mean(v(tsense)[$&first,$&last])
+let settle_vref = mean(v(vref_src)[$&first,$&last])
+let settle1 = mean(vo1#branch[$&first,$&last])
+let settle2 = mean(vo2#branch[$&first,$&last])
+let settle3 = mean(vo3#branch[$&first,$&last])
+let settle4 = mean(vo4#branch[$&first,$&last])
+echo "temp vref iout1 iout2 iout3 iout4" > settle.dat
+echo "$&settle_temp $&settle_vref $&settle1 $&settle2 $&settle3 $&settle4" >> settle.dat
+dc vvref 0.40 0.50 5m
+let iout1 = vo1#branch
+let iout2 = vo2#branch
+let iout3 = vo3#branch
+let iout4 = vo4#branch
+wrdata vref.dat iout1 iout2 iout3 iout4
+.endc
+.end

@@ -1,0 +1,184 @@
+# =============================================================================
+# test_plots.py          reading the bench runs behind the datasheet plots
+# =============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kedri import plots
+from kedri.spicedata import DataError
+
+RUNS = Path(__file__).parent / "cases" / "plots"
+ROOT = Path(__file__).resolve().parent.parent
+ONLY_TT = ("tt",)
+
+
+@pytest.fixture
+def runs(tmp_path):
+    copy = tmp_path / "runs"
+    shutil.copytree(RUNS, copy)
+    return copy
+
+
+def _every_corner(runs):
+    for bench in ("tc", "line", "startup", "loop"):
+        for corner in ("ss", "ff"):
+            shutil.copytree(runs / "corners" / "spec" / bench / "tt",
+                            runs / "corners" / "spec" / bench / corner)
+
+
+def _garble(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+# -----------------------------------------------------------------------------
+# Known values
+# -----------------------------------------------------------------------------
+
+def test_module_leaves_matplotlib_unloaded():
+    code = "import sys, kedri.plots; sys.exit('matplotlib' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", code], cwd=ROOT).returncode == 0
+
+
+def test_temperature_sweep_is_the_mean_of_four_outputs():
+    sweeps, note = plots.temperature_sweeps(RUNS / "corners", ONLY_TT)
+    sweep = sweeps["tt"]
+    assert sweep["temp"] == pytest.approx([-40, -10, 27, 60, 85])
+    assert sweep["iout_ua"] == pytest.approx([9.96, 9.99, 10.00, 9.99, 9.97], abs=1e-9)
+    assert sweep["vdd"] == pytest.approx(1.8)
+    assert note == "extracted composite and mirror"
+
+
+def test_skew_sweeps_are_normalised_to_27_c():
+    sweeps, note = plots.skew_sweeps(RUNS / "skew")
+    temps = np.array([-40, 0, 27, 50, 85])
+    slopes = {("rcomp", "nominal"): 10, ("rcomp", "generic_up"): 12, ("rcomp", "generic_down"): 8,
+              ("series", "nominal"): 10, ("series", "generic_up"): 30, ("series", "generic_down"): -10}
+    assert set(sweeps) == set(slopes)
+    for key, slope in slopes.items():
+        assert sweeps[key]["ppm"] == pytest.approx(slope * (temps - 27), abs=1e-6)
+    assert note == "extracted composite and mirror"
+
+
+def test_normalisation_interpolates_between_points():
+    ppm = plots.normalised_ppm([20, 30], [1.0, 2.0])
+    assert ppm == pytest.approx([1e6 / 1.7 - 1e6, 2e6 / 1.7 - 1e6])
+
+
+def test_line_sweep_is_the_change_from_1v8():
+    sweeps, _ = plots.line_sweeps(RUNS / "corners", ONLY_TT)
+    assert sweeps["tt"]["vdd"] == pytest.approx([1.62, 1.71, 1.80, 1.89, 1.98])
+    assert sweeps["tt"]["change_pct"] == pytest.approx([-0.1, -0.05, 0, 0.04, 0.08], abs=1e-9)
+    assert sweeps["tt"]["temp"] == pytest.approx(27)
+
+
+def test_startup_record_in_us_and_ua():
+    records, _ = plots.startup_records(RUNS / "corners", ONLY_TT)
+    record = records["tt"]
+    assert record["time_us"] == pytest.approx([0, 5, 10, 20, 40])
+    assert [current[2] for current in record["iout_ua"]] == pytest.approx([9.0, 9.1, 9.2, 9.3])
+    assert record["idd_ua"] == pytest.approx([0, 0.4, 60, 66, 66])
+
+
+def test_loop_gain_from_both_injections():
+    gains, _ = plots.loop_gains(RUNS / "corners", ONLY_TT)
+    gain = gains["tt"]
+    assert gain["gain_db"] == pytest.approx([40, 20, -20 * math.log10(2), -20], abs=1e-6)
+    assert gain["phase_deg"] == pytest.approx([0, -45, -90, -135], abs=1e-6)
+    share = 20 / (20 + 20 * math.log10(2))
+    assert gain["margin_deg"] == pytest.approx(180 - 45 - 45 * share, abs=1e-6)
+
+
+def test_mismatch_sigma_of_the_samples():
+    samples, note = plots.mismatch_samples(RUNS / "match")
+    assert sorted(samples["values"]) == pytest.approx([-0.2, 0, 0.1, 0.3])
+    assert samples["mean"] == pytest.approx(0.05)
+    assert samples["sigma"] == pytest.approx(math.sqrt(0.13 / 3))
+    assert note == "extracted composite and mirror"
+
+
+# -----------------------------------------------------------------------------
+# Missing and garbled runs
+# -----------------------------------------------------------------------------
+
+def test_missing_table_fails(runs):
+    (runs / "corners/spec/line/tt/line.dat").unlink()
+    with pytest.raises(DataError, match="line.dat: no such file"):
+        plots.line_sweeps(runs / "corners", ONLY_TT)
+
+
+def test_missing_corner_fails(runs):
+    with pytest.raises(plots.PlotError, match="no such run folder"):
+        plots.temperature_sweeps(runs / "corners", ("tt", "ss"))
+
+
+def test_missing_skew_direction_fails(runs):
+    shutil.rmtree(runs / "skew/spec/skew/tt/series_generic_down")
+    with pytest.raises(plots.PlotError, match="series_generic_down"):
+        plots.skew_sweeps(runs / "skew")
+
+
+def test_garbled_table_fails(runs):
+    _garble(runs / "corners/spec/tc/tt/tc.dat", "9.9900000000e-06", "9.99OO000000e-06")
+    with pytest.raises(DataError, match="not a number"):
+        plots.temperature_sweeps(runs / "corners", ONLY_TT)
+
+
+def test_missing_column_fails(runs):
+    _garble(runs / "corners/spec/startup/tt/startup.dat", "idd", "ivdd")
+    with pytest.raises(DataError, match="column idd is missing"):
+        plots.startup_records(runs / "corners", ONLY_TT)
+
+
+def test_short_temperature_sweep_fails(runs):
+    path = runs / "corners/spec/tc/tt/tc.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(plots.PlotError, match="not -40 to 85 C"):
+        plots.temperature_sweeps(runs / "corners", ONLY_TT)
+
+
+def test_schematic_run_is_not_called_extracted(runs):
+    _garble(runs / "corners/spec/tc/tt/cells.spice", "* kedri_mirror, extracted by Magic\n", "")
+    _, note = plots.temperature_sweeps(runs / "corners", ONLY_TT)
+    assert note == "extracted composite, schematic mirror"
+
+
+def test_missing_cells_listing_fails(runs):
+    (runs / "corners/spec/loop/tt/cells.spice").unlink()
+    with pytest.raises(plots.PlotError, match="cells.spice: no such file"):
+        plots.loop_gains(runs / "corners", ONLY_TT)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("mismatch_pct = 0.1O\n", "not a number"),
+    ("mismatch_pct = nan\n", "not finite"),
+    ("no result\n", "0 lines"),
+    ("mismatch_pct = 0.1\nmismatch_pct = 0.2\n", "2 lines"),
+])
+def test_garbled_mismatch_log_fails(runs, text, message):
+    (runs / "match/spec/match/tt_sample_3/run.log").write_text(text)
+    with pytest.raises(plots.PlotError, match=message):
+        plots.mismatch_samples(runs / "match")
+
+
+def test_missing_sample_fails(runs):
+    shutil.rmtree(runs / "match/spec/match/tt_sample_2")
+    with pytest.raises(plots.PlotError, match="without a gap"):
+        plots.mismatch_samples(runs / "match")
+
+
+def test_command_fails_before_drawing(runs, tmp_path, capsys):
+    _every_corner(runs)
+    (runs / "corners/spec/loop/ff/loop.dat").unlink()
+    out = tmp_path / "doc"
+    assert plots.main(["--runs", str(runs), "--out", str(out)]) == 1
+    assert "loop/ff/loop.dat: no such file" in capsys.readouterr().err
+    assert not out.exists()

@@ -22,7 +22,7 @@ A two-stage Miller OTA and an NMOS pass device force the 0.45 V reference across
 
 ## Results
 
-The table gives the figures of `signoff run signoff/kedri.toml`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only), while kedri_ota, kedri_pass and kedri_bias are simulated from their schematics with estimated wire loads. The Netlist column names what each figure came from. The Verilog-A model is not built yet.
+The table gives the figures of `signoff run signoff/kedri.toml`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only), while kedri_ota, kedri_pass and kedri_bias are simulated from their schematics with estimated wire loads. The Netlist column names what each figure came from. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
 
 | Row | Limit | Worst | Corner | Netlist |
 | --- | --- | --- | --- | --- |
@@ -38,7 +38,8 @@ The table gives the figures of `signoff run signoff/kedri.toml`. The corners are
 | Output error 20 us after the start of the supply ramp | 1 % max | below 1e-4 % | ss | extracted composite and mirror |
 | Supply current, outputs included | 150 uA max | 66.4 uA | tt | extracted composite and mirror |
 | Mirror margin, every device above Vdsat | 50 mV min | 72.8 mV | ss | extracted mirror |
-| Model against transistors | 0.5 % max | not built | | |
+| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.0048 % | ss | Verilog-A model against extracted composite and mirror |
+| Model output TC, box method | 200 ppm/C max | 34.8 ppm/C | ss | Verilog-A model |
 
 On the schematic alone (`signoff sim signoff/kedri.toml tc line --corner tt,ss,ff --schematic`) the output TC is 30.47, 34.72 and 29.66 ppm/C and the line regulation 0.17, 0.26 and 0.13 % at tt, ss and ff. The extracted blocks move them by less than 0.05 ppm/C and 0.001 %.
 
@@ -56,29 +57,31 @@ Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own 
 
 The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, where every row that applies is met.
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which every run prints. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
+Rows that are not met or not built yet would be listed in `signoff/pending`, which every run prints. It is empty, since every row is met. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## Commands
 
 `make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It takes about 2.5 minutes on 8 cores (2 min 14 s in a fresh clone).
 
-`make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`. No GDS or extracted netlist is committed.
+`make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. No GDS, extracted netlist or compiled model is committed.
 
-Three design commands are kept beside them. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`, and `make pictures` draws the layout pictures in `doc/` with KLayout.
+Five design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`. `make pictures` draws the layout pictures in `doc/` with KLayout, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. The last two install matplotlib.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3 with numpy and pytest, and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and OpenVAF, Python 3 with numpy and pytest (and matplotlib for the plots), and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit for each block, and the top level kedri.spice |
-| benches/ | ngspice decks, one for each row group, and the shared harness |
-| kedri/ | measurements, the skew runs and the composite sizing, in Python |
+| benches/ | ngspice decks, one for each row group, the shared harness, and the block decks of the model bench in benches/model |
+| model/ | the Verilog-A model |
+| kedri/ | measurements, the skew runs, the model bench and its fits, the model records, the plots and the composite sizing, in Python |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | one Magic Tcl script for each drawn block, and the picture script |
 | tests/ | pytest cases, the test inputs in tests/cases and the planted faults in tests/faults |
 | crossings/ | the crossing-corner configuration and its recorded results |
-| doc/ | design review, design failures and layout pictures |
+| records/ | the model-records configuration and its recorded results |
+| doc/ | datasheet, design review, design failures, plots and layout pictures |
