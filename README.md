@@ -61,7 +61,7 @@ Rows that are not met or not built yet would be listed in `signoff/pending`, whi
 
 ## Commands
 
-`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It takes about 2.5 minutes on 8 cores (2 min 14 s in a fresh clone).
+`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It takes about 3.5 minutes on 8 cores (3 min 19 s in a fresh clone).
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. No GDS, extracted netlist or compiled model is committed.
 
