@@ -137,3 +137,13 @@ the supply and the input far below ground, and the temperature sweep read
 start-up check stopped the run. The sink is now a behavioural source that
 fades out below 0.2 V at the input, so the off state is no longer a
 solution, and every DC sweep agrees with its power-up transient.
+
+14. Output 3 off the mirror's centre
+====================================
+
+The first placement map of kedri_mirror put Q at the array's centre and the
+one spare slot in the top row. A single spare can only balance the array from
+the centre, so output 3 took four units in the middle row and one below, and
+its centroid sat 1.63 um below the centre. Q and the spare now stand one
+column either side of the centre. The input and all four outputs sum exactly
+to the centre, and Q, which moves every output alike, sits 9.93 um off.

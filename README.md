@@ -45,7 +45,7 @@ On the schematic alone (`signoff sim signoff/kedri.toml tc line --corner tt,ss,f
 
 The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 10.02 uA, a sigma of 0.68 % and a range of 9.87 to 10.26 uA.
 
-Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own rows on the extracted netlist at tt, ss and ff.
+Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own rows on the extracted netlist at tt, ss and ff. The table gives the figures of `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`, all from the extracted block.
 
 | Block | Row | Limit | Figure | Area |
 | --- | --- | --- | --- | --- |
