@@ -2,7 +2,7 @@
 * kedri_bias.spice          beta-multiplier bias with start-up
 * =============================================================================
 
-.subckt kedri_bias vdd vss rtop ibias itc vbc
+.subckt kedri_bias vdd vss rtop ibias nbias vbc
 
 * -----------------------------------------------------------------------------
 * PMOS mirror
@@ -36,12 +36,9 @@ xmsudet  st      nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=4  a
 xmsuinj  p2      st    nbias  vss  sky130_fd_pr__nfet_01v8     w=1    l=1      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ start-up injection
 
 * -----------------------------------------------------------------------------
-* Output sinks
+* OTA bias
 * -----------------------------------------------------------------------------
-* itc sinks m I_bm from node N. m = 0.95 (w=9.5 against 10 in mn1) puts the
-* output's zero TC near 22 C, the middle of -40 to 85 C, which lowers the box
-* TC of the curvature. At m = 1 the zero sat at 35 C.
-xmitc    itc     nbias vss    vss  sky130_fd_pr__nfet_01v8     w=9.5  l=2 m=4  ad=2.755 as=2.755 pd=19.58 ps=19.58  $ 1.9 uA, m = 0.95
+* nbias is a port, and kedri_mdac mirrors its correction sink from it.
 xmibias  ibias   nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=3  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 1.5 uA, 0.75 I_bm for the OTA
 
 * -----------------------------------------------------------------------------
@@ -69,7 +66,6 @@ cw_su1    su1     vss  1f
 cw_su2    su2     vss  1f
 cw_st     st      vss  2f
 cw_rtop   rtop    vss  5f
-cw_itc    itc     vss  5f
 cw_ibias  ibias   vss  5f
 cw_vbc    vbc     vss  10f
 cw_stack1 stack1  vss  2f
