@@ -1,12 +1,12 @@
 KEDRI output mirror, ratios of one sample
 * =============================================================================
-* mirror.sp          output-to-output mismatch, copy gain and q ratio
+* mirror.sp          output-to-output mismatch and copy gain
 * =============================================================================
 * The mirror alone, fed as the bias block feeds it: a 10 uA sink from the
 * input, and vbc from a replica of two main units under a diode-connected
-* cascode carrying 1.45 uA. Outputs sit at 0.9 V, outq at 0.45 V. The
-* sinks ramp with the supply, as the bias block's do; a full sink from a dead
-* supply drives the input far below ground and the mirror may not recover.
+* cascode carrying 1.45 uA. Outputs sit at 0.9 V. The sinks ramp with the
+* supply, as the bias block's do; a full sink from a dead supply drives the
+* input far below ground and the mirror may not recover.
 
 .include cells/kedri_mirror.spice
 
@@ -21,12 +21,11 @@ vo1      out1 0    dc 0.9
 vo2      out2 0    dc 0.9
 vo3      out3 0    dc 0.9
 vo4      out4 0    dc 0.9
-voq      outq 0    dc 0.45
 
-xdut     vdd in vbc out1 out2 out3 out4 outq  kedri_mirror
+xdut     vdd in vbc out1 out2 out3 out4  kedri_mirror
 
 .control
-save vo1#branch vo4#branch voq#branch
+save vo1#branch vo4#branch
 tran 50n 60u
 
 * settled currents, the mean of the last 10 us; a source's branch current
@@ -36,12 +35,9 @@ let last = length(time) - 1
 let first = last - 200
 let current1 = mean(vo1#branch[$&first,$&last])
 let current4 = mean(vo4#branch[$&first,$&last])
-let currentq = mean(voq#branch[$&first,$&last])
 let mismatch_pct = 200*(current1-current4)/(current1+current4)
 let gain_pct = 100*((current1+current4)/2/10e-6 - 1)
-let q_ratio = currentq/10e-6
 echo "mismatch_pct = $&mismatch_pct"
 echo "gain_pct = $&gain_pct"
-echo "q_ratio = $&q_ratio"
 .endc
 .end

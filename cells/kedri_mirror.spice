@@ -1,21 +1,22 @@
 * =============================================================================
 * kedri_mirror.spice        Wide-swing cascoded PMOS output mirror
 * =============================================================================
-.subckt kedri_mirror vdd in vbc out1 out2 out3 out4 outq
+.subckt kedri_mirror vdd in vbc out1 out2 out3 out4
 
 * -----------------------------------------------------------------------------
 * Input branch
 * -----------------------------------------------------------------------------
-* Every main unit (input, out1 to out4, outq) is matched and placed in one
-* common-centroid array with a dummy ring. The input and each output are
-* centred on the array, and outq stands one column off its centre.
+* Every main unit (input, out1 to out4) is matched and placed in one
+* common-centroid array with a dummy ring, and the input and each output are
+* centred on the array. The dummies are drawn but not listed here, because
+* LVS drops them as shorted devices.
 xmain_in1   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V
 xmain_in2   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V
 xmain_in3   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V
 xmain_in4   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V
 xmain_in5   mid_in in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA of 10 uA, 55 um2 unit for matching at Vov 0.28 V
 
-* Node in is the shared gate line of 26 main units, about 8 pF, and its
+* Node in is the shared gate line of 25 main units, about 8 pF, and its
 * pole lies inside the OTA loop. Shield it and keep it clear of the outputs.
 xcasc_in1   in     vbc mid_in vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ 2 uA, wide and short so Vov stays below 0.12 V
 xcasc_in2   in     vbc mid_in vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ 2 uA, wide and short so Vov stays below 0.12 V
@@ -82,11 +83,5 @@ xcasc4_2    out4   vbc mid4   vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 a
 xcasc4_3    out4   vbc mid4   vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ 2 uA, matched to xcasc_in for equal main Vsd
 xcasc4_4    out4   vbc mid4   vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ 2 uA, matched to xcasc_in for equal main Vsd
 xcasc4_5    out4   vbc mid4   vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ 2 uA, matched to xcasc_in for equal main Vsd
-
-* -----------------------------------------------------------------------------
-* Output q
-* -----------------------------------------------------------------------------
-xmain_q     mid_q  in  vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=8.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2 uA, one unit sets q = 1/5
-xcasc_q     outq   vbc mid_q  vdd sky130_fd_pr__pfet_01v8_lvt w=60  l=1   nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ 2 uA, one unit sets q = 1/5
 
 .ends kedri_mirror

@@ -25,31 +25,29 @@ set casc_pad_x      2.415
 # -----------------------------------------------------------------------------
 # Placement maps
 # -----------------------------------------------------------------------------
-# Main array, top row first. Groups I, 1 to 4 and Q, D for a dummy. 26 units
-# fill 27 slots, and a lone spare can only balance the array from its centre,
-# which Q would need too. So Q and the spare stand one column either side of
-# the centre: the input and the four outputs each sum exactly to the centre,
-# and Q, which moves every output alike by a sixth of its own error, sits one
-# column off. Units of one group rarely touch, and every group has about the
+# Main array, top row first. Groups I and 1 to 4, D for a dummy. 25 units
+# fill 27 inner slots, and the two free slots are dummies one column either
+# side of the centre, so the input and the four outputs each sum exactly to
+# the centre. Units of one group rarely touch, and every group has about the
 # same spread about the centre.
 
 set main_map {
     {D D D D D D D D D D D}
     {D 1 4 3 I 2 1 I 4 2 D}
-    {D 2 3 1 Q 4 D 3 3 I D}
+    {D 2 3 1 D 4 D 3 3 I D}
     {D I 4 2 I 3 1 2 4 1 D}
     {D D D D D D D D D D D}
 }
 
-set casc_top    {D I I I I I Q 1 1 1 1 1 D}
+set casc_top    {D I I I I I D 1 1 1 1 1 D}
 set casc_bottom {D 2 2 2 2 2 3 3 3 3 3 4 4 4 4 4 D}
 
-array set drain_net {I mid_in 1 mid1 2 mid2 3 mid3 4 mid4 Q mid_q}
-array set out_net   {I in     1 out1 2 out2 3 out3 4 out4 Q outq}
+array set drain_net {I mid_in 1 mid1 2 mid2 3 mid3 4 mid4}
+array set out_net   {I in     1 out1 2 out2 3 out3 4 out4}
 
 # track order, bottom up; vdd sits between the gate line in and the outputs
-set main_tracks {vdd mid_in mid1 mid2 mid_q mid3 mid4}
-set casc_tracks {in mid_in vdd mid_q mid1 mid2 mid3 mid4 outq out1 out2 out3 out4}
+set main_tracks {vdd mid_in mid1 mid2 mid3 mid4}
+set casc_tracks {in mid_in vdd mid1 mid2 mid3 mid4 out1 out2 out3 out4}
 
 # -----------------------------------------------------------------------------
 # Metal
@@ -64,9 +62,9 @@ set strap_pitch   1.60
 set strap_gap     2.00
 set track_overrun 0.40
 set row_gap       0.45
-set straps        {vdd in vbc mid_in mid1 mid2 mid3 mid4 mid_q}
-set ports         {vdd in vbc out1 out2 out3 out4 outq}
-set inner_labels  {mid_in mid1 mid2 mid3 mid4 mid_q}
+set straps        {vdd in vbc mid_in mid1 mid2 mid3 mid4}
+set ports         {vdd in vbc out1 out2 out3 out4}
+set inner_labels  {mid_in mid1 mid2 mid3 mid4}
 
 # =============================================================================
 # Procedures
@@ -337,7 +335,7 @@ foreach net $inner_labels { mark $net }
 
 set centre_x [expr {($main_columns - 1) * $main_pitch_x / 2.0}]
 set centre_y [expr {($main_rows - 1) * $main_pitch_y / 2.0}]
-foreach group {I 1 2 3 4 Q} {
+foreach group {I 1 2 3 4} {
     set sum_x 0.0
     set sum_y 0.0
     foreach point $centres($group) {
