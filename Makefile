@@ -10,7 +10,7 @@ TYPICAL  := dc tc line loop startup
 # composite target TC at 27 C, from the bias bench's d ln V(rtop)/dT
 TARGET_PPM ?= 553
 
-.PHONY: all typical check test signoff layout model pictures plots records sizing crossings clean
+.PHONY: all typical check test signoff layout model cards pictures plots records loop-codes sizing crossings clean
 
 all: typical
 
@@ -52,6 +52,18 @@ build/model/kedri.osdi: model/kedri.va
 	openvaf $< -o $@
 	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
 
+# Fitted cards of tt, ss and ff for the datasheet's users, from fresh runs of
+# the model bench. Each card names the run that wrote it.
+CARD_RUNS := build/cards
+
+cards: layout model
+	rm -rf $(CARD_RUNS)
+	$(SIGNOFF) sim signoff/kedri.toml model --corner tt,ss,ff --out $(CARD_RUNS)
+	@for corner in tt ss ff; do \
+		$(PYTHON) -m kedri.model card --run $(CARD_RUNS)/spec/model/$$corner --corner $$corner \
+			--out model/kedri_$$corner.model || exit 1; \
+	done
+
 # -----------------------------------------------------------------------------
 # Datasheet pictures and plots
 # -----------------------------------------------------------------------------
@@ -72,6 +84,7 @@ plots: layout
 	$(SIGNOFF) sim signoff/kedri.toml tc line startup loop --corner tt,ss,ff --out $(PLOT_RUNS)/corners
 	$(SIGNOFF) sim signoff/kedri.toml skew --corner tt --out $(PLOT_RUNS)/skew
 	$(SIGNOFF) sim signoff/kedri.toml match --corner tt --samples 30 --out $(PLOT_RUNS)/match
+	$(SIGNOFF) sim signoff/kedri.toml tcode --corner tt,ss,ff --out $(PLOT_RUNS)/codes
 	$(PYTHON) -m kedri.plots --runs $(PLOT_RUNS) --out doc
 
 # -----------------------------------------------------------------------------
@@ -128,6 +141,10 @@ records: layout model
 	$(SIGNOFF) sim records/kedri_records.toml records --corner tt --out $(RECORD_RUNS)
 	cp $(RECORD_RUNS)/spec/records/tt/records.csv $(RECORD_RUNS)/spec/records/tt/samples.csv records/
 	$(PYTHON) -m kedri.records report --runs records --table records/results.md --plot doc/records.png
+
+# Loop at the end codes, once at each corner, for the datasheet
+loop-codes: layout
+	$(SIGNOFF) sim signoff/kedri.toml loop --corner tt,ss,ff --at tcode=-8,7 --out build/loop-codes
 
 clean:
 	rm -rf build

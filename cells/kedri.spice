@@ -3,7 +3,7 @@
 * =============================================================================
 * Wiring only. Every device and wire load sits in a leaf block.
 
-.subckt kedri vdd vss vref iout1 iout2 iout3 iout4
+.subckt kedri vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3
 
 * -----------------------------------------------------------------------------
 * Reference loop
@@ -15,12 +15,14 @@ xrref   n_top vss vss                                       kedri_rcomp
 * -----------------------------------------------------------------------------
 * PTAT correction
 * -----------------------------------------------------------------------------
-xbias   vdd vss rtop ibias n_top vbc                        kedri_bias
+xbias   vdd vss rtop ibias nbias vbc                        kedri_bias
 xrbm    rtop vss vss                                        kedri_rcomp
+xmdac   vdd vss nbias n_top tc0 tc1 tc2 tc3                 kedri_mdac
 
 * -----------------------------------------------------------------------------
-* Output mirror
+* Output mirror and q feedback
 * -----------------------------------------------------------------------------
-xmirror vdd mirror_in vbc iout1 iout2 iout3 iout4 n_top     kedri_mirror
+xmirror vdd mirror_in vbc iout1 iout2 iout3 iout4           kedri_mirror
+xqdac   vdd vss mirror_in vbc n_top tc0 tc1 tc2 tc3         kedri_qdac
 
 .ends kedri

@@ -112,6 +112,97 @@ def settling_error_pct(times, values, at, final_from):
     return abs(value_at(t, v, at) - final) / final * 100
 
 
+def step_errors_pct(times, values, steps, after, window):
+    """|value(step + after) - final| / final in % for each step of a record.
+
+    final is the mean over the window that ends at the next step, or at the
+    end of the record for the last one. steps must rise and leave room for
+    after and for the window.
+    """
+    t, v = _series(times, values)
+    steps = [float(step) for step in steps]
+    if not steps or any(b <= a for a, b in zip(steps, steps[1:])):
+        raise MeasureError("steps are missing or do not rise")
+    ends = steps[1:] + [float(t[-1])]
+    errors = []
+    for step, end in zip(steps, ends):
+        if not (t[0] <= step and step + after <= end - window):
+            raise MeasureError(f"step at {step:g} s leaves no room for {after:g} s and a {window:g} s window")
+        held = v[(t >= end - window) & (t <= end)]
+        if held.size < 2:
+            raise MeasureError(f"fewer than 2 points in the window before {end:g} s")
+        final = float(np.mean(held))
+        if final <= 0:
+            raise MeasureError(f"final value {final} is not positive")
+        errors.append(abs(value_at(t, v, step + after) / final - 1) * 100)
+    return errors
+
+
+def peak_ratio(times, values, final_from):
+    """Largest value of a record over its final value, the mean after final_from."""
+    t, v = _series(times, values)
+    if not t[0] <= final_from < t[-1]:
+        raise MeasureError(f"final window from {final_from} lies outside the record")
+    final = float(np.mean(v[t >= final_from]))
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    return float(np.max(v)) / final
+
+
+def settling_time(times, values, final_from, band=0.01):
+    """Time from which a record stays within band of its final value."""
+    t, v = _series(times, values)
+    if not t[0] <= final_from < t[-1]:
+        raise MeasureError(f"final window from {final_from} lies outside the record")
+    final = float(np.mean(v[t >= final_from]))
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    outside = np.nonzero(np.abs(v / final - 1) > band)[0]
+    if outside.size == 0:
+        return float(t[0])
+    k = int(outside[-1])
+    if k + 1 >= t.size:
+        raise MeasureError("the record ends outside the band")
+    return float(t[k + 1])
+
+
+# -----------------------------------------------------------------------------
+# TC code
+# -----------------------------------------------------------------------------
+
+CODES = tuple(range(-8, 8))
+
+
+def _by_code(values):
+    if set(values) != set(CODES):
+        missing = sorted(set(CODES) - set(values))
+        extra = sorted(set(values) - set(CODES))
+        raise MeasureError(f"codes missing {missing}, unknown {extra}")
+    ordered = [float(values[code]) for code in CODES]
+    if not all(math.isfinite(value) for value in ordered):
+        raise MeasureError("a code's value is NaN or infinity")
+    return ordered
+
+
+def code_steps(slopes):
+    """Slope change from each code to the next, -8 to +7, signed.
+
+    slopes maps each of the 16 codes to its TC slope. A step against the
+    code's direction comes out negative.
+    """
+    ordered = _by_code(slopes)
+    return [b - a for a, b in zip(ordered, ordered[1:])]
+
+
+def code_spread_pct(currents):
+    """Largest |I(code) / I(code 0) - 1| over the 16 codes, in %."""
+    ordered = dict(zip(CODES, _by_code(currents)))
+    reference = ordered[0]
+    if not reference > 0:
+        raise MeasureError(f"current at code 0 is {reference}, not positive")
+    return max(abs(value / reference - 1) for value in ordered.values()) * 100
+
+
 # -----------------------------------------------------------------------------
 # Loop gain
 # -----------------------------------------------------------------------------

@@ -6,6 +6,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -106,13 +107,18 @@ def _run(run, deck_text, osdi=None):
         raise ModelError(f"{run / 'run.sp'}: ngspice failed, see {run / 'run.log'}")
 
 
-def check_start(run, sweep, values, key, column):
-    """A DC sweep of a self-biased block must agree with its power-up transient."""
+def check_start(run, sweep, values, key, column, relative=False):
+    """A DC sweep of a self-biased block must agree with its power-up transient.
+
+    A voltage is compared to within SETTLE_AGREEMENT of itself or of 1 mV,
+    a current (relative) to within SETTLE_AGREEMENT of itself.
+    """
     settled = read_table(run / "settle.dat", (key, column))
     at = float(settled[key][0])
     swept = measure.value_at(sweep, values, at)
     final = float(settled[column][0])
-    if abs(swept - final) > SETTLE_AGREEMENT * max(abs(final), 1e-3):
+    scale = abs(final) if relative else max(abs(final), 1e-3)
+    if not scale > 0 or abs(swept - final) > SETTLE_AGREEMENT * scale:
         raise ModelError(f"{run.name}: DC sweep gives {column} = {swept:.6g} at {key} = {at:g}, "
                          f"the power-up transient {final:.6g}")
 
@@ -154,24 +160,59 @@ def fit_resistors(folder, header_text, netlist, cell_text):
     return counts, units, scale, error, temps
 
 
+# the five DAC copies of the block decks: the base at code -8 and the codes
+# that add one bit each
+DAC_COLUMNS = ("base", "code0", "code1", "code2", "code3")
+BITS = ("bit0", "bit1", "bit2", "bit3")
+
+
+def dac_weights(temps, prefix, columns):
+    """Base and bit weights of a DAC over temperature, each as (v0, tc1, tc2).
+
+    columns maps each DAC copy to its ratio over temperature. A bit's weight
+    is its copy's ratio less the base.
+    """
+    base = np.asarray(columns["base"], dtype=float)
+    weights = {}
+    parts = [("base", base)] + [(bit, np.asarray(columns[f"code{n}"], dtype=float) - base)
+                                for n, bit in enumerate(BITS)]
+    for name, values in parts:
+        value, tc1, tc2 = fit.relative_quadratic(temps, values)
+        if not value > 0:
+            raise ModelError(f"{prefix} {name} weighs {value:.4g}, not a positive weight")
+        weights[f"{prefix}_{name}"] = value
+        weights[f"{prefix}_{name}_tc1"] = tc1
+        weights[f"{prefix}_{name}_tc2"] = tc2
+    return weights
+
+
+def dac_value(params, prefix, code):
+    """m or q at a code and at the nominal temperature, from the fitted weights."""
+    if code not in measure.CODES:
+        raise ModelError(f"code {code} is outside -8 to +7")
+    offset = code + 8
+    return params[f"{prefix}_base"] + sum(params[f"{prefix}_{bit}"] for n, bit in enumerate(BITS)
+                                          if offset >> n & 1)
+
+
 def fit_bias(folder, header_file, netlist, corner):
     run = run_block(folder, "bias", header_file, netlist)
-    table = read_table(run / "bias.dat", ("temp-sweep", "vrtop", "ibm", "itc", "idd"))
+    columns = ("temp-sweep", "vrtop", "ibm", "idd") + tuple(f"m_{name}" for name in DAC_COLUMNS)
+    table = read_table(run / "bias.dat", columns)
     temps = table["temp-sweep"]
     check_start(run, temps, table["vrtop"], "temp", "vrtop")
     supply = read_table(run / "bias_supply.dat", ("v-sweep", "vrtop"))
     _check_supply_top(run, supply["v-sweep"], supply["vrtop"], corner, table, temps)
 
     vrtop0, vrtop_tc1, vrtop_tc2 = fit.relative_quadratic(temps, table["vrtop"])
-    ratio = table["itc"] / table["ibm"]
-    m0, m_tc1, m_tc2 = fit.relative_quadratic(temps, ratio)
     _, vrtop_slope = fit.relative_line(supply["v-sweep"], supply["vrtop"], corner["vdd"])
     vrtop_at_corner = measure.value_at(supply["v-sweep"], supply["vrtop"], corner["vdd"])
-    return {
+    params = {
         "vrtop0": vrtop0, "vrtop_tc1": vrtop_tc1, "vrtop_tc2": vrtop_tc2,
         "vrtop_psr": vrtop_slope * vrtop_at_corner,
-        "m0": m0, "m_tc1": m_tc1, "m_tc2": m_tc2,
-    }, table
+    }
+    params.update(dac_weights(temps, "m", {name: table[f"m_{name}"] for name in DAC_COLUMNS}))
+    return params, table
 
 
 def _check_supply_top(run, supply, values, corner, table, temps):
@@ -200,24 +241,30 @@ def fit_loop(folder, header_file, netlist, corner, bias_table):
 
 def fit_mirror(folder, header_file, netlist, corner, reference):
     run = run_block(folder, "mirror", header_file, netlist, {"i_ref": reference})
-    table = read_table(run / "mirror.dat", ("temp-sweep", "copy", "q"))
+    table = read_table(run / "mirror.dat", ("temp-sweep", "copy"))
     temps = table["temp-sweep"]
-    check_start(run, temps, table["copy"], "temp", "copy")
+    check_start(run, temps, table["copy"], "temp", "copy", relative=True)
     copy0, copy_tc1, copy_tc2 = fit.relative_quadratic(temps, table["copy"] / reference)
-    q0, q_tc1, q_tc2 = fit.relative_quadratic(temps, table["q"] / reference)
 
     vsd_nom = corner["vdd"] - corner["vout"]
-    vsdq_nom = corner["vdd"] - corner["vref"]
     load = read_table(run / "mirror_load.dat", ("v-sweep", "copy"))
     vsd, current = corner["vdd"] - load["v-sweep"][::-1], load["copy"][::-1]
-    v_knee = fit.knee(vsd, current, vsd_nom)
-    g_copy = _local_slope(vsd, current, vsd_nom)
-    outq = read_table(run / "mirror_q.dat", ("v-sweep", "q"))
-    g_q = _local_slope(corner["vdd"] - outq["v-sweep"][::-1], outq["q"][::-1], vsdq_nom)
-    return {"copy0": copy0, "copy_tc1": copy_tc1, "copy_tc2": copy_tc2,
-            "q0": q0, "q_tc1": q_tc1, "q_tc2": q_tc2,
-            "vsd_nom": vsd_nom, "vsdq_nom": vsdq_nom,
-            "g_copy": g_copy, "g_q": g_q, "v_knee": v_knee}
+    return {"copy0": copy0, "copy_tc1": copy_tc1, "copy_tc2": copy_tc2, "vsd_nom": vsd_nom,
+            "g_copy": _local_slope(vsd, current, vsd_nom), "v_knee": fit.knee(vsd, current, vsd_nom)}
+
+
+def fit_qdac(folder, header_file, netlist, corner, reference):
+    run = run_block(folder, "qdac", header_file, netlist, {"i_ref": reference})
+    table = read_table(run / "qdac.dat", ("temp-sweep",) + tuple(f"q_{name}" for name in DAC_COLUMNS))
+    temps = table["temp-sweep"]
+    check_start(run, temps, table["q_code3"], "temp", "q_code3", relative=True)
+    params = dac_weights(temps, "q", {name: table[f"q_{name}"] / reference for name in DAC_COLUMNS})
+
+    vsdq_nom = corner["vdd"] - corner["vref"]
+    out = read_table(run / "qdac_out.dat", ("v-sweep", "q"))
+    params["g_q"] = _local_slope(corner["vdd"] - out["v-sweep"][::-1], out["q"][::-1], vsdq_nom)
+    params["vsdq_nom"] = vsdq_nom
+    return params
 
 
 def _local_slope(vsd, current, at):
@@ -229,31 +276,80 @@ def _local_slope(vsd, current, at):
     return slope
 
 
+# The 99 % point is the datasheet's minimum supply, and the 50 % point sets
+# how fast the output falls below it.
+HEADROOM_FALL = 0.5
+SUPPLY_LINE = "dc vsupply $&top 1.0 -5m"
+HEADROOM_SWEEP = "dc vsupply $&top 0.8 -20m"
+
+
+def headroom(supply, values, band=0.01):
+    """v_floor and v_soft of tanh((supply - v_floor) / v_soft).
+
+    The tanh meets the values' 1 - band point and their HEADROOM_FALL point.
+    """
+    upper = measure.min_supply(supply, values, band)
+    lower = measure.min_supply(supply, values, 1 - HEADROOM_FALL)
+    if not lower < upper:
+        raise ModelError(f"output falls to {HEADROOM_FALL:g} at {lower:.4g} V, not below its "
+                         f"{1 - band:g} point {upper:.4g} V")
+    soft = (upper - lower) / (np.arctanh(1 - band) - np.arctanh(HEADROOM_FALL))
+    return {"v_floor": float(lower - np.arctanh(HEADROOM_FALL) * soft), "v_soft": float(soft)}, upper
+
+
+def fit_headroom(folder, header_file, netlist):
+    """The whole circuit's output against a falling supply, from the minsupply deck."""
+    title, body = _deck_body(ROOT / "benches" / "minsupply.sp")
+    body = "\n".join(line for line in body.splitlines()
+                     if not re.match(r"^\.include\s+(cells|benches)/", line))
+    if body.count(SUPPLY_LINE) != 1:
+        raise ModelError(f"minsupply.sp holds '{SUPPLY_LINE}' {body.count(SUPPLY_LINE)} times, expected once")
+    lines = [f"{title}, model headroom", f".include {header_file}", f".include {netlist}",
+             f".include {ROOT / 'cells' / 'kedri.spice'}"]
+    lines += [f".include {path}" for path in skew.HARNESS]
+    lines += [body.replace(SUPPLY_LINE, HEADROOM_SWEEP), ""]
+    run = folder / "headroom"
+    _run(run, "\n".join(lines))
+    table = read_table(run / "minsupply.dat", ("v-sweep",) + OUTPUTS)
+    order = np.argsort(table["v-sweep"])
+    supply = table["v-sweep"][order]
+    mean = sum(table[name] for name in OUTPUTS)[order] / len(OUTPUTS)
+    check_settled(run, supply, {name: table[name][order] for name in OUTPUTS}, "vdd")
+    return headroom(supply, mean)
+
+
 # -----------------------------------------------------------------------------
 # Model against transistors
 # -----------------------------------------------------------------------------
 
+# fitted for the datasheet, not a parameter of the model
+NOT_PARAMETERS = ("vdd_min",)
+
+
 def model_card(params):
     lines = [".model kedri_fitted kedri"]
-    lines += [f"+ {key}={value:.9g}" for key, value in params.items()]
+    lines += [f"+ {key}={value:.9g}" for key, value in params.items() if key not in NOT_PARAMETERS]
     return "\n".join(lines)
 
 
-MODEL_TOP = """.subckt kedri vdd vss vref iout1 iout2 iout3 iout4
-nmodel vdd vss vref iout1 iout2 iout3 iout4 kedri_fitted
+MODEL_TOP = """.subckt kedri vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3
+nmodel vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3 kedri_fitted
 .ends kedri
 """
 
 
-def output_sweep(folder, name, header_file, includes, osdi=None):
+def output_sweep(folder, name, header_file, includes, osdi=None, code=0, step=None):
     """Output currents over temperature from the tc bench's own deck."""
     title, body = _deck_body(ROOT / "benches" / "tc.sp")
     body = "\n".join(line for line in body.splitlines()
                      if not re.match(r"^\.include\s+(cells|benches)/", line))
+    if step is not None:
+        body = skew.with_temperature_step(body, step)
     run = folder / name
     lines = [f"{title}, {name}", f".include {header_file}"]
     lines += [f".include {path}" for path in includes]
-    lines += [f".include {ROOT / 'benches' / 'harness.spice'}", body, ""]
+    lines += [f".include {path}" for path in skew.HARNESS]
+    lines += [f".param tcode={code}", body, ""]
     _run(run, "\n".join(lines), osdi)
     table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
     check_settled(run, table["temp-sweep"], table, "temp")
@@ -271,68 +367,131 @@ def fit_model(folder, header_text, netlist):
     """Model parameters at the header's corner, from the block runs."""
     corner = corner_values(header_text)
     header_file = folder / "header.spice"
-    header_file.write_text(header_text)
+    # compare may be reading the same header in its transistor runs
+    if not header_file.is_file() or header_file.read_text() != header_text:
+        header_file.write_text(header_text)
 
-    counts, units, scale, resistor_error, temps = fit_resistors(
-        folder, header_text, netlist, (ROOT / "cells" / "kedri_rcomp.spice").read_text())
-    params = {"gen_units": counts["gen"], "high_units": counts["high"], "comp_units": counts["comp"]}
-    for leg in ("gen", "high"):
-        for key, value in units[leg].items():
-            params[f"{leg}_{key}"] = value
-    params["r_scale"] = scale
-    params["vdd_nom"] = corner["vdd"]
+    # the supply sweep and the mirror need no other fit, so they run beside
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        headroom_run = pool.submit(fit_headroom, folder, header_file, netlist)
+        counts, units, scale, resistor_error, temps = fit_resistors(
+            folder, header_text, netlist, (ROOT / "cells" / "kedri_rcomp.spice").read_text())
+        params = {"gen_units": counts["gen"], "high_units": counts["high"], "comp_units": counts["comp"]}
+        for leg in ("gen", "high"):
+            for key, value in units[leg].items():
+                params[f"{leg}_{key}"] = value
+        params["r_scale"] = scale
+        params["vdd_nom"] = corner["vdd"]
 
-    bias, bias_table = fit_bias(folder, header_file, netlist, corner)
-    params.update(bias)
-    params.update(fit_loop(folder, header_file, netlist, corner, bias_table))
+        bias, bias_table = fit_bias(folder, header_file, netlist, corner)
+        params.update(bias)
+        params.update(fit_loop(folder, header_file, netlist, corner, bias_table))
 
-    resistance = scale * fit.composite(fit.unit_resistance([corner["temp"]], units["gen"]),
-                                       fit.unit_resistance([corner["temp"]], units["high"]), counts)[0]
-    # the mirror's input current with q at its nominal 1/5
-    itc = measure.value_at(bias_table["temp-sweep"], bias_table["itc"], corner["temp"])
-    reference = (corner["vref"] / resistance + itc) / 1.2
-    params.update(fit_mirror(folder, header_file, netlist, corner, reference))
+        resistance = scale * fit.composite(fit.unit_resistance([corner["temp"]], units["gen"]),
+                                           fit.unit_resistance([corner["temp"]], units["high"]), counts)[0]
+        # the mirror's input current at code 0, with the nominal q of 1/5
+        ibm = measure.value_at(bias_table["temp-sweep"], bias_table["ibm"], corner["temp"])
+        reference = (corner["vref"] / resistance + dac_value(params, "m", 0) * ibm) / 1.2
+        mirror_run = pool.submit(fit_mirror, folder, header_file, netlist, corner, reference)
+        params.update(fit_qdac(folder, header_file, netlist, corner, reference))
+        params.update(mirror_run.result())
+        supply, vdd_min = headroom_run.result()
+    params.update(supply)
+    params["vdd_min"] = vdd_min
     (folder / "kedri_fitted.model").write_text(model_card(params) + "\n")
     return params, resistor_error
 
 
-def model_sweep(folder, name, header_file, params):
+def model_sweep(folder, name, header_file, params, code=0, step=None):
     """Output currents of the model over temperature."""
     model_top = folder / f"{name}.spice"
     model_top.write_text(MODEL_TOP + model_card(params) + "\n")
-    return output_sweep(folder, name, header_file, [model_top], OSDI)
+    return output_sweep(folder, name, header_file, [model_top], OSDI, code, step)
+
+
+# Codes at which the model is held to the transistors beside code 0, on a
+# coarser grid, since the row judges each point alike.
+END_CODES = (-8, 7)
+END_STEP = 5.0
 
 
 def compare(folder, header_text, netlist):
     check_osdi()
-    params, resistor_error = fit_model(folder, header_text, netlist)
     header_file = folder / "header.spice"
-    transistors = output_sweep(folder, "transistors", header_file,
-                               [netlist, ROOT / "cells" / "kedri.spice"])
-    model = model_sweep(folder, "model", header_file, params)
-    if not np.array_equal(model["temp-sweep"], transistors["temp-sweep"]):
-        raise ModelError("model and transistor sweeps differ in their temperatures")
+    header_file.write_text(header_text)
+    cells = [netlist, ROOT / "cells" / "kedri.spice"]
+    steps = {0: None, **{code: END_STEP for code in END_CODES}}
 
-    temps = model["temp-sweep"]
-    mean = sum(model[name] for name in OUTPUTS) / len(OUTPUTS)
+    # the transistor sweeps need no fit, so they run beside the block fits
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pending = {code: pool.submit(output_sweep, folder, f"transistors_code_{code + 8:02d}", header_file,
+                                     cells, None, code, step) for code, step in steps.items()}
+        params, resistor_error = fit_model(folder, header_text, netlist)
+        transistors = {code: future.result() for code, future in pending.items()}
+
+    errors = {}
+    for code, step in steps.items():
+        model = model_sweep(folder, f"model_code_{code + 8:02d}", header_file, params, code, step)
+        if not np.array_equal(model["temp-sweep"], transistors[code]["temp-sweep"]):
+            raise ModelError("model and transistor sweeps differ in their temperatures")
+        errors[code] = fit.worst_difference_pct({n: model[n] for n in OUTPUTS},
+                                                {n: transistors[code][n] for n in OUTPUTS})
+        if code == 0:
+            temps = model["temp-sweep"]
+            mean = sum(model[name] for name in OUTPUTS) / len(OUTPUTS)
+
+    iout = measure.value_at(temps, mean, fit.TNOM)
     print(f"rcomp_fit_error_pct = {resistor_error:.6g}")
-    error = fit.worst_difference_pct({n: model[n] for n in OUTPUTS}, {n: transistors[n] for n in OUTPUTS})
-    print(f"error_pct = {error:.6g}")
-    print(f"model_iout_ua = {measure.value_at(temps, mean, fit.TNOM) * 1e6:.6g}")
+    print(f"error_pct = {errors[0]:.6g}")
+    for code in END_CODES:
+        print(f"error_codes_pct = {errors[code]:.6g}")
+    print(f"model_iout_ua = {iout * 1e6:.6g}")
     print(f"model_tc_ppm = {measure.box_tc_ppm(temps, mean):.6g}")
-    print(f"model_m = {params['m0']:.6g}")
+    print(f"model_m = {dac_value(params, 'm', 0):.6g}")
+    print(f"model_q = {dac_value(params, 'q', 0):.6g}")
+    print(f"vdd_min_v = {params['vdd_min']:.6g}")
+    print(f"rout_mohm = {1 / (params['g_copy'] * iout) / 1e6:.6g}")
+
+
+CARD_HEADER = """* =============================================================================
+* kedri_{corner}.model          fitted card of the KEDRI model at {corner}
+* =============================================================================
+* Generated by make cards (python3 -m kedri.model card) from the model bench
+* of signoff sim signoff/kedri.toml model --corner {corner}. Do not edit.
+"""
+
+
+def write_card(run, corner, out):
+    """The card that the model bench wrote in run, renamed for its corner."""
+    card = Path(run) / "kedri_fitted.model"
+    if not card.is_file():
+        raise ModelError(f"{card}: no such file")
+    text = card.read_text()
+    if not text.startswith(".model kedri_fitted kedri\n") or text.count(".model") != 1:
+        raise ModelError(f"{card}: not one card of model kedri_fitted")
+    Path(out).write_text(CARD_HEADER.format(corner=corner)
+                         + text.replace(".model kedri_fitted kedri", f".model kedri_{corner} kedri", 1))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kedri.model")
-    parser.add_argument("what", choices=("compare",))
-    parser.parse_args(argv)
+    commands = parser.add_subparsers(dest="what", required=True)
+    commands.add_parser("compare", help="the model bench, inside signoff")
+    card = commands.add_parser("card", help="copy a fitted card out of a model bench run")
+    card.add_argument("--run", required=True, help="the model bench's run folder of one corner")
+    card.add_argument("--corner", required=True)
+    card.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
     try:
-        compare(*command.bench_inputs())
+        if args.what == "card":
+            write_card(args.run, args.corner, args.out)
+        else:
+            compare(*command.bench_inputs())
     except (command.InputError, ModelError, DataError, measure.MeasureError, skew.SkewError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

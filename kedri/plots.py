@@ -233,8 +233,39 @@ def mismatch_samples(runs, corner=MATCH_CORNER):
             "mean": float(np.mean(values))}, netlist_note(ordered)
 
 
+# codes drawn over temperature, and the tcode bench's folder of each
+CODE_CURVES = (-8, -4, 0, 4, 7)
+CODE_CORNER = "tt"
+
+
+def code_folder(runs, corner, code):
+    return _folder(corner_folder(runs, "tcode", corner) / f"code_{code + 8:02d}")
+
+
+def code_sweeps(runs, corner=CODE_CORNER, codes=CODE_CURVES):
+    """Mean output current over temperature at a few codes, from the tcode bench."""
+    sweeps = {}
+    for code in codes:
+        temps, current = temperature_sweep(code_folder(runs, corner, code) / "tc.dat")
+        sweeps[code] = {"temp": temps, "iout_ua": current}
+    return sweeps, netlist_note([corner_folder(runs, "tcode", corner)])
+
+
+def code_slopes(runs, corners=CORNERS):
+    """TC slope of each code at each corner, from the tcode bench's table."""
+    slopes = {}
+    for corner in corners:
+        path = corner_folder(runs, "tcode", corner) / "codes.dat"
+        table = read_table(path, ("code", "slope_ppm", "iout27_ua"))
+        if list(table["code"]) != list(measure.CODES):
+            raise PlotError(f"{path}: codes are not -8 to +7 in order")
+        slopes[corner] = {"code": table["code"], "slope_ppm": table["slope_ppm"]}
+    note = netlist_note([corner_folder(runs, "tcode", corner) for corner in corners])
+    return slopes, note
+
+
 def collect(runs):
-    """Every data set of the six plots, read before any is drawn."""
+    """Every data set of the plots, read before any is drawn."""
     runs = _folder(runs)
     corners = runs / "corners"
     return {
@@ -244,6 +275,8 @@ def collect(runs):
         "startup": startup_records(corners),
         "loop": loop_gains(corners),
         "mismatch": mismatch_samples(runs / "match"),
+        "code_temperature": code_sweeps(runs / "codes"),
+        "code_slope": code_slopes(runs / "codes"),
     }
 
 
@@ -386,7 +419,41 @@ def draw_mismatch(plt, data):
     return figure
 
 
+def draw_code_temperature(plt, data):
+    sweeps, note = data
+    figure, axis = _figure(plt)
+    shades = plt.get_cmap("coolwarm")
+    for number, (code, sweep) in enumerate(sweeps.items()):
+        axis.plot(sweep["temp"], sweep["iout_ua"], marker=".", color=shades(number / max(1, len(sweeps) - 1)),
+                  label=f"code {code:+d}")
+    axis.set_xlabel("Temperature (C)")
+    axis.set_ylabel("Output current (uA)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
+    _finish(figure, "Output current over temperature at five TC codes, mean of four outputs",
+            f"tcode bench at {CODE_CORNER}, 12.5 C steps, {note}")
+    return figure
+
+
+def draw_code_slope(plt, data):
+    slopes, note = data
+    figure, axis = _figure(plt)
+    for corner, table in slopes.items():
+        axis.plot(table["code"], table["slope_ppm"], marker="o", markersize=3, color=COLOURS.get(corner),
+                  label=corner)
+    axis.set_xlabel("TC code")
+    axis.set_ylabel("TC slope (ppm/C)")
+    axis.set_xticks(list(measure.CODES))
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    _finish(figure, "Least-squares TC slope over -40 to 85 C against the code",
+            f"tcode bench at {_corner_list(slopes)}, {note}")
+    return figure
+
+
 DRAWINGS = {
+    "code_temperature": draw_code_temperature,
+    "code_slope": draw_code_slope,
     "iout_temperature": draw_iout_temperature,
     "skew": draw_skew,
     "line": draw_line,

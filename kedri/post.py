@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kedri import measure
+from kedri import measure, taps
 from kedri.spicedata import DataError, read_table
 
 OUTPUTS = ("iout1", "iout2", "iout3", "iout4")
@@ -37,6 +37,10 @@ def check_settled(folder, sweep, values, key):
         if not final > 0 or abs(swept / final - 1) > SETTLE_AGREEMENT:
             raise measure.MeasureError(
                 f"{name}: DC sweep gives {swept:.6g} A at {key} = {at:g}, the power-up transient {final:.6g} A")
+
+
+def dc(folder):
+    _print("taps", len(taps.check_run(folder)))
 
 
 def tc(folder):
@@ -66,8 +70,27 @@ def startup(folder, at=20e-6, final_from=70e-6):
     time = table["time"]
     for name in OUTPUTS:
         _print("error_pct", measure.settling_error_pct(time, table[name], at, final_from))
+    for name in OUTPUTS:
+        _print("peak_ratio", measure.peak_ratio(time, table[name], final_from))
+    for name in OUTPUTS:
+        _print("peak_ua", float(table[name].max()) * 1e6)
+    for name in OUTPUTS:
+        _print("settle_us", measure.settling_time(time, table[name], final_from) * 1e6)
     window = table["idd"][time >= final_from]
     _print("idd_ua", float(window.mean()) * 1e6)
+
+
+# the code steps of benches/codestep.sp, and the settling time after each
+CODE_STEPS = (60e-6, 120e-6)
+CODE_SETTLE = 20e-6
+CODE_WINDOW = 10e-6
+
+
+def codestep(folder):
+    table = read_table(folder / "codestep.dat", ("time",) + OUTPUTS)
+    for name in OUTPUTS:
+        for error in measure.step_errors_pct(table["time"], table[name], CODE_STEPS, CODE_SETTLE, CODE_WINDOW):
+            _print("error_pct", error)
 
 
 def check_point(folder):
@@ -160,7 +183,7 @@ def vref(folder):
     _print("vref_sensitivity", measure.sensitivity(sweep, table["iout1"], at, VREF_WINDOW))
 
 
-BENCHES = {"tc": tc, "line": line, "startup": startup, "loop": loop,
+BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "codestep": codestep, "loop": loop,
            "noise": noise, "minsupply": minsupply, "vref": vref}
 
 
@@ -176,7 +199,7 @@ def main(argv=None):
         return 2
     try:
         BENCHES[args.bench](Path(folder))
-    except (DataError, measure.MeasureError) as error:
+    except (DataError, measure.MeasureError, taps.TapError) as error:
         print(f"post {args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

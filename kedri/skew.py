@@ -27,6 +27,9 @@ DIRECTIONS = {
 
 OUTPUTS = ("iout1", "iout2", "iout3", "iout4")
 
+# bench loads and the TC code at 0, included by absolute path
+HARNESS = (ROOT / "benches" / "harness.spice", ROOT / "benches" / "code.spice")
+
 
 class SkewError(RuntimeError):
     pass
@@ -72,6 +75,16 @@ def skewed_header(header_text, folder, direction, factors=None):
 # Decks
 # -----------------------------------------------------------------------------
 
+TC_SWEEP = "dc temp -40 85 2.5"
+
+
+def with_temperature_step(body, step):
+    """The tc deck's body with its temperature sweep in other steps."""
+    if body.count(TC_SWEEP) != 1:
+        raise SkewError(f"the tc deck holds '{TC_SWEEP}' {body.count(TC_SWEEP)} times, expected once")
+    return body.replace(TC_SWEEP, f"dc temp -40 85 {step:g}")
+
+
 def _bench_body(deck):
     """A bench deck without its title and its includes of the project's cells."""
     lines = Path(deck).read_text().splitlines()[1:]
@@ -113,7 +126,6 @@ def circuit(folder, header, netlist):
     series_top.write_text(swapped)
 
     body = _bench_body(ROOT / "benches" / "tc.sp")
-    harness = ROOT / "benches" / "harness.spice"
     headers = _header_texts(header, folder)
     sweeps = {}
     for variant, top_file in (("rcomp", ROOT / "cells" / "kedri.spice"), ("series", series_top)):
@@ -124,7 +136,8 @@ def circuit(folder, header, netlist):
             header_file.write_text(text)
             _run(run, "\n".join([f"KEDRI output TC, {variant}, {direction}",
                                  f".include {header_file}", f".include {netlist}",
-                                 f".include {top_file}", f".include {harness}", body, ""]))
+                                 f".include {top_file}"] + [f".include {path}" for path in HARNESS]
+                                + [body, ""]))
             table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
             check_settled(run, table["temp-sweep"], table, "temp")
             sweeps[variant, direction] = table

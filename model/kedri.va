@@ -1,15 +1,16 @@
 // =============================================================================
 // kedri.va          KEDRI bias-current reference, behavioural model
 // =============================================================================
-// Defaults are the model bench's fit at tt, 1.8 V, 27 C, rounded. Other
-// corners take the card that the bench writes (kedri_fitted.model).
+// Defaults are the model bench's fit at tt, 1.8 V, 27 C, rounded. The fitted
+// cards of tt, ss and ff are model/kedri_tt.model and the like.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
+module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3);
     inout vdd, vss, vref, iout1, iout2, iout3, iout4;
-    electrical vdd, vss, vref, iout1, iout2, iout3, iout4;
+    input tc0, tc1, tc2, tc3;
+    electrical vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3;
 
     // -------------------------------------------------------------------------
     // Composite resistor
@@ -36,7 +37,7 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
     parameter real high_skew     = 1.0;
 
     // -------------------------------------------------------------------------
-    // Beta-multiplier and correction sink
+    // Beta-multiplier
     // -------------------------------------------------------------------------
     // quiescent is the supply current of the bias block and the OTA in units
     // of I_bm.
@@ -46,10 +47,53 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
     parameter real vrtop_tc1     = 3.2550e-3;
     parameter real vrtop_tc2     = 9.491e-7;
     parameter real vrtop_psr     = 5.519e-4;
-    parameter real m0            = 0.94630;
-    parameter real m_tc1         = 1.678e-4;
-    parameter real m_tc2         = -4.725e-7;
     parameter real quiescent     = 7.162;
+
+    // -------------------------------------------------------------------------
+    // TC code
+    // -------------------------------------------------------------------------
+    // m and q are a base, at code -8, plus one weight for each bit of the
+    // offset-binary code, each with its own tc1 and tc2.
+
+    parameter real m_base        = 0.248;
+    parameter real m_base_tc1    = 0.0;
+    parameter real m_base_tc2    = 0.0;
+    parameter real m_bit0        = 0.087;
+    parameter real m_bit0_tc1    = 0.0;
+    parameter real m_bit0_tc2    = 0.0;
+    parameter real m_bit1        = 0.174;
+    parameter real m_bit1_tc1    = 0.0;
+    parameter real m_bit1_tc2    = 0.0;
+    parameter real m_bit2        = 0.348;
+    parameter real m_bit2_tc1    = 0.0;
+    parameter real m_bit2_tc2    = 0.0;
+    parameter real m_bit3        = 0.696;
+    parameter real m_bit3_tc1    = 0.0;
+    parameter real m_bit3_tc2    = 0.0;
+    parameter real q_base        = 0.0599;
+    parameter real q_base_tc1    = 0.0;
+    parameter real q_base_tc2    = 0.0;
+    parameter real q_bit0        = 0.01747;
+    parameter real q_bit0_tc1    = 0.0;
+    parameter real q_bit0_tc2    = 0.0;
+    parameter real q_bit1        = 0.03494;
+    parameter real q_bit1_tc1    = 0.0;
+    parameter real q_bit1_tc2    = 0.0;
+    parameter real q_bit2        = 0.06988;
+    parameter real q_bit2_tc1    = 0.0;
+    parameter real q_bit2_tc2    = 0.0;
+    parameter real q_bit3        = 0.13976;
+    parameter real q_bit3_tc1    = 0.0;
+    parameter real q_bit3_tc2    = 0.0;
+
+    // -------------------------------------------------------------------------
+    // Supply headroom
+    // -------------------------------------------------------------------------
+    // Every current follows tanh((supply - v_floor) / v_soft) below the knee.
+    // The defaults put 99 % at the fitted minimum supply of tt, 1.27 V.
+
+    parameter real v_floor       = 1.10;
+    parameter real v_soft        = 0.064;
 
     // -------------------------------------------------------------------------
     // Loop offset
@@ -70,9 +114,6 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
     parameter real copy0         = 1.00016;
     parameter real copy_tc1      = 1.13e-6;
     parameter real copy_tc2      = -8.9e-9;
-    parameter real q0            = 0.20017;
-    parameter real q_tc1         = -5.42e-6;
-    parameter real q_tc2         = 3.70e-8;
     parameter real vsd_nom       = 0.9;
     parameter real vsdq_nom      = 1.35;
     parameter real g_copy        = 1.801e-3;
@@ -80,13 +121,21 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
     parameter real v_knee        = 0.1347;
 
     real dt, r_gen, r_high, r_a, r_b, r_c, r;
-    real supply, v_rtop, i_bm, m, v_node, q, i_ref, copy;
+    real supply, headroom, v_rtop, i_bm, m, v_node, q, i_ref, copy;
+    real bit0, bit1, bit2, bit3;
     real vsd1, vsd2, vsd3, vsd4;
 
     analog function real polynomial;
         input x, a1, a2;
         real x, a1, a2;
         polynomial = 1.0 + a1 * x + a2 * x * x;
+    endfunction
+
+    // a code input above half the supply is 1
+    analog function real level;
+        input v, supply;
+        real v, supply;
+        level = (v > 0.5 * supply) ? 1.0 : 0.0;
     endfunction
 
     analog function real output_current;
@@ -99,8 +148,15 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
     endfunction
 
     analog begin
-        dt     = $temperature - (tnom + `P_CELSIUS0);
-        supply = V(vdd, vss);
+        dt       = $temperature - (tnom + `P_CELSIUS0);
+        supply   = V(vdd, vss);
+        headroom = tanh(0.5 * ((supply - v_floor) + sqrt((supply - v_floor) * (supply - v_floor) + 1e-6)) / v_soft);
+
+        // offset-binary code, the sign bit inverted
+        bit0 = level(V(tc0, vss), supply);
+        bit1 = level(V(tc1, vss), supply);
+        bit2 = level(V(tc2, vss), supply);
+        bit3 = 1.0 - level(V(tc3, vss), supply);
 
         // composite, one copy in the reference branch and one in the core
         r_gen  = gen_head * (1.0 + gen_head_tc1 * dt) + gen_skew * gen_body * polynomial(dt, gen_tc1, gen_tc2);
@@ -113,12 +169,21 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
         // PTAT correction m I_bm, with the core's own copy of the composite
         v_rtop = vrtop0 * polynomial(dt, vrtop_tc1, vrtop_tc2) + vrtop_psr * (supply - vdd_nom);
         i_bm   = v_rtop / r;
-        m      = m0 * polynomial(dt, m_tc1, m_tc2);
+        m      = m_base * polynomial(dt, m_base_tc1, m_base_tc2)
+               + bit0 * m_bit0 * polynomial(dt, m_bit0_tc1, m_bit0_tc2)
+               + bit1 * m_bit1 * polynomial(dt, m_bit1_tc1, m_bit1_tc2)
+               + bit2 * m_bit2 * polynomial(dt, m_bit2_tc1, m_bit2_tc2)
+               + bit3 * m_bit3 * polynomial(dt, m_bit3_tc1, m_bit3_tc2);
 
-        // node N held at vref by the loop, fed back q I_ref by outq
+        // node N held at vref by the loop, fed back q I_ref by the q DAC
         v_node = V(vref, vss) + offset0 + offset_tc1 * dt + offset_tc2 * dt * dt + offset_psr * (supply - vdd_nom);
-        q      = q0 * polynomial(dt, q_tc1, q_tc2) * (1.0 + g_q * (supply - v_node - vsdq_nom));
-        i_ref  = (v_node / r + m * i_bm) / (1.0 + q);
+        q      = (q_base * polynomial(dt, q_base_tc1, q_base_tc2)
+                  + bit0 * q_bit0 * polynomial(dt, q_bit0_tc1, q_bit0_tc2)
+                  + bit1 * q_bit1 * polynomial(dt, q_bit1_tc1, q_bit1_tc2)
+                  + bit2 * q_bit2 * polynomial(dt, q_bit2_tc1, q_bit2_tc2)
+                  + bit3 * q_bit3 * polynomial(dt, q_bit3_tc1, q_bit3_tc2))
+                 * (1.0 + g_q * (supply - v_node - vsdq_nom));
+        i_ref  = headroom * (v_node / r + m * i_bm) / (1.0 + q);
 
         // outputs
         copy = copy0 * polynomial(dt, copy_tc1, copy_tc2) * i_ref;
@@ -132,6 +197,6 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4);
         I(vdd, iout4) <+ output_current(copy, vsd4, vsd_nom, g_copy, v_knee);
 
         // reference branch, q branch and the bias currents, which scale with I_bm
-        I(vdd, vss) <+ (1.0 + q) * i_ref + quiescent * i_bm;
+        I(vdd, vss) <+ (1.0 + q) * i_ref + headroom * quiescent * i_bm;
     end
 endmodule

@@ -7,6 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kedri import model
@@ -97,21 +98,40 @@ PARAMS = {
     "gen_body": 700.0, "gen_tc1": 9e-4, "gen_tc2": 8e-7,
     "high_head": 110.0, "high_head_tc1": 1e-4, "high_body": 3200.0, "high_tc1": 5e-4, "high_tc2": 1.2e-6,
     "gen_skew": 1.1, "high_skew": 0.9, "r_scale": 1.01,
-    "vrtop0": 0.09, "vrtop_tc1": 3.3e-3, "vrtop_tc2": 1e-6, "vrtop_psr": 5e-4,
-    "m0": 0.95, "m_tc1": 2e-4, "m_tc2": -5e-7, "quiescent": 7.0,
+    "vrtop0": 0.09, "vrtop_tc1": 3.3e-3, "vrtop_tc2": 1e-6, "vrtop_psr": 5e-4, "quiescent": 7.0,
+    "m_base": 0.25, "m_base_tc1": 1e-4, "m_base_tc2": 0.0,
+    "m_bit0": 0.09, "m_bit0_tc1": 2e-4, "m_bit0_tc2": -5e-7,
+    "m_bit1": 0.17, "m_bit1_tc1": 2e-4, "m_bit1_tc2": 0.0,
+    "m_bit2": 0.35, "m_bit2_tc1": 1.5e-4, "m_bit2_tc2": 0.0,
+    "m_bit3": 0.70, "m_bit3_tc1": 1.7e-4, "m_bit3_tc2": -4e-7,
+    "q_base": 0.06, "q_base_tc1": -5e-6, "q_base_tc2": 0.0,
+    "q_bit0": 0.0175, "q_bit0_tc1": 0.0, "q_bit0_tc2": 0.0,
+    "q_bit1": 0.035, "q_bit1_tc1": -1e-5, "q_bit1_tc2": 0.0,
+    "q_bit2": 0.070, "q_bit2_tc1": 0.0, "q_bit2_tc2": 2e-8,
+    "q_bit3": 0.140, "q_bit3_tc1": -6e-6, "q_bit3_tc2": 0.0,
+    "v_floor": 1.1, "v_soft": 0.064,
     "offset0": 1e-4, "offset_tc1": 1e-7, "offset_tc2": 0.0, "offset_psr": -1e-5,
-    "copy0": 1.001, "copy_tc1": 1e-6, "copy_tc2": 0.0, "q0": 0.2, "q_tc1": -5e-6, "q_tc2": 0.0,
+    "copy0": 1.001, "copy_tc1": 1e-6, "copy_tc2": 0.0,
     "vsd_nom": 0.9, "vsdq_nom": 1.35, "g_copy": 0.002, "g_q": 0.0014, "v_knee": 0.06,
 }
+BITS = ("bit0", "bit1", "bit2", "bit3")
 
 
-def _expected(temp, vdd, vref, vout):
+def _expected(temp, vdd, vref, vout, code=0):
     """The model's output current, written out from its equations."""
     p = PARAMS
     dt = temp - 27.0
+    offset = code + 8
 
     def poly(a1, a2):
         return 1 + a1 * dt + a2 * dt * dt
+
+    def dac(prefix):
+        value = p[f"{prefix}_base"] * poly(p[f"{prefix}_base_tc1"], p[f"{prefix}_base_tc2"])
+        for n, bit in enumerate(BITS):
+            if offset >> n & 1:
+                value += p[f"{prefix}_{bit}"] * poly(p[f"{prefix}_{bit}_tc1"], p[f"{prefix}_{bit}_tc2"])
+        return value
 
     r_gen = p["gen_skew"] * p["gen_body"] * poly(p["gen_tc1"], p["gen_tc2"])
     r_high = (p["high_head"] * (1 + p["high_head_tc1"] * dt)
@@ -119,10 +139,11 @@ def _expected(temp, vdd, vref, vout):
     r_a, r_b, r_c = 25 * r_gen, 9 * r_high, 10 * r_high
     r = p["r_scale"] * (r_a * r_b / (r_a + r_b) + r_c)
     v_rtop = p["vrtop0"] * poly(p["vrtop_tc1"], p["vrtop_tc2"]) + p["vrtop_psr"] * (vdd - 1.8)
-    m = p["m0"] * poly(p["m_tc1"], p["m_tc2"])
     v_node = vref + p["offset0"] + p["offset_tc1"] * dt + p["offset_psr"] * (vdd - 1.8)
-    q = p["q0"] * poly(p["q_tc1"], p["q_tc2"]) * (1 + p["g_q"] * (vdd - v_node - p["vsdq_nom"]))
-    i_ref = (v_node + m * v_rtop) / r / (1 + q)
+    q = dac("q") * (1 + p["g_q"] * (vdd - v_node - p["vsdq_nom"]))
+    above = vdd - p["v_floor"]
+    headroom = math.tanh(0.5 * (above + math.sqrt(above * above + 1e-6)) / p["v_soft"])
+    i_ref = headroom * (v_node + dac("m") * v_rtop) / r / (1 + q)
     vsd = vdd - vout
     vsd_pos = 0.5 * (vsd + math.sqrt(vsd * vsd + 1e-6))
     return (p["copy0"] * poly(p["copy_tc1"], p["copy_tc2"]) * i_ref
@@ -138,21 +159,21 @@ def osdi(tmp_path_factory):
     return folder / "kedri.osdi"
 
 
-@pytest.mark.parametrize("temp, vdd, vout", [(27.0, 1.8, 0.9), (85.0, 1.98, 0.9), (-40.0, 1.62, 0.9),
-                                             (27.0, 1.8, 1.7)])
-def test_model_follows_its_equations(tmp_path, osdi, temp, vdd, vout):
+def _model_current(tmp_path, osdi, temp, vdd, vout, levels):
     card = model.model_card(PARAMS)
     (tmp_path / ".spiceinit").write_text(f"set ngbehavior=hsa\nosdi {osdi}\n")
+    sources = "\n".join(f"vtc{n} tc{n} 0 {level}" for n, level in enumerate(levels))
     (tmp_path / "run.sp").write_text(f"""model equations
 {model.MODEL_TOP}{card}
 .temp {temp}
-xdut vdd 0 vref out1 out2 out3 out4 kedri
+xdut vdd 0 vref out1 out2 out3 out4 tc0 tc1 tc2 tc3 kedri
 vdd vdd 0 {vdd}
 vref vref 0 0.45
 vo1 out1 0 {vout}
 vo2 out2 0 {vout}
 vo3 out3 0 {vout}
 vo4 out4 0 {vout}
+{sources}
 .control
 op
 print vo1#branch
@@ -162,7 +183,78 @@ print vo1#branch
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     found = re.findall(r"vo1#branch = (\S+)", result.stdout)
     assert len(found) == 1, result.stdout + result.stderr
-    assert float(found[0]) == pytest.approx(_expected(temp, vdd, 0.45, vout), rel=1e-6)
+    return float(found[0])
+
+
+def _levels(code, vdd):
+    """Two's complement pin levels of a code, tc0 first."""
+    bits = code & 15
+    return [vdd * (bits >> n & 1) for n in range(4)]
+
+
+@pytest.mark.parametrize("temp, vdd, vout", [(27.0, 1.8, 0.9), (85.0, 1.98, 0.9), (-40.0, 1.62, 0.9),
+                                             (27.0, 1.8, 1.7), (27.0, 1.3, 0.5), (27.0, 1.15, 0.5)])
+def test_model_follows_its_equations(tmp_path, osdi, temp, vdd, vout):
+    current = _model_current(tmp_path, osdi, temp, vdd, vout, _levels(0, vdd))
+    assert current == pytest.approx(_expected(temp, vdd, 0.45, vout), rel=1e-6)
+
+
+@pytest.mark.parametrize("code", [-8, -7, -1, 5, 7])
+def test_model_follows_the_code(tmp_path, osdi, code):
+    current = _model_current(tmp_path, osdi, 85.0, 1.8, 0.9, _levels(code, 1.8))
+    assert current == pytest.approx(_expected(85.0, 1.8, 0.45, 0.9, code), rel=1e-6)
+    assert current != pytest.approx(_expected(85.0, 1.8, 0.45, 0.9, -code - 1), rel=1e-3)
+
+
+def test_code_pins_switch_at_half_the_supply(tmp_path, osdi):
+    low = _model_current(tmp_path, osdi, 27.0, 1.8, 0.9, [0.85, 0, 0, 0])
+    high = _model_current(tmp_path, osdi, 27.0, 1.8, 0.9, [0.95, 0, 0, 0])
+    assert low == pytest.approx(_expected(27.0, 1.8, 0.45, 0.9, 0), rel=1e-6)
+    assert high == pytest.approx(_expected(27.0, 1.8, 0.45, 0.9, 1), rel=1e-6)
+
+
+def test_headroom_fit_meets_both_points():
+    supply = np.linspace(0.8, 1.8, 501)
+    values = np.tanh(np.clip(supply - 1.05, 0, None) / 0.08)
+    fitted, upper = model.headroom(supply, values)
+    assert upper == pytest.approx(1.05 + 0.08 * np.arctanh(0.99), abs=2e-3)
+    assert fitted["v_floor"] == pytest.approx(1.05, abs=2e-3)
+    assert fitted["v_soft"] == pytest.approx(0.08, rel=2e-2)
+
+
+def test_headroom_fit_fails_on_a_flat_output():
+    supply = np.linspace(0.8, 1.8, 101)
+    with pytest.raises(MeasureError):
+        model.headroom(supply, np.ones_like(supply))
+
+
+def test_dac_weights_split_the_bits():
+    temps = np.arange(-40, 85.01, 5)
+    dt = temps - 27
+    base = 0.25 * (1 + 1e-4 * dt)
+    columns = {"base": base}
+    for n, weight in enumerate((0.09, 0.17, 0.35, 0.70)):
+        columns[f"code{n}"] = base + weight * (1 + 2e-4 * dt)
+    weights = model.dac_weights(temps, "m", columns)
+    assert weights["m_base"] == pytest.approx(0.25)
+    assert weights["m_bit2"] == pytest.approx(0.35)
+    assert weights["m_bit3_tc1"] == pytest.approx(2e-4)
+    assert model.dac_value(weights, "m", -8) == pytest.approx(0.25)
+    assert model.dac_value(weights, "m", 0) == pytest.approx(0.95)
+    assert model.dac_value(weights, "m", 7) == pytest.approx(1.56)
+    assert model.dac_value(weights, "m", -1) == pytest.approx(0.25 + 0.09 + 0.17 + 0.35)
+    with pytest.raises(model.ModelError):
+        model.dac_value(weights, "m", 8)
+
+
+@pytest.mark.parametrize("weight", [0.0, -0.01])
+def test_dac_weights_reject_a_dead_or_reversed_bit(weight):
+    temps = np.arange(-40, 85.01, 5)
+    columns = {"base": np.full(temps.shape, 0.25)}
+    for n in range(4):
+        columns[f"code{n}"] = np.full(temps.shape, 0.25 + (weight if n == 1 else 0.1))
+    with pytest.raises((model.ModelError, MeasureError)):
+        model.dac_weights(temps, "m", columns)
 
 
 def test_model_output_falls_below_headroom():

@@ -175,6 +175,61 @@ def test_missing_sample_fails(runs):
         plots.mismatch_samples(runs / "match")
 
 
+def _code_runs(runs, corners=("tt", "ss", "ff")):
+    """A tcode run of straight lines, slope 40 ppm/C a code, at each corner."""
+    temps = np.arange(-40, 85.01, 12.5)
+    cells = (RUNS / "corners/spec/tc/tt/cells.spice").read_text()
+    for number, corner in enumerate(corners):
+        folder = runs / "codes/spec/tcode" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells)
+        rows = ["code slope_ppm iout27_ua"]
+        for code in range(-8, 8):
+            slope = 40.0 * code + number
+            rows.append(f"{code} {slope} 10.0")
+            run = folder / f"code_{code + 8:02d}"
+            run.mkdir()
+            current = 10e-6 * (1 + slope * 1e-6 * (temps - 27))
+            lines = ["temp-sweep iout1 iout2 iout3 iout4"]
+            lines += [f"{t:.6e} " + " ".join([f"{c:.10e}"] * 4) for t, c in zip(temps, current)]
+            (run / "tc.dat").write_text("\n".join(lines) + "\n")
+        (folder / "codes.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_code_slopes_by_corner(runs):
+    _code_runs(runs)
+    slopes, note = plots.code_slopes(runs / "codes")
+    assert list(slopes) == ["tt", "ss", "ff"]
+    assert slopes["ss"]["slope_ppm"][0] == pytest.approx(-319)
+    assert slopes["ff"]["slope_ppm"][-1] == pytest.approx(282)
+    assert note == "extracted composite and mirror"
+
+
+def test_code_sweeps_pick_their_codes(runs):
+    _code_runs(runs)
+    sweeps, _ = plots.code_sweeps(runs / "codes")
+    assert list(sweeps) == [-8, -4, 0, 4, 7]
+    high = sweeps[7]
+    assert high["iout_ua"][-1] / high["iout_ua"][0] == pytest.approx((1 + 280e-6 * 58) / (1 - 280e-6 * 67))
+
+
+def test_code_table_out_of_order_fails(runs):
+    _code_runs(runs)
+    path = runs / "codes/spec/tcode/ss/codes.dat"
+    rows = path.read_text().splitlines()
+    rows[1], rows[2] = rows[2], rows[1]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(plots.PlotError, match="in order"):
+        plots.code_slopes(runs / "codes")
+
+
+def test_missing_code_run_fails(runs):
+    _code_runs(runs)
+    shutil.rmtree(runs / "codes/spec/tcode/tt/code_12")
+    with pytest.raises(plots.PlotError, match="code_12"):
+        plots.code_sweeps(runs / "codes")
+
+
 def test_command_fails_before_drawing(runs, tmp_path, capsys):
     _every_corner(runs)
     (runs / "corners/spec/loop/ff/loop.dat").unlink()

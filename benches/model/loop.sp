@@ -3,7 +3,7 @@ KEDRI model fit, offset of the reference loop
 * loop.sp          node N against vref over temperature and supply
 * =============================================================================
 * The pass device drains into a source near the mirror's input voltage, so
-* the loop runs without the mirror and outq.
+* the loop runs without the mirror and the q DAC. The m DAC sinks at code 0.
 
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 rvref    vref_src vref  10k
@@ -12,8 +12,10 @@ vdrain   drain 0    dc {vdd - 0.75}
 xota     vdd 0 vref n_top gate ibias   kedri_ota
 xpass    drain gate n_top 0            kedri_pass
 xrref    n_top 0 0                     kedri_rcomp
-xbias    vdd 0 rtop ibias n_top vbc    kedri_bias
+xbias    vdd 0 rtop ibias nbias vbc    kedri_bias
 xrbm     rtop 0 0                      kedri_rcomp
+xmdac    vdd 0 nbias n_top lo lo lo lo  kedri_mdac
+rlow     lo 0  1k
 
 btemp    tsense 0  v={temper}
 

@@ -1,28 +1,25 @@
 KEDRI model fit, output mirror
 * =============================================================================
-* mirror.sp          copy ratio, q and compliance of the output mirror
+* mirror.sp          copy ratio and compliance of the output mirror
 * =============================================================================
-* The bias block supplies vbc as in the circuit. The input is sunk at
-* i_ref, the outputs sit at vout and outq at node N's voltage. The load
-* sweeps stop at the top of the supply range, since a control block cannot
-* read vdd.
+* The bias block supplies vbc as in the circuit. The input is sunk at i_ref
+* and the outputs sit at vout. The load sweep stops at the top of the supply
+* range, since a control block cannot read vdd.
 
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
-vnode    node 0     dc {vref}
 vdiode   diode 0    dc {vdd - 0.6}
-xbias    vdd 0 rtop diode node vbc  kedri_bias
-xrbm     rtop 0 0                   kedri_rcomp
+xbias    vdd 0 rtop diode nbias vbc  kedri_bias
+xrbm     rtop 0 0                    kedri_rcomp
 
 * The input sink fades out below 0.2 V. A plain current source lets the DC
 * operating point pull the input far below ground with the bias block off.
 bin      in 0       i = {i_ref} * tanh(max(v(in), 0) / 0.05)
 vload    load 0     dc {vout}
-vq       outq 0     dc {vref}
 vo1      out1 load  dc 0
 vo2      out2 load  dc 0
 vo3      out3 load  dc 0
 vo4      out4 load  dc 0
-xmirror  vdd in vbc out1 out2 out3 out4 outq  kedri_mirror
+xmirror  vdd in vbc out1 out2 out3 out4  kedri_mirror
 
 btemp    tsense 0  v={temper}
 
@@ -31,7 +28,7 @@ btemp    tsense 0  v={temper}
 .control
 set wr_singlescale
 set wr_vecnames
-save tsense vo1#branch vo2#branch vo3#branch vo4#branch vq#branch
+save tsense vo1#branch vo2#branch vo3#branch vo4#branch
 tran 50n 60u
 linearize
 let last = length(time) - 1
@@ -43,15 +40,10 @@ echo "$&settle_temp $&settle_copy" >> settle.dat
 
 dc temp -40 85 2.5
 let copy = (vo1#branch + vo2#branch + vo3#branch + vo4#branch) / 4
-let q = vq#branch
-wrdata mirror.dat copy q
+wrdata mirror.dat copy
 
 dc vload 0 1.98 0.01
 let copy = (vo1#branch + vo2#branch + vo3#branch + vo4#branch) / 4
 wrdata mirror_load.dat copy
-
-dc vq 0 1.98 0.01
-let q = vq#branch
-wrdata mirror_q.dat q
 .endc
 .end

@@ -1,0 +1,149 @@
+# =============================================================================
+# taps.py          nets that a bench taps, checked against its netlist
+# =============================================================================
+
+import re
+from pathlib import Path
+
+
+class TapError(ValueError):
+    pass
+
+
+# nodes of each element kind, by the leading letter of its name
+NODE_COUNTS = {"m": 4, "q": 3, "d": 2, "r": 2, "c": 2, "l": 2, "v": 2, "i": 2,
+               "e": 4, "g": 4, "f": 2, "h": 2, "b": 2, "n": None}
+
+
+def _logical_lines(text):
+    """Netlist lines with continuations joined, comments and control dropped."""
+    lines = []
+    control = False
+    for raw in text.splitlines():
+        line = re.split(r"\s\$\s|\s;\s", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        if control:
+            control = word != ".endc"
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise TapError("continuation line before any element")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def _nodes(tokens):
+    """Node names of one element line, and the subcircuit of an instance."""
+    kind = tokens[0][0]
+    plain = [token for token in tokens[1:] if "=" not in token]
+    if kind == "x":
+        if len(plain) < 2:
+            raise TapError(f"instance {tokens[0]} names no subcircuit")
+        return plain[:-1], plain[-1]
+    if kind in ("e", "g") and len(plain) >= 3 and plain[2] in ("value", "vol", "cur", "poly", "table"):
+        return plain[:2], None
+    count = NODE_COUNTS.get(kind, 2)
+    if count is None:
+        return plain[:-1], None
+    return plain[:count], None
+
+
+def parse(text):
+    """Subcircuits and the top level of a netlist.
+
+    Each scope maps "ports" to its port list, "nets" to every node named on
+    its element lines, and "instances" to the subcircuit of each instance.
+    """
+    scopes = {}
+    top = {"ports": [], "nets": set(), "instances": {}}
+    current = top
+    for line in _logical_lines(text.lower()):
+        tokens = line.split()
+        word = tokens[0]
+        if word == ".subckt":
+            if current is not top:
+                raise TapError(f"subcircuit {tokens[1]} opens inside another")
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = {"ports": ports, "nets": set(ports), "instances": {}}
+            scopes[tokens[1]] = current
+        elif word == ".ends":
+            if current is top:
+                raise TapError(".ends outside a subcircuit")
+            current = top
+        elif word.startswith(".") or word in ("end",):
+            continue
+        else:
+            nodes, subckt = _nodes(tokens)
+            current["nets"].update(nodes)
+            if subckt:
+                current["instances"][word] = subckt
+    if current is not top:
+        raise TapError("a subcircuit is not closed")
+    return top, scopes
+
+
+def resolve(path, top, scopes):
+    """True when a node path such as xdut.xmirror.mid1 names a net."""
+    parts = path.lower().split(".")
+    scope = top
+    for instance in parts[:-1]:
+        subckt = scope["instances"].get(instance)
+        if subckt is None:
+            return False
+        scope = scopes.get(subckt)
+        if scope is None:
+            return False
+    return parts[-1] in scope["nets"]
+
+
+def tapped_nodes(top_text):
+    """Every hierarchical node on the element lines of the deck's top level."""
+    found = []
+    current_depth = 0
+    for line in _logical_lines(top_text.lower()):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            current_depth += 1
+            continue
+        if tokens[0] == ".ends":
+            current_depth -= 1
+            continue
+        if current_depth or tokens[0].startswith("."):
+            continue
+        nodes, _ = _nodes(tokens)
+        found += [node for node in nodes if "." in node]
+    return found
+
+
+def check_run(folder):
+    """Every net that the run's deck taps must exist in the netlist it ran.
+
+    signoff writes the deck as run.sp with the cells in cells.spice beside it.
+    A tap of a missing net would only add a floating node, so it fails here.
+    """
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise TapError(f"{deck}: no such file")
+    texts = [deck.read_text()]
+    for include in re.findall(r"^\.include\s+(\S+)", texts[0], re.M | re.I):
+        path = Path(include.strip("'\""))
+        path = path if path.is_absolute() else folder / path
+        if path.name == "cells.spice":
+            if not path.is_file():
+                raise TapError(f"{path}: no such file")
+            texts.append(path.read_text())
+    top, scopes = parse("\n".join(texts))
+    taps = tapped_nodes(texts[0])
+    if not taps:
+        raise TapError(f"{deck}: taps no inner net")
+    missing = [node for node in taps if not resolve(node, top, scopes)]
+    if missing:
+        raise TapError(f"{deck}: no such net in the netlist: {', '.join(missing)}")
+    return taps

@@ -1,0 +1,3 @@
+* deck without taps
+r1 a 0 1k
+.end

@@ -1,0 +1,4 @@
+* garbled deck
+.subckt top a
+r1 a 0 1k
+.end
