@@ -147,3 +147,46 @@ the centre, so output 3 took four units in the middle row and one below, and
 its centroid sat 1.63 um below the centre. Q and the spare now stand one
 column either side of the centre. The input and all four outputs sum exactly
 to the centre, and Q, which moves every output alike, sits 9.93 um off.
+
+15. m DAC units in another model bin
+====================================
+
+The first m DAC unit for m_lsb = 0.087 was a single nfet_01v8 of 3.5/2. That
+width falls in the kit's 3 to 5 um model bin, while the beta-multiplier's
+diode xmn1 (w = 10) sits in the bin above 7 um. Against the diode, the unit
+lost 8 % at ss, gained 6 % at ff and gave m a tc1 of 6.4e-4 /C against
+1.7e-4 /C for the old fixed sink. Each unit is now three devices of
+10.18/2.15 in series, all in the diode's bin. The length of 2.15 um matches
+the stack's tc1 to a single l = 2 device (1.65e-4 /C), and the width sets
+the weight. m_base and m_lsb are within 0.03 % of their targets at tt and
+move by -1.6 % at ss and +0.4 % at ff (mdac bench).
+
+16. q DAC bench in a false operating point
+==========================================
+
+At ss, -40 C the q DAC bench's DC operating point settled with the mirror's
+gate line near -4e5 V and reported no error. The bench now sets a nodeset
+of vdd - 0.8 V on the gate line, and compares its operating point with the
+power-up transient. At the default reltol of 1e-3 the solver's noise was as
+large as the step between two codes, so the bench runs at reltol = 1e-5.
+
+17. Gate line kicked by the q DAC's switches
+============================================
+
+With a bit's current stopped while the bit was clear, a code change moved
+the mirror's gate line by 3.4 to 6.8 mV at tt, ss and ff, because the
+returning units first had to charge their own mid and cascode nodes from it.
+Each bit is now steered between node N and vss by an NMOS and an lvt PMOS on
+the same control line, so its units always carry their current. A code
+change moves the gate line by 0.1 mV at most (qdac bench).
+
+18. Model bench too long for a sign-off run
+===========================================
+
+The first model bench with the two DACs took 6 min at tt. Its mirror deck
+carried five copies of the q DAC through a 199-point load sweep, and the
+new supply-headroom sweep and the transistor runs at three codes ran one
+after the other. The q DAC now has its own block deck with a 5 C
+temperature step, the headroom sweep takes 20 mV steps, the end codes are
+compared on a 5 C grid, and the transistor runs and the headroom sweep run
+beside the block fits. The bench takes about 2 min at tt.

@@ -409,10 +409,11 @@ def model_sweep(folder, name, header_file, params, code=0, step=None):
     return output_sweep(folder, name, header_file, [model_top], OSDI, code, step)
 
 
-# Codes at which the model is held to the transistors beside code 0, on a
-# coarser grid, since the row judges each point alike.
+# The transistors are run on coarser grids than the tc bench's, since the
+# agreement rows judge each point alike: code 0 in 5 C steps and the end
+# codes in 12.5 C steps. The model's own box TC takes the 2.5 C grid.
 END_CODES = (-8, 7)
-END_STEP = 5.0
+STEPS = {0: 5.0, -8: 12.5, 7: 12.5}
 
 
 def compare(folder, header_text, netlist):
@@ -420,25 +421,24 @@ def compare(folder, header_text, netlist):
     header_file = folder / "header.spice"
     header_file.write_text(header_text)
     cells = [netlist, ROOT / "cells" / "kedri.spice"]
-    steps = {0: None, **{code: END_STEP for code in END_CODES}}
 
     # the transistor sweeps need no fit, so they run beside the block fits
     with ThreadPoolExecutor(max_workers=2) as pool:
         pending = {code: pool.submit(output_sweep, folder, f"transistors_code_{code + 8:02d}", header_file,
-                                     cells, None, code, step) for code, step in steps.items()}
+                                     cells, None, code, step) for code, step in STEPS.items()}
         params, resistor_error = fit_model(folder, header_text, netlist)
         transistors = {code: future.result() for code, future in pending.items()}
 
     errors = {}
-    for code, step in steps.items():
+    for code, step in STEPS.items():
         model = model_sweep(folder, f"model_code_{code + 8:02d}", header_file, params, code, step)
         if not np.array_equal(model["temp-sweep"], transistors[code]["temp-sweep"]):
             raise ModelError("model and transistor sweeps differ in their temperatures")
         errors[code] = fit.worst_difference_pct({n: model[n] for n in OUTPUTS},
                                                 {n: transistors[code][n] for n in OUTPUTS})
-        if code == 0:
-            temps = model["temp-sweep"]
-            mean = sum(model[name] for name in OUTPUTS) / len(OUTPUTS)
+    model = model_sweep(folder, "model_tc", header_file, params)
+    temps = model["temp-sweep"]
+    mean = sum(model[name] for name in OUTPUTS) / len(OUTPUTS)
 
     iout = measure.value_at(temps, mean, fit.TNOM)
     print(f"rcomp_fit_error_pct = {resistor_error:.6g}")

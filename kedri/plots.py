@@ -431,7 +431,7 @@ def draw_code_temperature(plt, data):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
     _finish(figure, "Output current over temperature at five TC codes, mean of four outputs",
-            f"tcode bench at {CODE_CORNER}, 12.5 C steps, {note}")
+            f"tcode bench at {CODE_CORNER}, 25 C steps, {note}")
     return figure
 
 

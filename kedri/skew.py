@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kedri import command, measure
@@ -127,20 +128,26 @@ def circuit(folder, header, netlist):
 
     body = _bench_body(ROOT / "benches" / "tc.sp")
     headers = _header_texts(header, folder)
-    sweeps = {}
-    for variant, top_file in (("rcomp", ROOT / "cells" / "kedri.spice"), ("series", series_top)):
-        for direction, text in headers.items():
-            run = folder / f"{variant}_{direction}"
-            header_file = run / "header.spice"
-            run.mkdir(parents=True, exist_ok=True)
-            header_file.write_text(text)
-            _run(run, "\n".join([f"KEDRI output TC, {variant}, {direction}",
-                                 f".include {header_file}", f".include {netlist}",
-                                 f".include {top_file}"] + [f".include {path}" for path in HARNESS]
-                                + [body, ""]))
-            table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
-            check_settled(run, table["temp-sweep"], table, "temp")
-            sweeps[variant, direction] = table
+
+    def sweep(variant, top_file, direction, text):
+        run = folder / f"{variant}_{direction}"
+        header_file = run / "header.spice"
+        run.mkdir(parents=True, exist_ok=True)
+        header_file.write_text(text)
+        _run(run, "\n".join([f"KEDRI output TC, {variant}, {direction}",
+                             f".include {header_file}", f".include {netlist}",
+                             f".include {top_file}"] + [f".include {path}" for path in HARNESS]
+                            + [body, ""]))
+        table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
+        check_settled(run, table["temp-sweep"], table, "temp")
+        return table
+
+    # six independent sweeps, three at a time beside the other benches
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pending = {(variant, direction): pool.submit(sweep, variant, top_file, direction, text)
+                   for variant, top_file in (("rcomp", ROOT / "cells" / "kedri.spice"), ("series", series_top))
+                   for direction, text in headers.items()}
+        sweeps = {key: future.result() for key, future in pending.items()}
 
     temps = sweeps["rcomp", "nominal"]["temp-sweep"]
     for variant, figure in (("rcomp", "dtc_ppm"), ("series", "dtc_series_ppm")):

@@ -15,9 +15,12 @@ from kedri.spicedata import DataError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 TC_DECK = ROOT / "benches" / "tc.sp"
 
-# The least-squares slope of a smooth curve hardly depends on the grid, so
-# the sweep is run at 12.5 C to keep 16 codes at three corners short.
-CODE_STEP = 12.5
+# The least-squares slope of a smooth curve hardly depends on the grid: at
+# tt, code 0 reads 4.75 ppm/C on a 25 C grid against 5.09 on the tc bench's
+# 2.5 C grid, where the steps between codes are 35 to 53 ppm/C. So the 16
+# codes run on a 25 C grid at a reltol of 1e-5 to stay short.
+CODE_STEP = 25.0
+CODE_OPTIONS = ("option reltol=1e-6", "option reltol=1e-5")
 TNOM = 27.0
 
 
@@ -26,8 +29,11 @@ class CodeError(RuntimeError):
 
 
 def code_deck(code, header_file, netlist):
-    """The tc bench's deck at one code, on a 12.5 C grid."""
+    """The tc bench's deck at one code, on a 25 C grid."""
     body = skew.with_temperature_step(skew._bench_body(TC_DECK), CODE_STEP)
+    if body.count(CODE_OPTIONS[0]) != 1:
+        raise CodeError(f"{TC_DECK} sets '{CODE_OPTIONS[0]}' {body.count(CODE_OPTIONS[0])} times, expected once")
+    body = body.replace(*CODE_OPTIONS)
     lines = [f"KEDRI output TC at code {code:+d}", f".include {header_file}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'kedri.spice'}"]
     lines += [f".include {path}" for path in skew.HARNESS]

@@ -11,7 +11,7 @@ from kedri import measure, post, tcode
 from kedri.measure import MeasureError
 
 CODES = measure.CODES
-TEMPS = np.arange(-40, 85.01, 12.5)
+TEMPS = np.arange(-40, 85.01, 25.0)
 
 
 def _slopes(step=40.0, start=-380.0):
@@ -120,7 +120,8 @@ def test_figures_reject_other_grids():
 
 def test_code_deck_sets_the_code_after_the_harness(tmp_path):
     deck = tcode.code_deck(-5, tmp_path / "header.spice", tmp_path / "cells.spice")
-    assert "dc temp -40 85 12.5" in deck
+    assert "dc temp -40 85 25" in deck
+    assert "\noption reltol=1e-5\n" in deck and "\noption reltol=1e-6\n" not in deck
     assert deck.index("code.spice") < deck.index(".param tcode=-5")
     assert "benches/tc.sp" not in deck
 

@@ -177,7 +177,7 @@ def test_missing_sample_fails(runs):
 
 def _code_runs(runs, corners=("tt", "ss", "ff")):
     """A tcode run of straight lines, slope 40 ppm/C a code, at each corner."""
-    temps = np.arange(-40, 85.01, 12.5)
+    temps = np.arange(-40, 85.01, 25.0)
     cells = (RUNS / "corners/spec/tc/tt/cells.spice").read_text()
     for number, corner in enumerate(corners):
         folder = runs / "codes/spec/tcode" / corner

@@ -50,7 +50,7 @@ let settle_vrtop = mean(v(rtop)[$&first,$&last])
 echo "temp vrtop" > settle.dat
 echo "$&settle_temp $&settle_vrtop" >> settle.dat
 
-dc temp -40 85 2.5
+dc temp -40 85 12.5
 let vrtop = v(rtop)
 let ibm = vsense#branch
 let m_base = -vnbase#branch/ibm

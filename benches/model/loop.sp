@@ -34,7 +34,7 @@ let settle_offset = mean(v(n_top)[$&first,$&last] - v(vref)[$&first,$&last])
 echo "temp offset" > settle.dat
 echo "$&settle_temp $&settle_offset" >> settle.dat
 
-dc temp -40 85 2.5
+dc temp -40 85 12.5
 let offset = v(n_top) - v(vref)
 let idd = -vsupply#branch
 wrdata loop.dat offset idd

@@ -38,11 +38,11 @@ let settle_copy = mean(vo1#branch[$&first,$&last])
 echo "temp copy" > settle.dat
 echo "$&settle_temp $&settle_copy" >> settle.dat
 
-dc temp -40 85 2.5
+dc temp -40 85 5
 let copy = (vo1#branch + vo2#branch + vo3#branch + vo4#branch) / 4
 wrdata mirror.dat copy
 
-dc vload 0 1.98 0.01
+dc vload 0 1.98 0.02
 let copy = (vo1#branch + vo2#branch + vo3#branch + vo4#branch) / 4
 wrdata mirror_load.dat copy
 .endc

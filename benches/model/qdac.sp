@@ -6,7 +6,8 @@ KEDRI model fit, q DAC
 * the gate line and vbc, each at a code that adds one bit to the base of code
 * -8, and each sources into its own source at node N's voltage. The gates
 * draw no current, so the copies leave the mirror's bias unchanged. q is
-* smooth in temperature, so its sweep takes 5 C steps.
+* smooth in temperature, so its sweep takes 12.5 C steps, and its output
+* conductance is read within 0.2 V of node N's voltage.
 
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 vdiode   diode 0    dc {vdd - 0.6}
@@ -44,6 +45,8 @@ xqbit3   vdd 0 in vbc qbit3  lo lo lo lo  kedri_qdac
 
 btemp    tsense 0  v={temper}
 
+.csparam out_low  = {vref - 0.2}
+.csparam out_high = {vref + 0.2}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
@@ -59,7 +62,7 @@ let settle_q = mean(vqbit3#branch[$&first,$&last])
 echo "temp q_code3" > settle.dat
 echo "$&settle_temp $&settle_q" >> settle.dat
 
-dc temp -40 85 5
+dc temp -40 85 12.5
 let q_base = vqbase#branch
 let q_code0 = vqbit0#branch
 let q_code1 = vqbit1#branch
@@ -68,7 +71,7 @@ let q_code3 = vqbit3#branch
 wrdata qdac.dat q_base q_code0 q_code1 q_code2 q_code3
 
 * output conductance of q at code 0
-dc vqbit3 0 1.98 0.05
+dc vqbit3 $&out_low $&out_high 0.025
 let q = vqbit3#branch
 wrdata qdac_out.dat q
 .endc
