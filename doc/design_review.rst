@@ -4,9 +4,11 @@ Design review
 
 The architecture (KEDRI architecture, sections 1 to 5) was reviewed before
 any circuit existed. Each finding below was shown by a concrete failing case.
-The table gives its severity, the fix and the run that covers it. Figures are from ``signoff run signoff/kedri.toml`` on the
-schematic (no block is drawn yet) unless another run is named. The crossing
-corners come from ``make crossings`` (crossings/results.md).
+The table gives its severity, the fix and the run that covers it. Figures are
+from ``signoff run signoff/kedri.toml`` with the TC code at 0, kedri_rcomp and
+kedri_mirror extracted and the other blocks from their schematics, unless
+another run is named. The crossing corners come from ``make crossings``
+(crossings/results.md), which was run before the two DACs were added.
 
 1. Findings on the architecture
 ===============================
@@ -28,16 +30,16 @@ The first review gave these seven findings.
      - serious
      - Each output main device is five repeated units of 6.5/8.5, 276 um2 in
        all. The 7.8 pF gate line is carried in the loop and start-up benches.
-     - match bench, 30 samples at tt: sigma 0.42 %. loop bench at every
-       corner: at least 75.8 deg.
+     - match bench, 30 samples at tt: sigma 0.40 %. loop bench at every
+       corner: at least 75.5 deg.
    * - R2
      - At ff, 85 C the PMOS pair with its n-well on its source sits in triode
        against the NMOS load, and the error at node N shows only when hot.
      - serious
      - The pair's n-well goes to VDD.
-     - Row ota_pair_margin (dc bench, every corner): at least 267 mV at ff.
-       loop bench DC gain 87 dB at ff. make crossings at ff, 85 C, 1.62 V:
-       213 mV.
+     - Row ota_pair_margin (dc bench, every corner): at least 266 mV at ff.
+       loop bench DC gain 86.7 dB at ff. make crossings at ff, 85 C,
+       1.62 V, before the DACs: 213 mV.
    * - R3
      - At ff, 85 C, 1.62 V the input cascode of the wide-swing mirror leaves
        saturation, and no single PTAT cascode bias holds at both ss cold and
@@ -45,9 +47,10 @@ The first review gave these seven findings.
      - moderate
      - Cascodes of 60/1 stay in weak inversion (overdrive below -0.04 V).
        vbc comes from a replica of one mirror branch (two main units in series
-       and a diode-connected cascode unit) fed 0.875 I_bm.
-     - Row mirror_margin (dc bench, every corner): at least 84 mV. make
-       crossings: 94 mV at ff, 85 C, 1.62 V and 79 mV at ff with res high.
+       and a diode-connected cascode unit) fed 0.725 I_bm.
+     - Row mirror_margin (dc bench, every corner): at least 71.9 mV (ss).
+       make crossings, before the DACs: at least 67.9 mV (ss with low
+       resistors).
    * - R4
      - Sized for V(rtop) = n UT ln K, m I_bm comes out near 1.5 uA, I_ref is
        9.6 uA and the output TC near 100 ppm/C.
@@ -55,8 +58,8 @@ The first review gave these seven findings.
      - K = 16 and m are set from the simulated V(rtop). The composite's target
        TC comes from the simulated d ln V(rtop)/dT. V(rtop) is in fact 1.25
        times UT ln K (see doc/failures.rst).
-     - dc bench at tt: V(rtop) 89.4 mV against UT ln K of 71.7 mV,
-       iout_ua 9.90. tc bench at tt: 29.9 ppm/C.
+     - dc bench at tt: V(rtop) 89.5 mV against UT ln K of 71.7 mV,
+       iout_ua 10.00. tc bench at tt: 28.4 ppm/C.
    * - R5
      - The box TC is blind to sign. A real slope change of 80 ppm/C on
        40 ppm/C of curvature reads as 39 to 55 ppm/C and passes 60 ppm/C.
@@ -70,9 +73,9 @@ The first review gave these seven findings.
      - With the zero at 27 C the curvature alone gives 47 ppm/C, because
        -40 to 85 C is lopsided about 27 C.
      - moderate
-     - m is set 5 % low (0.95), which moves the zero from 35 C to 22 C and
-       I_ref at 27 C by 0.9 %.
-     - tc bench: 29.9, 33.1 and 29.5 ppm/C at tt, ss and ff. rskew bench for
+     - m is set about 5 % low (0.944 at code 0), which moves the zero from
+       35 C to 22 C and I_ref at 27 C by 0.9 %.
+     - tc bench: 28.4, 29.1 and 27.9 ppm/C at tt, ss and ff. rskew bench for
        the composite alone.
    * - R7
      - The architecture gave the composite as 3.6 times 45 kOhm of
@@ -128,12 +131,13 @@ to build the model.
        with "no such vector" once the mirror is extracted and renumbered,
        and that would void every dc run.
      - serious
-     - The margins are read from twelve shadow devices in the bench, driven
-       by copies of the mirror's net voltages (mid_in, mid1 to mid4, mid_q,
-       in, vbc and the outputs), which survive extraction. At tt on the
-       schematic they gave the same 117.8 to 890.1 mV as the probes.
+     - The margins are read from shadow devices in the bench, driven by
+       copies of the mirror's net voltages (mid_in, mid1 to mid4, in, vbc and
+       the outputs), which survive extraction. At tt on the schematic they
+       gave the same 117.8 to 890.1 mV as the probes. E3 extends this to
+       every margin.
      - signoff run signoff/kedri.toml, dc bench at tt, ss and ff on the
-       extracted mirror: mirror_margin at least 72.8 mV (ss). make
+       extracted mirror: mirror_margin at least 71.9 mV (ss). make
        crossings for the fs crossing.
    * - D2
      - A fault on a drawn block that patches only its schematic is not
@@ -150,11 +154,12 @@ to build the model.
        but not the correction ratio m, leaves every model figure unchanged
        when the sink is doubled.
      - moderate
-     - The model bench also simulates the bias block alone and fits
-       m = I(itc)/I_bm over temperature (0.946 at tt, 27 C).
+     - The model bench also simulates the bias block with the m DAC and fits
+       m = I(itc)/I_bm over temperature, now for the base and each bit
+       (0.944 at code 0, tt, 27 C).
      - signoff run signoff/kedri.toml, faults group: itc_doubled_model fails
-       the project row model_tc, with the model's box TC at 391 to 403 ppm/C
-       against 30 to 35 ppm/C without the patch.
+       the project row model_tc, with the model's box TC at 387 to 406 ppm/C
+       against 28 to 29 ppm/C without the patch.
    * - D4
      - make crossings listed its corners in the Makefile and called every
        figure schematic.
@@ -163,3 +168,64 @@ to build the model.
        layouts are built first, and the header names the netlists that
        signoff sim reports.
      - make crossings, crossings/results.md.
+
+4. Review of the modes, controller and macro plans
+==================================================
+
+Four cases were found in the plans for power-down, the programmable TC, the
+controller and the whole core drawn (KEDRI architecture, section 8). The TC
+code is built, so E3 and E4 are covered. E1 and E2 stay open because their
+parts, the controller and the power-down with its start-up repair, are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - An 8-bit settle_cycles counts 5.1 us at 50 MHz, so ready rises
+       before the outputs settle on any clock above 12.75 MHz.
+     - serious
+     - settle_cycles is 12 bits.
+     - Open: the controller is not built yet. Its logic bench cases and the
+       mixed-signal ready row come with it.
+   * - E2
+     - With en low and vbc parked at vdd every cascode is off and the loop
+       winds up, so the outputs overshoot by several times when en rises.
+       The supply-ramp start-up already peaks at 1.58 times its final value
+       at ss.
+     - serious
+     - In power-down the cascode replica is cut at its top and vbc pulled to
+       vss, and the loop gets an anti-windup measure.
+     - Open: power-down and the start-up repair are not built yet. The
+       startup bench now prints the peak, 1.61 times the final output at ss
+       at code 0.
+   * - E3
+     - The restructuring voids checks: dc.sp tapped xmirror.mid_q, which
+       left with outq, @ probes of blocks to be drawn stop with "no such
+       vector", and itc_doubled patched the sink that the m DAC replaces.
+     - serious
+     - Every margin is read on a shadow device driven through the one tap
+       map benches/taps.spice, and the dc bench's post fails on any tapped
+       net missing from the simulated netlist. itc_doubled patches
+       kedri_mdac.
+     - dc bench at tt, ss and ff with the DACs in: every margin row met.
+       tests/test_taps.py: a missing net, a missing instance and a deck
+       without taps fail. Faults group: itc_doubled fails iout_typ at
+       11.63 uA and itc_doubled_model fails model_tc at 387 to 406 ppm/C.
+   * - E4
+     - The steps shrink toward code +7, and with m_lsb = 0.083 the slope at
+       +7 is +249 ppm/C at ff against +240, so m 2 % low fails.
+     - moderate
+     - m_lsb = 0.087 with code 0 at m = 0.944, q_lsb = 0.01747 and
+       q_min = 0.0599, every bit sized from runs of its DAC block at tt, ss
+       and ff.
+     - tcode bench at tt, ss and ff: slope -372 to -382 ppm/C at code -8 and
+       +276 to +279 ppm/C at +7, steps 35.7 to 53.3 ppm/C, output at 27 C
+       within 0.40 % over the 16 codes. mdac and qdac benches for the bits.
+

@@ -190,3 +190,19 @@ after the other. The q DAC now has its own block deck with a 5 C
 temperature step, the headroom sweep takes 20 mV steps, the end codes are
 compared on a 5 C grid, and the transistor runs and the headroom sweep run
 beside the block fits. The bench takes about 2 min at tt.
+
+19. Skew change tripled with the m DAC
+======================================
+
+With both DACs in, the output TC change under opposite 20 % sheet skew rose
+from 3.3 to 9.3 ppm/C at tt, and the series pair's from 23.4 to 30.8 ppm/C.
+The row (60 ppm/C, stretch 30) is still met. The skew bench was run twice on
+a scratch copy. With the q DAC replaced by the old single mirror unit the
+change was 8.4 ppm/C, and with the m DAC replaced by the old fixed sink of
+four 9.5/2 devices it was 4.2 ppm/C, so the m DAC takes most of it. Skew moves R and
+with it I_bm by a few percent. The m DAC's units are stacks of three devices
+of l = 2.15, not copies of the diode's l = 2 unit, so their ratio to the
+diode need not hold as I_bm moves, and the change of m with I_bm was not
+run apart. A fix would give the units the diode's own geometry, for example
+by building the diode from the same stacks. It is not made yet, because the
+skew row holds with margin and the DAC is still to be drawn.

@@ -100,15 +100,20 @@ def line_pct(values):
     return (float(np.max(v)) - float(np.min(v))) / mean * 100
 
 
+def _final(t, v, final_from):
+    """Mean of a record after final_from, which must be positive."""
+    if not t[0] <= final_from < t[-1]:
+        raise MeasureError(f"final window from {final_from} lies outside the record")
+    final = float(np.mean(v[t >= final_from]))
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    return final
+
+
 def settling_error_pct(times, values, at, final_from):
     """|value(at) - final| / final in %, final the mean after final_from."""
     t, v = _series(times, values)
-    if not t[0] <= final_from < t[-1]:
-        raise MeasureError(f"final window from {final_from} lies outside the record")
-    window = v[t >= final_from]
-    final = float(np.mean(window))
-    if final <= 0:
-        raise MeasureError(f"final value {final} is not positive")
+    final = _final(t, v, final_from)
     return abs(value_at(t, v, at) - final) / final * 100
 
 
@@ -141,22 +146,13 @@ def step_errors_pct(times, values, steps, after, window):
 def peak_ratio(times, values, final_from):
     """Largest value of a record over its final value, the mean after final_from."""
     t, v = _series(times, values)
-    if not t[0] <= final_from < t[-1]:
-        raise MeasureError(f"final window from {final_from} lies outside the record")
-    final = float(np.mean(v[t >= final_from]))
-    if final <= 0:
-        raise MeasureError(f"final value {final} is not positive")
-    return float(np.max(v)) / final
+    return float(np.max(v)) / _final(t, v, final_from)
 
 
 def settling_time(times, values, final_from, band=0.01):
     """Time from which a record stays within band of its final value."""
     t, v = _series(times, values)
-    if not t[0] <= final_from < t[-1]:
-        raise MeasureError(f"final window from {final_from} lies outside the record")
-    final = float(np.mean(v[t >= final_from]))
-    if final <= 0:
-        raise MeasureError(f"final value {final} is not positive")
+    final = _final(t, v, final_from)
     outside = np.nonzero(np.abs(v / final - 1) > band)[0]
     if outside.size == 0:
         return float(t[0])

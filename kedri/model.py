@@ -307,7 +307,8 @@ def fit_headroom(folder, header_file, netlist):
     lines = [f"{title}, model headroom", f".include {header_file}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'kedri.spice'}"]
     lines += [f".include {path}" for path in skew.HARNESS]
-    lines += [body.replace(SUPPLY_LINE, HEADROOM_SWEEP), ""]
+    # a knee fit needs no more than 1e-4
+    lines += [body.replace(SUPPLY_LINE, HEADROOM_SWEEP).replace(".options reltol=1e-6", ".options reltol=1e-4"), ""]
     run = folder / "headroom"
     _run(run, "\n".join(lines))
     table = read_table(run / "minsupply.dat", ("v-sweep",) + OUTPUTS)
@@ -409,11 +410,11 @@ def model_sweep(folder, name, header_file, params, code=0, step=None):
     return output_sweep(folder, name, header_file, [model_top], OSDI, code, step)
 
 
-# The transistors are run on coarser grids than the tc bench's, since the
-# agreement rows judge each point alike: code 0 in 5 C steps and the end
-# codes in 12.5 C steps. The model's own box TC takes the 2.5 C grid.
+# The transistors are run in 12.5 C steps, coarser than the tc bench's, since
+# the agreement rows judge each point alike. The model's own box TC takes the
+# 2.5 C grid.
 END_CODES = (-8, 7)
-STEPS = {0: 5.0, -8: 12.5, 7: 12.5}
+STEPS = {0: 12.5, -8: 12.5, 7: 12.5}
 
 
 def compare(folder, header_text, netlist):

@@ -121,6 +121,7 @@ def test_figures_reject_other_grids():
 def test_code_deck_sets_the_code_after_the_harness(tmp_path):
     deck = tcode.code_deck(-5, tmp_path / "header.spice", tmp_path / "cells.spice")
     assert "dc temp -40 85 25" in deck
+    assert "tran 200n 40u" in deck
     assert "\noption reltol=1e-5\n" in deck and "\noption reltol=1e-6\n" not in deck
     assert deck.index("code.spice") < deck.index(".param tcode=-5")
     assert "benches/tc.sp" not in deck
@@ -140,13 +141,13 @@ def test_table_holds_every_code(tmp_path):
 # Code steps
 # -----------------------------------------------------------------------------
 
-def _record(tau_up, tau_down, final_up=10.4e-6, final_down=9.6e-6):
-    time = np.arange(0, 180.001e-6, 20e-9)
+def _record(tau_up, tau_down, final_up=10.4e-6, final_down=9.6e-6, steps=(60e-6, 120e-6), end=180e-6):
+    time = np.arange(0, end + 1e-12, 20e-9)
     values = np.full_like(time, final_down)
-    up = (time >= 60e-6) & (time < 120e-6)
-    values[up] = final_up + (final_down - final_up) * np.exp(-(time[up] - 60e-6) / tau_up)
-    down = time >= 120e-6
-    values[down] = final_down + (final_up - final_down) * np.exp(-(time[down] - 120e-6) / tau_down)
+    up = (time >= steps[0]) & (time < steps[1])
+    values[up] = final_up + (final_down - final_up) * np.exp(-(time[up] - steps[0]) / tau_up)
+    down = time >= steps[1]
+    values[down] = final_down + (final_up - final_down) * np.exp(-(time[down] - steps[1]) / tau_down)
     return time, values
 
 
@@ -171,14 +172,21 @@ def test_bad_steps_fail(steps):
 
 
 def test_codestep_post(tmp_path, capsys):
-    time, values = _record(2e-6, 8e-6)
+    time, values = _record(2e-6, 8e-6, steps=post.CODE_STEPS, end=post.CODE_STEPS[1] + 40e-6)
     rows = ["time iout1 iout2 iout3 iout4"] + [f"{t:.9e} " + " ".join([f"{v:.9e}"] * 4)
                                               for t, v in zip(time, values)]
     (tmp_path / "codestep.dat").write_text("\n".join(rows) + "\n")
     assert post.main(["codestep", "--dir", str(tmp_path)]) == 0
     errors = [float(v) for v in re.findall(r"^error_pct = (\S+)$", capsys.readouterr().out, re.M)]
     assert len(errors) == 8
-    assert max(errors) == pytest.approx(100 * 0.8 / 9.6 * np.exp(-20 / 8), rel=2e-2)
+    step = post.CODE_STEPS[1]
+
+    def current(at):
+        return 9.6e-6 + 0.8e-6 * np.exp(-(at - step) / 8e-6)
+
+    window = np.linspace(step + 30e-6, step + 40e-6, 501)
+    final = float(np.mean(current(window)))
+    assert max(errors) == pytest.approx(100 * (current(step + 20e-6) / final - 1), rel=1e-2)
 
 
 def test_codestep_post_fails_on_a_missing_table(tmp_path):

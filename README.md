@@ -1,49 +1,61 @@
 # KEDRI
 
-KEDRI is a SKY130 bias-current reference for a wearable sensing chip. It sources four 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C, untrimmed. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, because the reference resistor is a parallel/series composite of the two types whose TC has no first derivative against their ratio.
+KEDRI is a SKY130 bias-current reference for a wearable sensing chip. It sources four 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C, untrimmed. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, because the reference resistor is a parallel/series composite of the two types whose TC has no first derivative against their ratio. The 0.45 V reference at vref is external, and the outputs follow it (datasheet section 3 gives what it must meet).
 
-A two-stage Miller OTA and an NMOS pass device force the 0.45 V reference across the 45 kOhm composite. Both poly types have a positive TC in this kit, so no mix of them has zero TC. The composite is sized for +553 ppm/C instead, and a PTAT current from a beta-multiplier, built on a second copy of the same composite, cancels it at node N. A wide-swing cascoded PMOS mirror copies the reference branch 1:1 into the four outputs and returns one fifth of it to node N.
+A two-stage Miller OTA and an NMOS pass device force vref across the 44.6 kOhm composite. Both poly types have a positive TC in this kit, so no mix of them has zero TC. The composite is sized for +553 ppm/C instead, and a PTAT current from a beta-multiplier, built on a second copy of the same composite, cancels it at node N. A wide-swing cascoded PMOS mirror copies the reference branch 1:1 into the four outputs.
+
+A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from about -380 ppm/C at code -8 to +278 ppm/C at code +7 in steps of 36 to 53 ppm/C. The m DAC sets the PTAT sink m I_bm from node N and the q DAC the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.4 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
 
 ```
                     vref (0.45 V)
                          │
  ┌────────────┐ ibias ┌──▼─────────┐ gate ┌────────────┐ mirror_in ┌──────────────┐
- │ kedri_bias ├──────►│ kedri_ota  ├─────►│ kedri_pass ├──────────►│ kedri_mirror ├──► iout1..iout4
- │ beta-mult. │       └──▲─────────┘      └─────┬──────┘           │  1:1 (x4)    │
- │ start-up   │          │ inn                  │ source           │  1/5 (outq)  │
- │            ├─ vbc ────┼──────────────────────┼─────────────────►│              │
- │ rtop   itc │          │                      │                  └──────┬───────┘
- └──┬──────▲──┘          └──────────────── n_top (0.45 V) ◄──────────────┘ outq
-    │      └──────────── m I_bm ──────────────────┤
- kedri_rcomp (replica)                     kedri_rcomp (45 kOhm)
-    │                                             │
-   VSS                                           VSS
+ │ kedri_bias ├──────►│ kedri_ota  ├─────►│ kedri_pass ├─────┬────►│ kedri_mirror ├──► iout1..iout4
+ │ beta-mult. │       └──▲─────────┘      └─────┬──────┘     │     │  1:1 (x4)    │
+ │ start-up   ├─ vbc ────┼─────────────────────┼─────────┬──┼────►│              │
+ │            │          │ inn                  │         │  │     └──────────────┘
+ │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
+ └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3
+    │     │              │                      │        │ q I_ref      │
+    │  ┌──▼───────────┐  │                      │        └──────┬───────┘
+    │  │ kedri_mdac   │◄─┼──── tc0..tc3         │               │
+    │  │ m I_bm       │  │                      │               │
+    │  └──────┬───────┘  │                      │               │
+    │         └──────────┴──── n_top (0.45 V) ◄─┴───────────────┘
+    │                                │
+ kedri_rcomp (replica)          kedri_rcomp (44.6 kOhm)
+    │                                │
+   VSS                              VSS
 ```
 
 ## Results
 
-The table gives the figures of `signoff run signoff/kedri.toml`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only), while kedri_ota, kedri_pass and kedri_bias are simulated from their schematics with estimated wire loads. The Netlist column names what each figure came from. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
+The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless a row names the codes. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only). kedri_ota, kedri_pass, kedri_bias, kedri_mdac and kedri_qdac are simulated from their schematics with junction areas and estimated wire loads. The run writes this table to build/signoff/kedri/spec/table.md. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
 
 | Row | Limit | Worst | Corner | Netlist |
 | --- | --- | --- | --- | --- |
 | Output current at typical | 9.7 to 10.3 uA | 10.00 uA | tt | extracted composite and mirror |
-| Output current at every corner | 8.0 to 12.5 uA | 8.72 to 11.65 uA | ss, ff | extracted composite and mirror |
-| Output TC, box method, -40 to 85 C | 200 ppm/C max | 34.8 ppm/C | ss | extracted composite and mirror |
-| Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 3.3 ppm/C | tt | extracted composite and mirror |
-| The same for a simple series pair | printed only | 23.4 ppm/C | tt | extracted mirror, schematic series pair |
+| Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | extracted composite and mirror |
+| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.1 ppm/C | ss | extracted composite and mirror |
+| Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 9.3 ppm/C | tt | extracted composite and mirror |
+| The same for a simple series pair | printed only | 30.8 ppm/C | tt | extracted mirror, schematic series pair |
 | Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, schematic series pair |
 | Line regulation, 1.62 to 1.98 V | 0.5 % max | 0.26 % | ss | extracted composite and mirror |
-| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.37 % | tt | extracted composite and mirror |
-| OTA loop phase margin | 55 deg min | 75.8 deg | ff | extracted composite and mirror |
-| Output error 20 us after the start of the supply ramp | 1 % max | below 1e-4 % | ss | extracted composite and mirror |
-| Supply current, outputs included | 150 uA max | 66.4 uA | tt | extracted composite and mirror |
-| Mirror margin, every device above Vdsat | 50 mV min | 72.8 mV | ss | extracted mirror |
-| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.0048 % | ss | Verilog-A model against extracted composite and mirror |
-| Model output TC, box method | 200 ppm/C max | 34.8 ppm/C | ss | Verilog-A model |
+| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.40 % | tt | extracted composite and mirror |
+| OTA loop phase margin | 55 deg min | 75.5 deg | ff | extracted composite and mirror |
+| Output error 20 us after the start of the supply ramp | 1 % max | 1.0e-4 % | ss | extracted composite and mirror |
+| Supply current, outputs included | 150 uA max | 67.6 uA | tt | extracted composite and mirror |
+| Mirror margin, every device above Vdsat | 50 mV min | 71.9 mV | ss | extracted mirror |
+| TC slope at code -8 | -280 ppm/C max | -372.4 ppm/C | ss | extracted composite and mirror |
+| TC slope at code +7 | +240 ppm/C min | +275.6 ppm/C | ss | extracted composite and mirror |
+| TC slope step between adjacent codes | 20 to 70 ppm/C | 35.7 to 53.3 ppm/C | ss, ff | extracted composite and mirror |
+| Output at 27 C over the 16 codes, against code 0 | 1.5 % max | 0.40 % | ff | extracted composite and mirror |
+| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.066 % | tt | extracted composite and mirror |
+| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % | ss | Verilog-A model against extracted composite and mirror |
+| The same at codes -8 and +7 | 0.5 % max | 0.083 % | ss | Verilog-A model against extracted composite and mirror |
+| Model output TC, box method | 200 ppm/C max | 29.1 ppm/C | ss | Verilog-A model |
 
-On the schematic alone (`signoff sim signoff/kedri.toml tc line --corner tt,ss,ff --schematic`) the output TC is 30.47, 34.72 and 29.66 ppm/C and the line regulation 0.17, 0.26 and 0.13 % at tt, ss and ff. The extracted blocks move them by less than 0.05 ppm/C and 0.001 %.
-
-The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 10.02 uA, a sigma of 0.68 % and a range of 9.87 to 10.26 uA.
+The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 10.00 uA, a sigma of 0.56 % and a range of 9.86 to 10.11 uA.
 
 Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own rows on the extracted netlist at tt, ss and ff. The table gives the figures of `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`, all from the extracted block.
 
@@ -51,21 +63,20 @@ Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own 
 | --- | --- | --- | --- | --- |
 | kedri_rcomp | resistance at 27 C, tt | 44.11 to 45.01 kOhm | 44.55 kOhm | 6762 um2 |
 | kedri_rcomp | TC at 27 C | 540 to 566 ppm/C | 552.8 to 553.4 ppm/C | |
-| kedri_mirror | mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | 9522 um2 |
+| kedri_mirror | mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | 9401 um2 |
 | kedri_mirror | copy gain error of outputs 1 and 4 | -1 to 1 % | -0.07 to 0.08 % | |
-| kedri_mirror | outq to input ratio | 0.195 to 0.205 | 0.2001 to 0.2003 | |
 
-The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, where every row that applies is met.
+The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners in `crossings/results.md` were run before the two DACs were added and have not been run again since.
 
-Rows that are not met or not built yet would be listed in `signoff/pending`, which every run prints. It is empty, since every row is met. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
+`signoff/pending` lists what is not met or not built, and every run prints it. It holds the four rows of the controller (logic_bench, logic_reset, flow_violations, flow_slack), which is not built yet, so `signoff run signoff/kedri.toml` ends in SIGNOFF OPEN. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## Commands
 
-`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It takes about 3.5 minutes on 8 cores (3 min 19 s in a fresh clone).
+`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and the model and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It takes about 10 minutes on 8 cores.
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. No GDS, extracted netlist or compiled model is committed.
 
-Five design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`. `make pictures` draws the layout pictures in `doc/` with KLayout, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. The last two install matplotlib.
+Seven design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff and writes the cards in `model/`, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. The last two install matplotlib.
 
 ## Tools
 
@@ -76,9 +87,9 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen, 
 | Path | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit for each block, and the top level kedri.spice |
-| benches/ | ngspice decks, one for each row group, the shared harness, and the block decks of the model bench in benches/model |
-| model/ | the Verilog-A model |
-| kedri/ | measurements, the skew runs, the model bench and its fits, the model records, the plots and the composite sizing, in Python |
+| benches/ | ngspice decks, one for each row group, the shared harness, the code inputs, the tap map, and the block decks of the model bench in benches/model |
+| model/ | the Verilog-A model, its fitted cards of tt, ss and ff (generated by `make cards`), and an example deck |
+| kedri/ | measurements, the tap check, the skew, code and model benches and their fits, the model records, the plots and the composite sizing, in Python |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | one Magic Tcl script for each drawn block, and the picture script |
 | tests/ | pytest cases, the test inputs in tests/cases and the planted faults in tests/faults |

@@ -2,23 +2,25 @@
 
 ## 1 Description
 
-KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do.
+KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do. A signed 4-bit code sets the output TC from about -380 to +278 ppm/C for sensor compensation, while the output at 27 C stays put.
 
-A two-stage Miller OTA and an NMOS pass device force the external 0.45 V reference across a 44.6 kOhm composite resistor (R_A || R_B + alpha R_B, with R_A of res_generic_po and R_B of res_high_po). The composite is sized so that the first derivative of its TC against the ratio of the two sheets is zero. Both poly types have a positive TC in this PDK, so the composite's +553 ppm/C is cancelled by a PTAT current. A weak-inversion beta-multiplier, built on a second copy of the same composite, sinks m I_bm from the composite's top node, and a cascoded PMOS mirror returns q = 1/5 of the reference branch to that node. The reference branch then carries
+A two-stage Miller OTA and an NMOS pass device force the external 0.45 V reference across a 44.6 kOhm composite resistor (R_A || R_B + alpha R_B, with R_A of res_generic_po and R_B of res_high_po). The composite is sized so that the first derivative of its TC against the ratio of the two sheets is zero. Both poly types have a positive TC in this PDK, so the composite's +553 ppm/C is cancelled by a PTAT current. A weak-inversion beta-multiplier, built on a second copy of the same composite, makes I_bm = V(rtop) / R. The m DAC sinks m I_bm from the composite's top node N, and the q DAC returns a share q of the reference branch to that node. The reference branch then carries
 
     I_ref = (V_N / R + m V(rtop) / R) / (1 + q)
 
-with V_N held at vref by the loop. The weight of the correction depends on neither sheet resistance, so the skew-flat TC of the composite carries through to the outputs. The same wide-swing cascoded mirror copies I_ref 1:1 into the four outputs.
+with V_N held at vref by the loop. The weight of the correction depends on neither sheet resistance, so the skew-flat TC of the composite carries through to the outputs. A wide-swing cascoded PMOS mirror copies I_ref 1:1 into the four outputs.
 
 The blocks are listed in the table below.
 
 | Block | Function | Views |
 | --- | --- | --- |
 | kedri_rcomp | composite resistor, reference copy and beta-multiplier copy | schematic, Magic layout |
-| kedri_mirror | cascoded PMOS output mirror, four outputs and outq | schematic, Magic layout |
+| kedri_mirror | cascoded PMOS output mirror, four outputs | schematic, Magic layout |
 | kedri_ota | two-stage Miller OTA with PMOS input pair | schematic |
 | kedri_pass | NMOS pass device | schematic |
-| kedri_bias | beta-multiplier with start-up, correction sink and cascode bias | schematic |
+| kedri_bias | beta-multiplier with start-up, OTA bias and cascode bias | schematic |
+| kedri_mdac | PTAT sink m I_bm, a base and four binary bits mirrored from the beta-multiplier | schematic |
+| kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line | schematic |
 
 ## 2 Pins
 
@@ -28,8 +30,9 @@ The pins of the top level, cells/kedri.spice, are listed in the table below.
 | --- | --- | --- |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground, also the substrate of both composites |
-| vref | input | 0.45 V reference, high impedance (MOS gate) |
+| vref | input | 0.45 V reference, the gate of the OTA's PMOS input pair |
 | iout1 to iout4 | output | 10 uA sourcing current outputs |
+| tc0 to tc3 | input | TC code, two's complement with tc3 the sign bit, 1.8 V CMOS levels; every pin low is code 0 |
 
 ## 3 Operating conditions
 
@@ -41,75 +44,136 @@ Every figure of this datasheet was simulated under the conditions in the table b
 | Temperature | -40 to 85 C |
 | vref | 0.45 V through a 10 kOhm source impedance |
 | Output voltage | 0.9 V on every output |
-| Corners | tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) |
+| TC code | code 0 unless a row names another, each pin driven from 0 or vdd through 1 kOhm |
+| Corners | tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low) |
 
 The outputs stay within 1 % of their current while the voltage across them (vdd - V(iout)) is at least 0.36, 0.28 and 0.43 V at tt, ss and ff. These points come from the model's compliance, fitted by the model bench to a sweep of the extracted mirror. An output held at 0.9 V therefore keeps its accuracy down to the lowest supply.
 
+vref sets the outputs directly. The output moves by 19.0, 17.3 and 21.4 uA per volt of vref at tt, ss and ff, a normalised sensitivity of 0.86, 0.89 and 0.83 (vref bench, extracted). The sensitivity is below 1 because the PTAT share of the output does not follow vref. A vref error of 1 % therefore moves the outputs by about 0.86 %, and the 9.7 to 10.3 uA window at typical leaves room for a vref within about 3 % of 0.45 V. vref noise reaches the outputs with the same 19 uA/V, so 100 nV/sqrt(Hz) of vref noise adds 1.9 pA/sqrt(Hz) to the 7.1 pA/sqrt(Hz) of the reference itself at 1 kHz (section 6). The pin is the gate of the OTA's input pair, 240 um2 of thin-oxide gate, and draws no DC current, so any source impedance serves at DC. A source impedance R adds a time constant of R times about 2 pF (estimated from the gate area, not simulated) to the start-up, 0.2 us for 100 kOhm. The benches use 10 kOhm. Before vref is present the outputs carry almost nothing. With vref at 0 V each output carries 0.20 uA, and at 0.2 V it carries 5.25 uA (dc bench at tt with vref set to 0 and 0.2 V, extracted), so the outputs follow vref up and reach their value once it has settled.
+
+The TC code pins are MOS gates that draw no DC current. Each DAC decodes the code itself, so a code is applied by driving the four pins together. A code change settles to 1 % of the new output within 20 us (section 5).
+
 ## 4 Electrical characteristics
 
-The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`. In the source column, "extracted" means that kedri_rcomp and kedri_mirror were simulated from their extracted layouts (wiring capacitance only), and kedri_ota, kedri_pass and kedri_bias from their schematics with junction areas and estimated wire loads. Those three blocks are not drawn.
+The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff at code 0, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`, which writes the table to build/signoff/kedri/spec/table.md and prints no figure itself; `signoff sim signoff/kedri.toml BENCH --corner tt,ss,ff` prints each bench's figures. In the source column, "extracted" means that kedri_rcomp and kedri_mirror were simulated from their extracted layouts (wiring capacitance only), and kedri_ota, kedri_pass, kedri_bias, kedri_mdac and kedri_qdac from their schematics with junction areas and estimated wire loads. Those five blocks are not drawn.
 
-| Row | Limit | Figure | Worst corner | Source |
-| --- | --- | --- | --- | --- |
-| Output current at typical, outputs at 0.9 V | 9.7 to 10.3 uA | 10.00 uA | tt | extracted |
-| Output current at every corner | 8.0 to 12.5 uA | 8.72 to 11.65 uA | ss, ff | extracted |
-| Output TC, box method, -40 to 85 C | 200 ppm/C max | 34.8 ppm/C (tt 30.5, ff 29.7) | ss | extracted |
-| Output TC change under opposite 20 % sheet skew, worse direction | 60 ppm/C max | 3.3 ppm/C | tt | extracted |
-| The same, stretch row | 30 ppm/C max | 3.3 ppm/C | tt | extracted |
-| Line regulation, 1.62 to 1.98 V, outputs at 0.9 V | 0.5 % max | 0.26 % (tt 0.17, ff 0.13) | ss | extracted |
-| Output-to-output mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.37 % | tt | extracted |
-| OTA loop phase margin | 55 deg min | 75.8 deg (tt 78.6, ss 80.1) | ff | extracted |
-| Output error 20 us after the start of a 10 us supply ramp | 1 % max | 5.1e-5 % | ss | extracted |
-| Supply current, outputs included | 150 uA max | 66.4 uA | tt | extracted |
-| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.0048 % (tt 0.0034, ff 0.0044) | ss | model and extracted |
+| Row | Limit | Figure | Worst corner | Bench | Source |
+| --- | --- | --- | --- | --- | --- |
+| Output current at typical, outputs at 0.9 V | 9.7 to 10.3 uA | 10.00 uA | tt | dc | extracted |
+| Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | dc | extracted |
+| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.1 ppm/C (tt 28.4, ff 27.9) | ss | tc | extracted |
+| Output TC change under opposite 20 % sheet skew, worse direction | 60 ppm/C max | 9.3 ppm/C | tt | skew | extracted |
+| The same, stretch row | 30 ppm/C max | 9.3 ppm/C | tt | skew | extracted |
+| Line regulation, 1.62 to 1.98 V, outputs at 0.9 V | 0.5 % max | 0.26 % (tt 0.17, ff 0.13) | ss | line | extracted |
+| Output-to-output mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.40 % | tt | match | extracted |
+| OTA loop phase margin | 55 deg min | 75.5 deg (tt 78.4, ss 79.9) | ff | loop | extracted |
+| Output error 20 us after the start of a 10 us supply ramp | 1 % max | 1.0e-4 % | ss | startup | extracted |
+| Supply current, outputs included | 150 uA max | 67.6 uA | tt | startup | extracted |
+| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % (tt 0.0062, ff 0.0062) | ss | model | model and extracted |
 
-A simple series pair of the two poly types, sized to the same TC at typical, changes the output TC by 23.4 ppm/C under the same skew (skew bench at tt, extracted mirror, series pair from its schematic). The composite's 3.3 ppm/C is seven times smaller.
+The measures are defined as follows. The box TC is (I_max - I_min) / (I_mean x 125 C), each output on its own. The TC change under skew is taken for each skew direction both as the change of the least-squares slope of I(T) / I(27 C) and as the change of the box TC, both as magnitudes, and the row judges the largest of the four. Line regulation is (I_max - I_min) / I_mean over the supply sweep. Mismatch is 2 (I1 - I4) / (I1 + I4) in each sample. The output errors are |I(t) - I_final| / I_final, with I_final the mean of the last 10 us of the record.
 
-The project's own rows guard the design margins and the drawn blocks. They are listed in the table below, with the run that made each figure.
+A simple series pair of the two poly types, sized to the same TC at typical, changes the output TC by 30.8 ppm/C under the same skew (skew bench at tt, extracted mirror, series pair from its schematic). The composite's 9.3 ppm/C is three times smaller. Before the two DACs were added the figures were 3.3 and 23.4 ppm/C; doc/failures.rst, entry 19, gives the cause.
+
+Under mismatch the outputs spread as well as differ. The dc bench over 30 samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted) gives 120 output currents with a mean of 10.00 uA, a sigma of 0.56 % and a range of 9.86 to 10.11 uA.
+
+The project's own rows guard the design margins, the drawn blocks and the model. They are listed in the table below, with the run that made each figure. The rows of the TC code are in section 5.
 
 | Row | Limit | Figure | Worst corner | Source and run |
 | --- | --- | --- | --- | --- |
-| Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, `signoff run signoff/kedri.toml` |
-| OTA input pair, Vds - Vdsat | 50 mV min | 266 mV | ff | extracted, same run |
-| Output mirror, Vds - Vdsat of every main and cascode device | 50 mV min | 72.8 mV | ss | extracted, same run |
-| Pass device, Vds - Vdsat | 80 mV min | 176 mV | ss | extracted, same run |
-| Model output TC, box method | 200 ppm/C max | 34.8 ppm/C | ss | model, same run |
+| Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, rskew bench, `signoff run signoff/kedri.toml` |
+| OTA input pair, Vds - Vdsat | 50 mV min | 266 mV | ff | extracted, dc bench, same run |
+| Output mirror, Vds - Vdsat of every main and cascode device | 50 mV min | 71.9 mV | ss | extracted, dc bench, same run |
+| Pass device, Vds - Vdsat | 80 mV min | 175 mV | ss | extracted, dc bench, same run |
+| Model output TC, box method | 200 ppm/C max | 29.1 ppm/C | ss | model, model bench, same run |
 | Composite resistance at 27 C | 44.11 to 45.01 kOhm | 44.55 kOhm | tt | extracted composite, `signoff run signoff/kedri_rcomp.toml` |
 | Composite TC at 27 C | 540 to 566 ppm/C | 552.8 to 553.4 ppm/C | tt, ss, ff | extracted composite, same run |
 | Mirror mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | tt | extracted mirror, `signoff run signoff/kedri_mirror.toml` |
 | Mirror copy gain error | -1 to 1 % | -0.07 to 0.08 % | ss, ff | extracted mirror, same run |
-| Mirror outq to input ratio | 0.195 to 0.205 | 0.2001 to 0.2003 | tt, ss, ff | extracted mirror, same run |
 
-The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings`. Every row that applies there is met, and crossings/results.md holds the figures. The smallest mirror margin there is 67.9 mV (ss, -40 C, 1.62 V, resistors low).
+Every margin is read on a shadow device in the dc bench, a copy of the real device whose terminals follow its nets through unity buffers. The nets are named in one map, benches/taps.spice, and the bench fails when a net it names is missing from the simulated netlist.
 
-## 5 Typical characteristics
+The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings`, before the two DACs were added. Every row that applied there was met, and crossings/results.md holds those figures. They have not been run again with the DACs.
 
-The figures that an integrator also expects of a bias reference are given in the table below. They come from the noise, minsupply, vref and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref startup --corner tt,ss,ff`, all extracted.
+## 5 Programmable TC
 
-| Parameter | tt | ss | ff | Unit |
+The code on tc3 to tc0 is a two's complement number from -8 to +7. Each DAC inverts tc3 with its own inverter, which turns the code into the offset-binary count b = code + 8, and sets
+
+    m = 0.248 + 0.087 b        q = 0.0599 + 0.01747 b
+
+so that m is 0.944 and q 0.1997 at code 0. q follows m as q = 0.0101 + 0.2008 m, which keeps (1 + m V(rtop) / V_N) / (1 + q) and with it the output at 27 C constant at tt. The m DAC's units are stacks of three nfet_01v8 mirrored from the beta-multiplier's diode, each bit switched on its drain side. The q DAC's units are stacks of two pfet_01v8_lvt on the mirror's gate line under their own cascodes, and each bit's current is steered either into node N by an NMOS or into vss by a PMOS, so the gate line does not move when the code changes.
+
+The rows of the TC code are given in the table below. They come from the tcode bench (the tc deck run at each of the 16 codes on a 25 C grid), the codestep bench and the model bench of `signoff run signoff/kedri.toml`, all extracted.
+
+| Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| Output current | 10.00 | 8.72 | 11.65 | uA |
-| Minimum supply for every output within 1 % of its value at the corner's supply | 1.27 | 1.39 | 1.34 | V |
-| Output current noise density at 10 Hz | 53.8 | 44.7 | 64.5 | pA/sqrt(Hz) |
-| Output current noise density at 1 kHz | 8.2 | 6.8 | 9.8 | pA/sqrt(Hz) |
-| Output current change for a change of vref | 19.0 | 17.1 | 21.4 | uA/V |
-| Normalised vref sensitivity, (dI/I)/(dV/V) | 0.85 | 0.88 | 0.83 | |
-| Supply current, outputs included | 66.4 | 55.1 | 80.5 | uA |
-| Loop unity-gain frequency | 673 | 520 | 860 | kHz |
-| Peak output current during start-up | 11.1 | 13.8 | 11.8 | uA |
-| Output resistance at 0.9 V | 55 | 24 | 98 | MOhm |
+| TC slope at code -8, least squares over -40 to 85 C | -280 ppm/C max | -378.3 | -372.4 | -382.2 |
+| TC slope at code +7 | +240 ppm/C min | +278.0 | +275.6 | +278.8 |
+| Smallest step of the TC slope between adjacent codes | 20 ppm/C min | 36.1 | 35.7 | 36.3 |
+| Largest step | 70 ppm/C max | 52.9 | 52.2 | 53.3 |
+| Output at 27 C over the 16 codes, largest change from code 0 | 1.5 % max | 0.018 % | 0.39 % | 0.40 % |
+| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.066 % | 0.040 % | 0.027 % |
+| Model against transistors at codes -8 and +7 | 0.5 % max | 0.034 % | 0.083 % | 0.041 % |
 
-The noise figures are from .noise at the operating point, which the bench checks against a power-up transient. The bench also checks that both poly types show sqrt(4kTR) thermal noise. The PDK's poly models have no flicker noise, so the flicker noise in the 10 Hz figure comes from the MOS devices alone. The vref sensitivity is below 1 because the PTAT share of the output does not scale with vref.
+The least-squares TC slope and the 27 C output of every code are given in the table below (mean of the four outputs, tcode bench of `make plots`, extracted). The 27 C output moves with the code at ss and ff because the q DAC's narrow units track the mirror's units to -5.8 and +4.3 % there, against -1.5 and +0.3 % for the m DAC.
 
-During start-up the outputs overshoot before they settle. At ss the peak is 58 % above the final 8.72 uA, about 12 us after the ramp starts, and every output is within 1 % of its final value from 13.1 us on (9.9 us at tt, 7.9 us at ff). A load that must not see more than its bias current at power-up needs its own enable. The output resistance is 1 / (g I_out) from the model bench's fit g of the extracted mirror's output conductance, 0.18, 0.49 and 0.09 %/V at tt, ss and ff.
+| Code | Slope tt (ppm/C) | Slope ss | Slope ff | Output at 27 C, tt (uA) | ss | ff |
+| --- | --- | --- | --- | --- | --- | --- |
+| -8 | -378.3 | -372.4 | -382.2 | 10.003 | 8.780 | 11.668 |
+| -7 | -325.4 | -320.2 | -328.9 | 10.003 | 8.785 | 11.662 |
+| -6 | -274.1 | -269.5 | -277.2 | 10.002 | 8.789 | 11.655 |
+| -5 | -224.3 | -220.3 | -227.0 | 10.002 | 8.794 | 11.649 |
+| -4 | -175.9 | -172.5 | -178.2 | 10.002 | 8.798 | 11.643 |
+| -3 | -128.8 | -126.1 | -130.8 | 10.002 | 8.802 | 11.638 |
+| -2 | -83.0 | -80.9 | -84.7 | 10.002 | 8.806 | 11.632 |
+| -1 | -38.5 | -37.0 | -39.9 | 10.001 | 8.810 | 11.627 |
+| +0 | +4.8 | +5.8 | +3.7 | 10.001 | 8.814 | 11.622 |
+| +1 | +46.9 | +47.4 | +46.2 | 10.001 | 8.818 | 11.617 |
+| +2 | +87.9 | +87.9 | +87.5 | 10.001 | 8.822 | 11.612 |
+| +3 | +127.9 | +127.4 | +127.7 | 10.001 | 8.825 | 11.607 |
+| +4 | +166.9 | +165.9 | +166.9 | 10.000 | 8.829 | 11.602 |
+| +5 | +204.8 | +203.4 | +205.2 | 10.000 | 8.832 | 11.598 |
+| +6 | +241.9 | +239.9 | +242.4 | 10.000 | 8.836 | 11.593 |
+| +7 | +278.0 | +275.6 | +278.8 | 10.000 | 8.839 | 11.589 |
 
-## 6 Curves
+The loop stays stable at the end codes. The loop bench at codes -8 and +7 (`make loop-codes`, extracted) gives a phase margin of 78.9 and 78.0 deg at tt, 80.3 and 79.6 deg at ss, and 76.1 and 75.0 deg at ff, against 78.4, 79.9 and 75.5 deg at code 0.
+
+The output against temperature at five codes, and the TC slope against the code at the three corners, are shown in the figures below (tcode bench of `make plots`, extracted).
+
+![Output over temperature at five codes](code_temperature.png)
+
+![TC slope against the code](code_slope.png)
+
+## 6 Typical characteristics
+
+The figures that an integrator also expects of a bias reference are given in the table below at code 0. They come from the noise, minsupply, vref and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref startup --corner tt,ss,ff`, the loop bench of section 4 and the model bench, all extracted. Each bench prints the figures named in the last column.
+
+| Parameter | tt | ss | ff | Unit | Bench and figure |
+| --- | --- | --- | --- | --- | --- |
+| Output current | 10.00 | 8.78 | 11.59 | uA | dc, iout_ua |
+| Minimum supply for every output within 1 % of its value at the corner's supply | 1.27 | 1.39 | 1.34 | V | minsupply, vdd_min_v |
+| Output current noise density at 10 Hz | 45.7 | 39.3 | 53.3 | pA/sqrt(Hz) | noise, noise_10hz_pa |
+| Output current noise density at 1 kHz | 7.1 | 6.1 | 8.3 | pA/sqrt(Hz) | noise, noise_1khz_pa |
+| Output current change for a change of vref | 19.0 | 17.3 | 21.4 | uA/V | vref, diout_dvref_ua_per_v |
+| Normalised vref sensitivity, (dI/I)/(dV/V) | 0.86 | 0.89 | 0.83 | | vref, vref_sensitivity |
+| Supply current, outputs included | 67.6 | 56.4 | 81.7 | uA | startup, idd_ua |
+| Loop unity-gain frequency | 673 | 520 | 859 | kHz | loop, ugf_khz |
+| Peak output current during start-up | 11.41 | 14.12 | 11.81 | uA | startup, peak_ua |
+| Peak over the final output | 1.14 | 1.61 | 1.02 | | startup, peak_ratio |
+| Time from the start of the supply ramp to every output within 1 % | 11.1 | 14.3 | 9.0 | us | startup, settle_us |
+| Output resistance at 0.9 V | 55.6 | 23.2 | 98.8 | MOhm | model, rout_mohm |
+
+The noise figures are from .noise at the operating point, which the bench checks against a power-up transient. The bench also checks that both poly types show sqrt(4kTR) thermal noise. The PDK's poly models have no flicker noise, so the flicker noise in the 10 Hz figure comes from the MOS devices alone.
+
+During start-up the outputs overshoot before they settle. At ss the peak is 61 % above the final 8.78 uA. A load that must not see more than its bias current at power-up needs its own enable. The output resistance is 1 / (g I_out), with g the model bench's fit of the extracted mirror's output conductance.
+
+## 7 Curves
 
 The output current over temperature at the three corners is shown in the figure below (tc bench, extracted).
 
 ![Output current over temperature](iout_temperature.png)
 
-The output current under opposite 20 % sheet skew is shown in the figure below for the composite and for a simple series pair (skew bench at tt, extracted composite and mirror, series pair from its schematic). The composite's three curves lie within about 300 ppm of each other, while the series pair's peak moves by about 30 C.
+The output current under opposite 20 % sheet skew is shown in the figure below for the composite and for a simple series pair (skew bench at tt, extracted composite and mirror, series pair from its schematic).
 
 ![Skew comparison](skew.png)
 
@@ -125,50 +189,61 @@ The loop gain and phase at the three corners are shown in the figure below (loop
 
 ![Loop gain and phase](loop.png)
 
-The mismatch of outputs 1 and 4 over 30 samples at tt is shown in the figure below (match bench, extracted). The sigma is 0.37 %.
+The mismatch of outputs 1 and 4 over 30 samples at tt is shown in the figure below (match bench, extracted).
 
 ![Mismatch histogram](mismatch.png)
 
 The plots are drawn by `make plots` (kedri/plots.py) from fresh runs of those benches.
 
-## 7 Layout
+## 8 Layout
 
 The composite and the mirror are drawn by Magic Tcl scripts (layout/) from the PDK's device generators. Both pass DRC (Magic and KLayout) and LVS in their own sign-off configurations, `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`. Their sizes are given in the table below.
 
 | Block | Area | Size | Wiring capacitance |
 | --- | --- | --- | --- |
 | kedri_rcomp | 6762 um2 | 90.7 x 74.5 um | 153 fF |
-| kedri_mirror | 9522 um2 | 126.0 x 75.5 um | 1.90 pF |
+| kedri_mirror | 9401 um2 | 124.4 x 75.5 um | 1.83 pF |
 
-Two composites are placed in the reference, so the drawn blocks take 23046 um2. The OTA, the pass device and the bias block are not drawn, so no area is given for the whole reference.
+Two composites are placed in the reference, so the drawn blocks take 22925 um2. The OTA, the pass device, the bias block and the two DACs are not drawn, so no area is given for the whole reference.
 
-The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 alpha R_B units of res_high_po interleaved in a second row, with a dummy at each end of every row and the substrate ring tapped. The mirror holds its 26 main units in one common-centroid array inside a ring of dummies, with the input and each output centred on the array, and the 26 cascodes in two rows of their own.
+The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 alpha R_B units of res_high_po interleaved in a second row, with a dummy at each end of every row and the substrate ring tapped. The mirror holds its 25 main units in one common-centroid array inside a ring of dummies, with the input and each output centred on the array and two dummies one column either side of the centre, and the 25 cascodes in two rows of their own.
 
 ![kedri_rcomp](kedri_rcomp.png)
 
 ![kedri_mirror](kedri_mirror.png)
 
-## 8 Behavioural model
+## 9 Behavioural model
 
-model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins. It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m(T), the loop offset, q and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. The supply current is (1 + q) I_ref plus the bias currents. `make model` compiles it into build/model/kedri.osdi. In ngspice it is loaded with `osdi build/model/kedri.osdi` in .spiceinit and placed as
+model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents.
 
-    nkedri vdd vss vref iout1 iout2 iout3 iout4 kedri_fitted
-    .model kedri_fitted kedri vrtop0=0.08947 m0=0.9463 ...
+The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, and the whole circuit against a falling supply for the headroom. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.083 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`).
 
-The defaults are close to tt. The model bench (`python3 -m kedri.model compare`) fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with its sink over temperature and supply, the loop without the mirror, and the mirror with its bias. It writes the card as kedri_fitted.model in its run folder. The model then agrees with the whole circuit within 0.0048 % over -40 to 85 C at tt, ss and ff.
+The fitted cards of tt, ss and ff are committed as model/kedri_tt.model, model/kedri_ss.model and model/kedri_ff.model, each with the name of the run that wrote it. `make cards` writes them again from fresh runs of the model bench. From a fresh clone the model runs as
 
-`make records` fits the model at tt and sweeps it over opposite sheet skew of up to 30 % in each direction, three supplies and -40 to 85 C, and runs six of those points on the transistors. records/results.md holds the table, and the plot is shown below. The output TC stays between 30.6 and 34.5 ppm/C over the whole skew range. The model is within 0.14 % of the transistors at every point run on both. Its TC at 1.62 V reads 2.5 ppm/C lower than the transistors', because the supply dependence is fitted at the corner's temperature alone.
+    make model
+    ngspice -b model/example.sp
+
+in the project's root. The example deck loads the compiled model with `pre_osdi build/model/kedri.osdi` and places
+
+    nkedri vdd 0 vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3 kedri_tt
+
+pre_osdi reads its path from the folder that ngspice runs in, so from any other folder the absolute path of build/model/kedri.osdi must be given. The model bench itself runs inside the sign-off, as `make layout model` and then `signoff sim signoff/kedri.toml model --corner tt`.
+
+The model gives output current against temperature, supply, vref, sheet skew, code and output voltage at DC. It has no start-up, no noise, no loop dynamics and no mismatch, and its supply headroom is a fit of the falling supply on a 20 mV grid, which puts the 99 % point at 1.28, 1.39 and 1.34 V at tt, ss and ff against the minsupply bench's 1.27, 1.39 and 1.34 V.
+
+`make records` fits the model at tt and sweeps it over opposite sheet skew of up to 30 % in each direction, three supplies and -40 to 85 C, and runs six of those points on the transistors. records/results.md holds the table, and the plot is shown below. These records were made before the two DACs were added and have not been run again since. Their output TC stayed between 30.6 and 34.5 ppm/C over the whole skew range, and the model was within 0.14 % of the transistors at every point run on both.
 
 ![Model records](records.png)
 
-## 9 Verification
+## 10 Verification
 
-`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last run ended in SIGNOFF PASS on all three. Three planted faults are caught: itc_doubled (a doubled correction sink) fails iout_typ on the transistors and model_tc through the model, rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio, and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
+`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. Five planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
 
 The following was not run or not covered:
-- Mismatch is sampled 30 times at tt only.
+- Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
 - Antenna and density rules were not run on the drawn blocks.
 - Wire resistance was not extracted, only capacitance.
-- The OTA, the pass device and the bias block are not drawn, so their wiring is estimated.
+- The OTA, the pass device, the bias block and the two DACs are not drawn, so their wiring is estimated.
 - Power-supply rejection was run as DC line regulation only, not over frequency.
 - The poly models of the PDK have no flicker noise.
+- The crossing corners and the model records were not run again after the two DACs were added.
