@@ -4,8 +4,8 @@ KEDRI q DAC, q at every code
 * =============================================================================
 * The mirror alone, fed as in mirror.sp: a 10 uA sink from the input and vbc
 * from a replica of two main units under a diode-connected cascode carrying
-* 1.45 uA, outputs at 0.9 V and outq at 0.45 V. The q DAC shares in and vbc,
-* and its output is held at 0.45 V, where node N sits.
+* 1.45 uA, outputs at 0.9 V. The q DAC shares in and vbc, and its output is
+* held at 0.45 V, where node N sits.
 
 .include cells/kedri_mirror.spice
 .include cells/kedri_qdac.spice
@@ -21,9 +21,8 @@ vo1      out1 0    dc 0.9
 vo2      out2 0    dc 0.9
 vo3      out3 0    dc 0.9
 vo4      out4 0    dc 0.9
-voq      outq 0    dc 0.45
 
-xmirror  vdd in vbc out1 out2 out3 out4 outq  kedri_mirror
+xmirror  vdd in vbc out1 out2 out3 out4  kedri_mirror
 
 * -----------------------------------------------------------------------------
 * Code inputs and the DAC

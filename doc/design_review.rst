@@ -8,7 +8,7 @@ The table gives its severity, the fix and the run that covers it. Figures are
 from ``signoff run signoff/kedri.toml`` with the TC code at 0, kedri_rcomp and
 kedri_mirror extracted and the other blocks from their schematics, unless
 another run is named. The crossing corners come from ``make crossings``
-(crossings/results.md), which was run before the two DACs were added.
+(crossings/results.md), run with both DACs at code 0.
 
 1. Findings on the architecture
 ===============================
@@ -39,7 +39,7 @@ The first review gave these seven findings.
      - The pair's n-well goes to VDD.
      - Row ota_pair_margin (dc bench, every corner): at least 266 mV at ff.
        loop bench DC gain 86.7 dB at ff. make crossings at ff, 85 C,
-       1.62 V, before the DACs: 213 mV.
+       1.62 V: 213 mV.
    * - R3
      - At ff, 85 C, 1.62 V the input cascode of the wide-swing mirror leaves
        saturation, and no single PTAT cascode bias holds at both ss cold and
@@ -49,8 +49,7 @@ The first review gave these seven findings.
        vbc comes from a replica of one mirror branch (two main units in series
        and a diode-connected cascode unit) fed 0.725 I_bm.
      - Row mirror_margin (dc bench, every corner): at least 71.9 mV (ss).
-       make crossings, before the DACs: at least 67.9 mV (ss with low
-       resistors).
+       make crossings: at least 66.6 mV (ss with low resistors).
    * - R4
      - Sized for V(rtop) = n UT ln K, m I_bm comes out near 1.5 uA, I_ref is
        9.6 uA and the output TC near 100 ppm/C.

@@ -66,9 +66,9 @@ Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own 
 | kedri_mirror | mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | 9401 um2 |
 | kedri_mirror | copy gain error of outputs 1 and 4 | -1 to 1 % | -0.07 to 0.08 % | |
 
-The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners in `crossings/results.md` were run before the two DACs were added and have not been run again since.
+The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, run with both DACs at code 0, where every row that applies is met.
 
-`signoff/pending` lists what is not met or not built, and every run prints it. It holds the four rows of the controller (logic_bench, logic_reset, flow_violations, flow_slack), which is not built yet, so `signoff run signoff/kedri.toml` ends in SIGNOFF OPEN. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
+`signoff/pending` lists what is not met or not built, and every run prints it. It holds the four rows of the controller (logic_bench, logic_reset, flow_violations, flow_slack), the controller cell and its planted logic fault, none of which is built yet, so `signoff run signoff/kedri.toml` ends in SIGNOFF OPEN. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## Commands
 

@@ -93,7 +93,7 @@ The project's own rows guard the design margins, the drawn blocks and the model.
 
 Every margin is read on a shadow device in the dc bench, a copy of the real device whose terminals follow its nets through unity buffers. The nets are named in one map, benches/taps.spice, and the bench fails when a net it names is missing from the simulated netlist.
 
-The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings`, before the two DACs were added. Every row that applied there was met, and crossings/results.md holds those figures. They have not been run again with the DACs.
+The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings` at code 0. Every row that applies there is met, and crossings/results.md holds the figures. The smallest mirror margin there is 66.6 mV (ss, -40 C, 1.62 V, resistors low) and the smallest OTA pair margin 103 mV (fs, 85 C, 1.62 V).
 
 ## 5 Programmable TC
 
@@ -237,7 +237,7 @@ The model gives output current against temperature, supply, vref, sheet skew, co
 
 ## 10 Verification
 
-`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. Five planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
+`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. signoff/pending also lists the controller cell and its logic fault as not built. Five planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
 
 The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
@@ -246,4 +246,4 @@ The following was not run or not covered:
 - The OTA, the pass device, the bias block and the two DACs are not drawn, so their wiring is estimated.
 - Power-supply rejection was run as DC line regulation only, not over frequency.
 - The poly models of the PDK have no flicker noise.
-- The crossing corners and the model records were not run again after the two DACs were added.
+- The model records were not run again after the two DACs were added, and the crossing corners were run at code 0 only.
