@@ -22,6 +22,30 @@ The blocks are listed in the table below.
 | kedri_mdac | PTAT sink m I_bm, a base and four binary bits mirrored from the beta-multiplier | schematic |
 | kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line | schematic |
 
+The blocks are connected as shown in the diagram below.
+
+```
+                    vref (0.45 V)
+                         │
+ ┌────────────┐ ibias ┌──▼─────────┐ gate ┌────────────┐ mirror_in ┌──────────────┐
+ │ kedri_bias ├──────►│ kedri_ota  ├─────►│ kedri_pass ├─────┬────►│ kedri_mirror ├──► iout1..iout4
+ │ beta-mult. │       └──▲─────────┘      └─────┬──────┘     │     │  1:1 (x4)    │
+ │ start-up   ├─ vbc ────┼─────────────────────┼─────────┬──┼────►│              │
+ │            │          │ inn                  │         │  │     └──────────────┘
+ │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
+ └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3
+    │     │              │                      │        │ q I_ref      │
+    │  ┌──▼───────────┐  │                      │        └──────┬───────┘
+    │  │ kedri_mdac   │◄─┼──── tc0..tc3         │               │
+    │  │ m I_bm       │  │                      │               │
+    │  └──────┬───────┘  │                      │               │
+    │         └──────────┴──── n_top (0.45 V) ◄─┴───────────────┘
+    │                                │
+ kedri_rcomp (replica)          kedri_rcomp (44.6 kOhm)
+    │                                │
+   VSS                              VSS
+```
+
 ## 2 Pins
 
 The pins of the top level, cells/kedri.spice, are listed in the table below.
@@ -69,7 +93,7 @@ The binding rows of the specification are given in the table below with their li
 | OTA loop phase margin | 55 deg min | 75.5 deg (tt 78.4, ss 79.9) | ff | loop | extracted |
 | Output error 20 us after the start of a 10 us supply ramp | 1 % max | 1.0e-4 % | ss | startup | extracted |
 | Supply current, outputs included | 150 uA max | 67.6 uA | tt | startup | extracted |
-| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % (tt 0.0062, ff 0.0062) | ss | model | model and extracted |
+| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % (tt 0.0062, ff 0.0061) | ss | model | model and extracted |
 
 The measures are defined as follows. The box TC is (I_max - I_min) / (I_mean x 125 C), each output on its own. The TC change under skew is taken for each skew direction both as the change of the least-squares slope of I(T) / I(27 C) and as the change of the box TC, both as magnitudes, and the row judges the largest of the four. Line regulation is (I_max - I_min) / I_mean over the supply sweep. Mismatch is 2 (I1 - I4) / (I1 + I4) in each sample. The output errors are |I(t) - I_final| / I_final, with I_final the mean of the last 10 us of the record.
 
