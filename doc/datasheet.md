@@ -139,7 +139,7 @@ The rows of the TC code are given in the table below. They come from the tcode b
 | Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.066 % | 0.040 % | 0.027 % |
 | Model against transistors at codes -8 and +7 | 0.5 % max | 0.034 % | 0.083 % | 0.041 % |
 
-The least-squares TC slope and the 27 C output of every code are given in the table below (mean of the four outputs, tcode bench of `make plots`, extracted). The 27 C output moves with the code at ss and ff because the q DAC's narrow units track the mirror's units to -5.8 and +4.3 % there, against -1.5 and +0.3 % for the m DAC.
+The least-squares TC slope and the 27 C output of every code are given in the table below (mean of the four outputs, tcode bench of `make plots`, extracted). The 27 C output moves with the code at ss and ff because the q DAC's narrow units track the mirror's units to -5.8 and +4.3 % there, against -1.5 and +0.3 % for the m DAC (lsb against tt, qdac and mdac benches, `signoff sim signoff/kedri.toml qdac mdac --corner tt,ss,ff`, extracted mirror, schematic DACs).
 
 | Code | Slope tt (ppm/C) | Slope ss | Slope ff | Output at 27 C, tt (uA) | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
