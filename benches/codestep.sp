@@ -5,6 +5,7 @@ KEDRI output settling after TC code steps
 
 .include cells/kedri.spice
 .include benches/harness.spice
+.include benches/en.spice
 
 vsupply  vsupply 0  pwl(0 0 10u {vdd})
 vload    vload 0    pwl(0 0 10u {vout})

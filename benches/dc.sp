@@ -5,6 +5,7 @@ KEDRI output currents after power-up
 
 .include cells/kedri.spice
 .include benches/harness.spice
+.include benches/en.spice
 .include benches/code.spice
 
 vsupply  vsupply 0  pwl(0 0 10u {vdd})

@@ -3,9 +3,10 @@
 * =============================================================================
 * The deck drives nodes vsupply and vload. vref comes through its 10 kOhm
 * source impedance. Every output is held at vload through its own current
-* sense source. The TC pins are driven by benches/code.spice or by the deck.
+* sense source. The TC pins are driven by benches/code.spice or by the deck,
+* and en by benches/en.spice or by the deck.
 
-xdut     vdd 0 vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3   kedri
+xdut     vdd 0 vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3   kedri
 
 rsupply  vsupply vdd       1
 rvref    vref_src vref     10k

@@ -5,6 +5,7 @@ KEDRI line regulation over 1.62 to 1.98 V
 
 .include cells/kedri.spice
 .include benches/harness.spice
+.include benches/en.spice
 .include benches/code.spice
 
 vsupply  vsupply 0  dc {vdd}  pwl(0 0 10u {vdd})

@@ -5,6 +5,7 @@ KEDRI minimum supply for 1 % output accuracy
 
 .include cells/kedri.spice
 .include benches/harness.spice
+.include benches/en.spice
 .include benches/code.spice
 
 vsupply  vsupply 0  dc {vdd}  pwl(0 0 10u {vdd})

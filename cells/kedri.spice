@@ -3,7 +3,7 @@
 * =============================================================================
 * Wiring only. Every device and wire load sits in a leaf block.
 
-.subckt kedri vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3
+.subckt kedri vdd vss vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3
 
 * -----------------------------------------------------------------------------
 * Reference loop

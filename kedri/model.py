@@ -333,7 +333,7 @@ def model_card(params):
     return "\n".join(lines)
 
 
-MODEL_TOP = """.subckt kedri vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3
+MODEL_TOP = """.subckt kedri vdd vss vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3
 nmodel vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3 kedri_fitted
 .ends kedri
 """

@@ -29,7 +29,7 @@ DIRECTIONS = {
 OUTPUTS = ("iout1", "iout2", "iout3", "iout4")
 
 # bench loads and the TC code at 0, included by absolute path
-HARNESS = (ROOT / "benches" / "harness.spice", ROOT / "benches" / "code.spice")
+HARNESS = (ROOT / "benches" / "harness.spice", ROOT / "benches" / "code.spice", ROOT / "benches" / "en.spice")
 
 
 class SkewError(RuntimeError):
