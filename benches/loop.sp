@@ -7,21 +7,21 @@ KEDRI reference loop gain and phase margin
 * copies run side by side, one for each injection, because alterparam does not
 * work with the kit's models.
 
-.subckt kedri_loop vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3 ota_out pass_gate
-xota    vdd vss vref n_top ota_out ibias                    kedri_ota
+.subckt kedri_loop vdd vss vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3 ota_out pass_gate
+xota    vdd vss vref n_top ota_out ibias hold               kedri_ota
 xpass   mirror_in pass_gate n_top vss                       kedri_pass
 xrref   n_top vss vss                                       kedri_rcomp
-xbias   vdd vss rtop ibias nbias vbc                        kedri_bias
+xbias   vdd vss rtop ibias nbias vbc en hold                kedri_bias
 xrbm    rtop vss vss                                        kedri_rcomp
 xmdac   vdd vss nbias n_top tc0 tc1 tc2 tc3                 kedri_mdac
 xmirror vdd mirror_in vbc iout1 iout2 iout3 iout4           kedri_mirror
-xqdac   vdd vss mirror_in vbc n_top tc0 tc1 tc2 tc3         kedri_qdac
+xqdac   vdd vss mirror_in vbc n_top en tc0 tc1 tc2 tc3      kedri_qdac
 .ends kedri_loop
 
 * -----------------------------------------------------------------------------
 * Voltage injection
 * -----------------------------------------------------------------------------
-xvolt    vdd_v 0 vref_v o1_v o2_v o3_v o4_v tc0 tc1 tc2 tc3 ota_v gate_v       kedri_loop
+xvolt    vdd_v 0 vref_v o1_v o2_v o3_v o4_v en tc0 tc1 tc2 tc3 ota_v gate_v    kedri_loop
 vinj_v   gate_v ota_v    dc 0 ac 1
 rsup_v   vsupply vdd_v   1
 rref_v   vref_src vref_v 10k
@@ -33,7 +33,7 @@ vo4_v    o4_v vload 0
 * -----------------------------------------------------------------------------
 * Current injection
 * -----------------------------------------------------------------------------
-xcurr    vdd_i 0 vref_i o1_i o2_i o3_i o4_i tci0 tci1 tci2 tci3 ota_i gate_i   kedri_loop
+xcurr    vdd_i 0 vref_i o1_i o2_i o3_i o4_i eni tci0 tci1 tci2 tci3 ota_i gate_i   kedri_loop
 vinj_i   gate_i ota_i    dc 0
 iinj_i   0 ota_i         dc 0 ac 1
 rsup_i   vsupply vdd_i   1
@@ -46,6 +46,7 @@ rtci0    tc0_src tci0 1k
 rtci1    tc1_src tci1 1k
 rtci2    tc2_src tci2 1k
 rtci3    tc3_src tci3 1k
+reni     en_src eni   1k
 
 * -----------------------------------------------------------------------------
 * Sources
@@ -54,9 +55,10 @@ vsupply  vsupply 0   dc {vdd}  pwl(0 0 10u {vdd})
 vvref    vref_src 0  {vref}
 vload    vload 0     dc {vout} pwl(0 0 10u {vout})
 
-* TC code bits of .param tcode, with their 1 kOhm into the voltage copy; the
-* current copy has its own resistors above
+* TC code bits of .param tcode and en, with their 1 kOhm into the voltage
+* copy; the current copy has its own resistors above
 .include benches/code.spice
+.include benches/en.spice
 
 .control
 set wr_singlescale

@@ -9,7 +9,10 @@ KEDRI m DAC, correction sink against the TC code
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 vdiode   diode 0    dc {vdd - 0.6}
 vsense   rtop rbm   dc 0
-xbias    vdd 0 rtop diode nbias vbc     kedri_bias
+xbias    vdd 0 rtop diode nbias vbc en hold  kedri_bias
+* en held high with the supply through 1 kOhm
+ven      en_src 0   dc {vdd} pwl(0 0 10u {vdd})
+ren      en_src en  1k
 xrbm     rbm 0 0                        kedri_rcomp
 
 vnode    itc 0      dc {vref}

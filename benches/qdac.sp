@@ -40,7 +40,12 @@ rtc3     tc3_drive tc3  1k
 
 vqdac    qout 0    dc 0.45
 
-xdac     vdd 0 in vbc qout tc0 tc1 tc2 tc3  kedri_qdac
+xdac     vdd 0 in vbc qout en tc0 tc1 tc2 tc3  kedri_qdac
+
+* en held high with the supply through 1 kOhm
+ven      en_src 0   dc {vdd} pwl(0 0 10u {vdd})
+ren      en_src en  1k
+
 
 * Without a starting guess for in, the operating point at ss, -40 C lands on
 * a false solution (in near -4e5 V) and reports no error.

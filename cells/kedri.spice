@@ -8,14 +8,14 @@
 * -----------------------------------------------------------------------------
 * Reference loop
 * -----------------------------------------------------------------------------
-xota    vdd vss vref n_top gate ibias                       kedri_ota
+xota    vdd vss vref n_top gate ibias hold                  kedri_ota
 xpass   mirror_in gate n_top vss                            kedri_pass
 xrref   n_top vss vss                                       kedri_rcomp
 
 * -----------------------------------------------------------------------------
 * PTAT correction
 * -----------------------------------------------------------------------------
-xbias   vdd vss rtop ibias nbias vbc                        kedri_bias
+xbias   vdd vss rtop ibias nbias vbc en hold                kedri_bias
 xrbm    rtop vss vss                                        kedri_rcomp
 xmdac   vdd vss nbias n_top tc0 tc1 tc2 tc3                 kedri_mdac
 
@@ -23,6 +23,6 @@ xmdac   vdd vss nbias n_top tc0 tc1 tc2 tc3                 kedri_mdac
 * Output mirror and q feedback
 * -----------------------------------------------------------------------------
 xmirror vdd mirror_in vbc iout1 iout2 iout3 iout4           kedri_mirror
-xqdac   vdd vss mirror_in vbc n_top tc0 tc1 tc2 tc3         kedri_qdac
+xqdac   vdd vss mirror_in vbc n_top en tc0 tc1 tc2 tc3      kedri_qdac
 
 .ends kedri

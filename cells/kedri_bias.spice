@@ -2,7 +2,7 @@
 * kedri_bias.spice          beta-multiplier bias with start-up
 * =============================================================================
 
-.subckt kedri_bias vdd vss rtop ibias nbias vbc
+.subckt kedri_bias vdd vss rtop ibias nbias vbc en hold
 
 * -----------------------------------------------------------------------------
 * PMOS mirror
@@ -29,11 +29,28 @@ xmcasb   vcn     vcn   vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=4      a
 * -----------------------------------------------------------------------------
 * msuinj pulls p2 into nbias only while nbias is low. Its gate falls to a few
 * mV once the core runs, so its leakage stays far below the core current.
-xmsupu1  su1     vss   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak pull-up, 0.4 uA at tt
-xmsupu2  su2     vss   su1    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ three in series for a long channel
-xmsupu3  st      vss   su2    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ three in series for a long channel
-xmsudet  st      nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=4  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ copy of mn1, overpowers the pull-up
-xmsuinj  p2      st    nbias  vss  sky130_fd_pr__nfet_01v8     w=1    l=1      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ start-up injection
+* Node hold is the detector's output. It is high from power-up and while en
+* is low, and falls once the core carries about a fifth of its current.
+xmsupu1  su1     en_n  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak pull-up, 0.4 uA at tt, cut while en is low
+xmsupu2  su2     en_n  su1    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ three in series for a long channel
+xmsupu3  hold    en_n  su2    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20     ad=0.122 as=0.122 pd=1.42  ps=1.42   $ three in series for a long channel
+xmsudet  hold    nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=4  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ copy of mn1, overpowers the pull-up
+xmsuinj  p2      hold  inject vss  sky130_fd_pr__nfet_01v8     w=1    l=1      ad=0.29  as=0.29  pd=2.58  ps=2.58   $ start-up injection
+xmsuen   inject  en    nbias  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ cuts the injection while en is low, wide so msuinj sets its current
+
+* -----------------------------------------------------------------------------
+* Power-down
+* -----------------------------------------------------------------------------
+* With en low the core, the OTA bias and the cascode replica are pulled to
+* their off rails, and hold is pulled up so that the OTA output and vbc stay
+* at vss. Every pull is a long, narrow device, so its leakage in normal
+* operation is a few pA against microamps.
+xeninv_n en_n    en    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum inverter, drives five gates
+xeninv_p en_n    en    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15   ad=0.244 as=0.244 pd=2.26  ps=2.26   $ twice the nfet
+xpdhold  hold    en    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ holds the detector high, msudet is off with nbias low
+xpdnbias nbias   en_n  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ nbias to vss, the core and both DAC arrays off
+xpdp2    p2      en    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ PMOS mirror gates to vdd
+xpdibias ibias   en    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ OTA bias line to vdd
 
 * -----------------------------------------------------------------------------
 * OTA bias
@@ -50,10 +67,17 @@ xmibias  ibias   nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=3  a
 * sink of 0.725 I_bm splits the window between the main devices at ss cold
 * and the input cascode at fs hot, which leaves each at least 68 mV above
 * Vdsat over the corners and crossings.
+* While hold is high the replica is cut at its top and vbc is held at vss,
+* so every cascode is fully on. A cascode bias left high while the core
+* starts starves the mirror's input branch, the OTA then winds up, and the
+* outputs overshoot once vbc comes down. The switch's drop lowers vbc by
+* about 2 mV.
 xmvbcs   vbc     nbias vss    vss  sky130_fd_pr__nfet_01v8     w=7.25 l=2 m=4  ad=2.10  as=2.10  pd=15.08 ps=15.08  $ 1.45 uA, 0.725 I_bm
-xrepm1   stack1  vbc   vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
+xrepsw   reptop  hold  vdd    vdd  sky130_fd_pr__pfet_01v8     w=10   l=0.5    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ series switch, W/L=20 for a small drop at ss, not lvt to keep its off leakage low
+xrepm1   stack1  vbc   reptop vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
 xrepm2   stack2  vbc   stack1 vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
 xrepc    vbc     vbc   stack2 vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1 nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ mirror cascode unit
+xholdvbc vbc     hold  vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ discharges the cascode gates, about 14 pF, within 0.1 us
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
@@ -64,7 +88,10 @@ cw_c2     c2      vss  5f
 cw_vcn    vcn     vss  3f
 cw_su1    su1     vss  1f
 cw_su2    su2     vss  1f
-cw_st     st      vss  2f
+cw_hold   hold    vss  4f
+cw_inject inject  vss  1f
+cw_en_n   en_n    vss  3f
+cw_reptop reptop  vss  2f
 cw_rtop   rtop    vss  5f
 cw_ibias  ibias   vss  5f
 cw_vbc    vbc     vss  10f

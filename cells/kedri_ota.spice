@@ -2,7 +2,7 @@
 * kedri_ota.spice            Two-stage Miller OTA for the regulation loop
 * =============================================================================
 
-.subckt kedri_ota vdd vss inp inn out ibias
+.subckt kedri_ota vdd vss inp inn out ibias hold
 
 * -----------------------------------------------------------------------------
 * Bias mirror
@@ -79,6 +79,14 @@ xnull     stage1 comp   vss   sky130_fd_pr__res_high_po   w=0.69 l=60           
 xmiller   comp   out          sky130_fd_pr__cap_mim_m3_1  w=32   l=32                                       $ 2.1 pF, loop unity gain near 0.6 MHz
 
 * -----------------------------------------------------------------------------
+* Output hold
+* -----------------------------------------------------------------------------
+* hold is high while en is low and until the bias core has started. The pass
+* gate then sits at vss and the loop starts from there, instead of from
+* wherever the unbiased output has drifted during the supply ramp.
+xhold     out    hold   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, pA of leakage at out in operation
+
+* -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------
 
@@ -88,5 +96,6 @@ cwire_stage1  stage1  vss  2f
 cwire_load    load    vss  2f
 cwire_comp    comp    vss  2f
 cwire_out     out     vss  5f
+cwire_hold    hold    vss  2f
 
 .ends kedri_ota

@@ -1,13 +1,20 @@
 * =============================================================================
 * kedri_qdac.spice          q DAC, cascoded PMOS source into node N
 * =============================================================================
-.subckt kedri_qdac vdd vss in vbc out tc0 tc1 tc2 tc3
+.subckt kedri_qdac vdd vss in vbc out en tc0 tc1 tc2 tc3
 
 * -----------------------------------------------------------------------------
 * Sign bit
 * -----------------------------------------------------------------------------
 xinvn         tc3n      tc3  vss       vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ offset-binary bit 3, drives two minimum gates
 xinvp         tc3n      tc3  vdd       vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15      ad=0.244 as=0.244 pd=2.26  ps=2.26   $ offset-binary bit 3, twice the NMOS width
+
+* -----------------------------------------------------------------------------
+* Power-down
+* -----------------------------------------------------------------------------
+* With en low the mirror's gate line is pulled to vdd, so the mirror and
+* every unit here carry only leakage.
+xpdin         in        en   vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1         ad=0.122 as=0.122 pd=1.42  ps=1.42   $ long channel, off in operation
 
 * -----------------------------------------------------------------------------
 * Base
@@ -123,6 +130,7 @@ xdump3        vss       tc3n steer3    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 cw_in         in        vss  20f
 cw_vbc        vbc       vss  10f
 cw_out        out       vss  10f
+cw_en         en        vss  2f
 cw_tc0        tc0       vss  3f
 cw_tc1        tc1       vss  3f
 cw_tc2        tc2       vss  3f

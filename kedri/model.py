@@ -334,7 +334,7 @@ def model_card(params):
 
 
 MODEL_TOP = """.subckt kedri vdd vss vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3
-nmodel vdd vss vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3 kedri_fitted
+nmodel vdd vss vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3 kedri_fitted
 .ends kedri
 """
 
@@ -357,6 +357,33 @@ def output_sweep(folder, name, header_file, includes, osdi=None, code=0, step=No
     return table
 
 
+OFF_TEMPS = (-40.0, 27.0, 85.0)
+
+
+def off_run(folder, name, header_file, includes, osdi=None):
+    """Supply and output currents with en low at OFF_TEMPS."""
+    title, body = _deck_body(BLOCKS / "off.sp")
+    run = folder / name
+    lines = [f"{title}, {name}", f".include {header_file}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".include {path}" for path in skew.HARNESS if path.name != "en.spice"]
+    _run(run, "\n".join(lines + [body, ""]), osdi)
+    table = read_table(run / "off.dat", ("temp", "idd", "iout"))
+    if not np.allclose(table["temp"], OFF_TEMPS, atol=0.01):
+        raise ModelError(f"{run.name}: off currents at {list(table['temp'])} C, not {list(OFF_TEMPS)}")
+    return table
+
+
+def fit_off(table):
+    """i_off, off_tc1 and off_tc2 of the leakage law through the three points."""
+    idd = table["idd"]
+    if not np.all(idd > 0):
+        raise ModelError(f"off supply current {list(idd)} A is not positive at every temperature")
+    dt = table["temp"] - fit.TNOM
+    off_tc2, off_tc1, log_off = np.polyfit(dt, np.log(idd), 2)
+    return {"i_off": float(np.exp(log_off)), "off_tc1": float(off_tc1), "off_tc2": float(off_tc2)}
+
+
 def check_osdi():
     if not OSDI.is_file():
         raise ModelError(f"{OSDI}: no compiled model, run make model")
@@ -372,9 +399,11 @@ def fit_model(folder, header_text, netlist):
     if not header_file.is_file() or header_file.read_text() != header_text:
         header_file.write_text(header_text)
 
-    # the supply sweep and the mirror need no other fit, so they run beside
+    # the supply sweep, the off current and the mirror need no other fit, so
+    # they run beside
     with ThreadPoolExecutor(max_workers=2) as pool:
         headroom_run = pool.submit(fit_headroom, folder, header_file, netlist)
+        off_table = pool.submit(off_run, folder, "off", header_file, [netlist, ROOT / "cells" / "kedri.spice"])
         counts, units, scale, resistor_error, temps = fit_resistors(
             folder, header_text, netlist, (ROOT / "cells" / "kedri_rcomp.spice").read_text())
         params = {"gen_units": counts["gen"], "high_units": counts["high"], "comp_units": counts["comp"]}
@@ -397,6 +426,7 @@ def fit_model(folder, header_text, netlist):
         params.update(fit_qdac(folder, header_file, netlist, corner, reference))
         params.update(mirror_run.result())
         supply, vdd_min = headroom_run.result()
+        params.update(fit_off(off_table.result()))
     params.update(supply)
     params["vdd_min"] = vdd_min
     (folder / "kedri_fitted.model").write_text(model_card(params) + "\n")
@@ -437,6 +467,12 @@ def compare(folder, header_text, netlist):
             raise ModelError("model and transistor sweeps differ in their temperatures")
         errors[code] = fit.worst_difference_pct({n: model[n] for n in OUTPUTS},
                                                 {n: transistors[code][n] for n in OUTPUTS})
+    model_top = folder / "model_off.spice"
+    model_top.write_text(MODEL_TOP + model_card(params) + "\n")
+    model_off = off_run(folder, "model_off", header_file, [model_top], OSDI)
+    transistors_off = read_table(folder / "off" / "off.dat", ("temp", "idd", "iout"))
+    off_error = float(np.max(np.abs(model_off["idd"] / transistors_off["idd"] - 1)) * 100)
+
     model = model_sweep(folder, "model_tc", header_file, params)
     temps = model["temp-sweep"]
     mean = sum(model[name] for name in OUTPUTS) / len(OUTPUTS)
@@ -452,6 +488,10 @@ def compare(folder, header_text, netlist):
     print(f"model_q = {dac_value(params, 'q', 0):.6g}")
     print(f"vdd_min_v = {params['vdd_min']:.6g}")
     print(f"rout_mohm = {1 / (params['g_copy'] * iout) / 1e6:.6g}")
+    corner = corner_values(header_text)
+    print(f"off_na = {np.exp(np.interp(corner['temp'], OFF_TEMPS, np.log(transistors_off['idd']))) * 1e9:.6g}")
+    print(f"off_error_pct = {off_error:.6g}")
+    print(f"model_off_iout_na = {float(np.max(np.abs(model_off['iout']))) * 1e9:.6g}")
 
 
 CARD_HEADER = """* =============================================================================

@@ -12,8 +12,9 @@ pre_osdi build/model/kedri.osdi
 
 .include model/kedri_tt.model
 
-nkedri   vdd 0 vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3  kedri_tt
+nkedri   vdd 0 vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3  kedri_tt
 vdd      vdd 0    1.8
+ven      en 0     1.8
 vref     vref 0   0.45
 vo1      iout1 0  0.9
 vo2      iout2 0  0.9

@@ -7,10 +7,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3);
+module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3);
     inout vdd, vss, vref, iout1, iout2, iout3, iout4;
-    input tc0, tc1, tc2, tc3;
-    electrical vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3;
+    input en, tc0, tc1, tc2, tc3;
+    electrical vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3;
 
     // -------------------------------------------------------------------------
     // Composite resistor
@@ -120,7 +120,17 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3);
     parameter real g_q           = 1.388e-3;
     parameter real v_knee        = 0.1347;
 
-    real dt, r_gen, r_high, r_a, r_b, r_c, r;
+    // -------------------------------------------------------------------------
+    // Power-down
+    // -------------------------------------------------------------------------
+    // With en low the outputs carry nothing and the supply draws the leakage
+    // i_off exp(off_tc1 dt + off_tc2 dt^2), fitted at the corner's supply.
+
+    parameter real i_off         = 1.4e-9;
+    parameter real off_tc1       = 0.0;
+    parameter real off_tc2       = 0.0;
+
+    real dt, r_gen, r_high, r_a, r_b, r_c, r, on;
     real supply, headroom, v_rtop, i_bm, m, v_node, q, i_ref, copy;
     real bit0, bit1, bit2, bit3;
     real vsd1, vsd2, vsd3, vsd4;
@@ -131,7 +141,7 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3);
         polynomial = 1.0 + a1 * x + a2 * x * x;
     endfunction
 
-    // a code input above half the supply is 1
+    // a logic input above half the supply is 1
     analog function real level;
         input v, supply;
         real v, supply;
@@ -151,6 +161,8 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3);
         dt       = $temperature - (tnom + `P_CELSIUS0);
         supply   = V(vdd, vss);
         headroom = tanh(0.5 * ((supply - v_floor) + sqrt((supply - v_floor) * (supply - v_floor) + 1e-6)) / v_soft);
+
+        on = level(V(en, vss), supply);
 
         // offset-binary code, the sign bit inverted
         bit0 = level(V(tc0, vss), supply);
@@ -186,7 +198,7 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3);
         i_ref  = headroom * (v_node / r + m * i_bm) / (1.0 + q);
 
         // outputs
-        copy = copy0 * polynomial(dt, copy_tc1, copy_tc2) * i_ref;
+        copy = on * copy0 * polynomial(dt, copy_tc1, copy_tc2) * i_ref;
         vsd1 = V(vdd, iout1);
         vsd2 = V(vdd, iout2);
         vsd3 = V(vdd, iout3);
@@ -196,7 +208,9 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, tc0, tc1, tc2, tc3);
         I(vdd, iout3) <+ output_current(copy, vsd3, vsd_nom, g_copy, v_knee);
         I(vdd, iout4) <+ output_current(copy, vsd4, vsd_nom, g_copy, v_knee);
 
-        // reference branch, q branch and the bias currents, which scale with I_bm
-        I(vdd, vss) <+ (1.0 + q) * i_ref + headroom * quiescent * i_bm;
+        // reference branch, q branch and the bias currents, which scale with
+        // I_bm, or the leakage with en low
+        I(vdd, vss) <+ on * ((1.0 + q) * i_ref + headroom * quiescent * i_bm)
+                       + (1.0 - on) * i_off * exp(off_tc1 * dt + off_tc2 * dt * dt);
     end
 endmodule

@@ -113,6 +113,7 @@ PARAMS = {
     "offset0": 1e-4, "offset_tc1": 1e-7, "offset_tc2": 0.0, "offset_psr": -1e-5,
     "copy0": 1.001, "copy_tc1": 1e-6, "copy_tc2": 0.0,
     "vsd_nom": 0.9, "vsdq_nom": 1.35, "g_copy": 0.002, "g_q": 0.0014, "v_knee": 0.06,
+    "i_off": 2e-9, "off_tc1": 0.05, "off_tc2": 1e-4,
 }
 BITS = ("bit0", "bit1", "bit2", "bit3")
 
@@ -159,15 +160,17 @@ def osdi(tmp_path_factory):
     return folder / "kedri.osdi"
 
 
-def _model_current(tmp_path, osdi, temp, vdd, vout, levels):
+def _model_current(tmp_path, osdi, temp, vdd, vout, levels, en=None, probe="vo1#branch"):
     card = model.model_card(PARAMS)
+    en = vdd if en is None else en
     (tmp_path / ".spiceinit").write_text(f"set ngbehavior=hsa\nosdi {osdi}\n")
     sources = "\n".join(f"vtc{n} tc{n} 0 {level}" for n, level in enumerate(levels))
     (tmp_path / "run.sp").write_text(f"""model equations
 {model.MODEL_TOP}{card}
 .temp {temp}
-xdut vdd 0 vref out1 out2 out3 out4 tc0 tc1 tc2 tc3 kedri
+xdut vdd 0 vref out1 out2 out3 out4 en tc0 tc1 tc2 tc3 kedri
 vdd vdd 0 {vdd}
+ven en 0 {en}
 vref vref 0 0.45
 vo1 out1 0 {vout}
 vo2 out2 0 {vout}
@@ -176,12 +179,12 @@ vo4 out4 0 {vout}
 {sources}
 .control
 op
-print vo1#branch
+print {probe}
 .endc
 .end
 """)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(r"vo1#branch = (\S+)", result.stdout)
+    found = re.findall(re.escape(probe) + r" = (\S+)", result.stdout)
     assert len(found) == 1, result.stdout + result.stderr
     return float(found[0])
 
@@ -211,6 +214,45 @@ def test_code_pins_switch_at_half_the_supply(tmp_path, osdi):
     high = _model_current(tmp_path, osdi, 27.0, 1.8, 0.9, [0.95, 0, 0, 0])
     assert low == pytest.approx(_expected(27.0, 1.8, 0.45, 0.9, 0), rel=1e-6)
     assert high == pytest.approx(_expected(27.0, 1.8, 0.45, 0.9, 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("temp", [-40.0, 27.0, 85.0])
+def test_model_is_off_with_en_low(tmp_path, osdi, temp):
+    assert _model_current(tmp_path, osdi, temp, 1.8, 0.9, _levels(7, 1.8), en=0.0) == 0.0
+    supply = -_model_current(tmp_path, osdi, temp, 1.8, 0.9, _levels(7, 1.8), en=0.0, probe="vdd#branch")
+    dt = temp - 27.0
+    assert supply == pytest.approx(2e-9 * math.exp(0.05 * dt + 1e-4 * dt * dt), rel=1e-6)
+
+
+def test_en_switches_at_half_the_supply(tmp_path, osdi):
+    assert _model_current(tmp_path, osdi, 27.0, 1.8, 0.9, _levels(0, 1.8), en=0.85) == 0.0
+    high = _model_current(tmp_path, osdi, 27.0, 1.8, 0.9, _levels(0, 1.8), en=0.95)
+    assert high == pytest.approx(_expected(27.0, 1.8, 0.45, 0.9, 0), rel=1e-6)
+
+
+def _off_table(idd):
+    return {"temp": np.array(model.OFF_TEMPS), "idd": np.array(idd), "iout": np.zeros(3)}
+
+
+def test_off_fit_meets_the_three_points():
+    dt = np.array(model.OFF_TEMPS) - 27.0
+    fitted = model.fit_off(_off_table(1.5e-9 * np.exp(0.06 * dt - 2e-4 * dt * dt)))
+    assert fitted["i_off"] == pytest.approx(1.5e-9, rel=1e-9)
+    assert fitted["off_tc1"] == pytest.approx(0.06, rel=1e-9)
+    assert fitted["off_tc2"] == pytest.approx(-2e-4, rel=1e-9)
+
+
+def test_off_fit_keeps_the_temperature_order():
+    rising = model.fit_off(_off_table([1e-11, 1e-9, 3e-8]))
+    falling = model.fit_off(_off_table([3e-8, 1e-9, 1e-11]))
+    assert rising["off_tc1"] > 0 > falling["off_tc1"]
+    assert rising["i_off"] == pytest.approx(1e-9) == falling["i_off"]
+
+
+@pytest.mark.parametrize("idd", [[1e-11, 0.0, 3e-8], [1e-11, -1e-9, 3e-8], [float("nan"), 1e-9, 3e-8]])
+def test_off_fit_refuses_a_current_that_is_not_positive(idd):
+    with pytest.raises(model.ModelError):
+        model.fit_off(_off_table(idd))
 
 
 def test_headroom_fit_meets_both_points():

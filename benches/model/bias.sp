@@ -11,7 +11,7 @@ KEDRI model fit, beta-multiplier and m DAC
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 vdiode   diode 0    dc {vdd - 0.6}
 vsense   rtop rbm   dc 0
-xbias    vdd 0 rtop diode nbias vbc  kedri_bias
+xbias    vdd 0 rtop diode nbias vbc hi hold  kedri_bias
 xrbm     rbm 0 0                     kedri_rcomp
 
 * -----------------------------------------------------------------------------

@@ -9,13 +9,16 @@ vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 rvref    vref_src vref  10k
 vvref    vref_src 0     dc {vref}
 vdrain   drain 0    dc {vdd - 0.75}
-xota     vdd 0 vref n_top gate ibias   kedri_ota
+xota     vdd 0 vref n_top gate ibias hold  kedri_ota
 xpass    drain gate n_top 0            kedri_pass
 xrref    n_top 0 0                     kedri_rcomp
-xbias    vdd 0 rtop ibias nbias vbc    kedri_bias
+xbias    vdd 0 rtop ibias nbias vbc en hold  kedri_bias
 xrbm     rtop 0 0                      kedri_rcomp
 xmdac    vdd 0 nbias n_top lo lo lo lo  kedri_mdac
 rlow     lo 0  1k
+* en held high with the supply through 1 kOhm
+ven      en_src 0   dc {vdd} pwl(0 0 10u {vdd})
+ren      en_src en  1k
 
 btemp    tsense 0  v={temper}
 

@@ -11,7 +11,7 @@ KEDRI model fit, q DAC
 
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 vdiode   diode 0    dc {vdd - 0.6}
-xbias    vdd 0 rtop diode nbias vbc  kedri_bias
+xbias    vdd 0 rtop diode nbias vbc hi hold  kedri_bias
 xrbm     rtop 0 0                    kedri_rcomp
 
 * The input sink fades out below 0.2 V. A plain current source lets the DC
@@ -37,11 +37,11 @@ vqbit0   qbit0 0    dc {vref}
 vqbit1   qbit1 0    dc {vref}
 vqbit2   qbit2 0    dc {vref}
 vqbit3   qbit3 0    dc {vref}
-xqbase   vdd 0 in vbc qbase  lo lo lo hi  kedri_qdac
-xqbit0   vdd 0 in vbc qbit0  hi lo lo hi  kedri_qdac
-xqbit1   vdd 0 in vbc qbit1  lo hi lo hi  kedri_qdac
-xqbit2   vdd 0 in vbc qbit2  lo lo hi hi  kedri_qdac
-xqbit3   vdd 0 in vbc qbit3  lo lo lo lo  kedri_qdac
+xqbase   vdd 0 in vbc qbase hi  lo lo lo hi  kedri_qdac
+xqbit0   vdd 0 in vbc qbit0 hi  hi lo lo hi  kedri_qdac
+xqbit1   vdd 0 in vbc qbit1 hi  lo hi lo hi  kedri_qdac
+xqbit2   vdd 0 in vbc qbit2 hi  lo lo hi hi  kedri_qdac
+xqbit3   vdd 0 in vbc qbit3 hi  lo lo lo lo  kedri_qdac
 
 btemp    tsense 0  v={temper}
 
