@@ -13,10 +13,10 @@ vload    vload 0    pwl(0 0 10u {vout})
 * -----------------------------------------------------------------------------
 * TC code
 * -----------------------------------------------------------------------------
-* Code -8 (tc3 high) rises with the supply. Every bit flips at 40 us to +7
-* and back at 80 us, with 5 ns edges, through 1 kOhm into each pin.
-.param step_up   = 40u
-.param step_down = 80u
+* Code -8 (tc3 high) rises with the supply. Every bit flips at 30 us to +7
+* and back at 60 us, with 5 ns edges, through 1 kOhm into each pin.
+.param step_up   = 30u
+.param step_down = 60u
 .param edge      = 5n
 
 vtc0     tc0_src 0  pwl(0 0 {step_up} 0 {step_up+edge} {vdd} {step_down} {vdd} {step_down+edge} 0)
@@ -32,7 +32,7 @@ rtc3     tc3_src tc3  1k
 set wr_singlescale
 set wr_vecnames
 save vo1#branch vo2#branch vo3#branch vo4#branch
-tran 50n 120u
+tran 100n 90u
 let iout1 = vo1#branch
 let iout2 = vo2#branch
 let iout3 = vo3#branch

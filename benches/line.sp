@@ -21,10 +21,14 @@ btemp    tsense 0  v={temper}
 set wr_singlescale
 set wr_vecnames
 save tsense vsupply vo1#branch vo2#branch vo3#branch vo4#branch
-tran 50n 60u
+
+* The power-up check holds the sweep to 0.2 %, so the transient runs at a
+* looser reltol. Its settled value is the mean of the last 10 us.
+option reltol=1e-4
+tran 200n 40u
 linearize
 let last = length(time) - 1
-let first = last - 200
+let first = last - 50
 let settle_temp = mean(v(tsense)[$&first,$&last])
 let settle_vdd = mean(v(vsupply)[$&first,$&last])
 let settle1 = mean(vo1#branch[$&first,$&last])
@@ -33,6 +37,7 @@ let settle3 = mean(vo3#branch[$&first,$&last])
 let settle4 = mean(vo4#branch[$&first,$&last])
 echo "temp vdd iout1 iout2 iout3 iout4" > settle.dat
 echo "$&settle_temp $&settle_vdd $&settle1 $&settle2 $&settle3 $&settle4" >> settle.dat
+option reltol=1e-6
 dc vsupply 1.62 1.98 0.02
 let iout1 = vo1#branch
 let iout2 = vo2#branch

@@ -67,10 +67,10 @@ set wr_vecnames
 * The operating point is checked against a power-up transient, because a DC
 * solution of a self-biased circuit can land in another state.
 save vo1_v#branch vo2_v#branch vo3_v#branch vo4_v#branch
-tran 50n 60u
+tran 200n 40u
 linearize
 let last = length(time) - 1
-let first = last - 200
+let first = last - 50
 let settle1 = mean(vo1_v#branch[$&first,$&last])
 let settle2 = mean(vo2_v#branch[$&first,$&last])
 let settle3 = mean(vo3_v#branch[$&first,$&last])

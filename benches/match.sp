@@ -13,12 +13,12 @@ vload    vload 0    pwl(0 0 10u {vout})
 
 .control
 save vo1#branch vo4#branch
-tran 50n 50u
+tran 200n 40u
 
 * settled currents, the mean of the last 10 us
 linearize
 let last = length(time) - 1
-let first = last - 200
+let first = last - 50
 let current1 = mean(vo1#branch[$&first,$&last])
 let current4 = mean(vo4#branch[$&first,$&last])
 let mismatch_pct = 200*(current1-current4)/(current1+current4)

@@ -40,10 +40,10 @@ set wr_vecnames
 * The .noise operating point is checked against a power-up transient, because
 * a DC solution of a self-biased circuit can land in another state.
 save vo1#branch vo2#branch vo3#branch vo4#branch
-tran 50n 60u
+tran 200n 40u
 linearize
 let last = length(time) - 1
-let first = last - 200
+let first = last - 50
 let settle1 = mean(vo1#branch[$&first,$&last])
 let settle2 = mean(vo2#branch[$&first,$&last])
 let settle3 = mean(vo3#branch[$&first,$&last])

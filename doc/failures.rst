@@ -206,3 +206,41 @@ diode need not hold as I_bm moves, and the change of m with I_bm was not
 run apart. A fix would give the units the diode's own geometry, for example
 by building the diode from the same stacks. It is not made yet, because the
 skew row holds with margin and the DAC is still to be drawn.
+
+20. Start-up overshoot from a late cascode bias
+===============================================
+
+From a 10 us supply ramp at ss the outputs peaked at 1.61 times their final
+value near 13 us. A start-up transient with the internal nodes saved showed
+the cause. While the core was still off, the cascode replica carried no
+current, so vbc rose with the supply to 1.55 V. The core started near 8 us,
+and the OTA, biased from 11 us, drove the pass gate up while every cascode
+was still cut off. The mirror's input branch could not conduct, node N stayed
+below 0.25 V, and the OTA wound up and pulled the gate line down to 0.40 V
+against its final 0.68 V. vbc only came down at the rate that xmvbcs
+(1.45 uA) discharges about 14 pF of cascode gates, and near 12.5 us, with
+vbc still 0.4 V high, the cascodes turned on into main devices that were
+fully on.
+
+The fix holds the loop in a known state until the core runs. The start-up
+detector's node, now the port hold, stays high from power-up until the core
+carries about a fifth of its current, and while en is low. While it is high
+the cascode replica is cut at its top, vbc is held at vss, so every cascode
+is fully on, and the pass gate is held at vss. On release the replica pulls
+vbc up to its value within about 1 us, and the loop starts from vss with a
+working input branch. The peak fell to 1.003, 1.000 and 1.001 times the
+final value at ss, tt and ff at code 0, and to 1.000 at codes -8 and +7 at
+ss (startup bench, schematic, extracted mirror and composites). The outputs
+are within 1 % by 13.2, 10.7 and 9.0 us.
+
+21. Output drift in an enable transient at the default reltol
+=============================================================
+
+The first enable transient at ff (en low for 30 us, then high) showed the
+outputs 2.5 % low 5 us after en rose and still creeping up 0.5 % in the next
+25 us, while every internal node stood still to four digits. Two runs of the
+same deck with different saved vectors ended 1 % apart. At reltol = 1e-5 the
+outputs settle within 2.1 us and hold, with a peak of 1.002 times the final
+value. The drift was the integration error of the output sense currents at
+the default reltol of 1e-3, not the circuit, so the enable and power-down
+benches set their own reltol.

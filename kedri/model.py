@@ -308,7 +308,12 @@ def fit_headroom(folder, header_file, netlist):
              f".include {ROOT / 'cells' / 'kedri.spice'}"]
     lines += [f".include {path}" for path in skew.HARNESS]
     # a knee fit needs no more than 1e-4
-    lines += [body.replace(SUPPLY_LINE, HEADROOM_SWEEP).replace(".options reltol=1e-6", ".options reltol=1e-4"), ""]
+    body = body.replace(SUPPLY_LINE, HEADROOM_SWEEP)
+    for tolerance in (".options reltol=1e-6", "option reltol=1e-6"):
+        if body.count(tolerance) != 1:
+            raise ModelError(f"minsupply.sp holds '{tolerance}' {body.count(tolerance)} times, expected once")
+        body = body.replace(tolerance, tolerance.replace("1e-6", "1e-4"))
+    lines += [body, ""]
     run = folder / "headroom"
     _run(run, "\n".join(lines))
     table = read_table(run / "minsupply.dat", ("v-sweep",) + OUTPUTS)

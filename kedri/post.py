@@ -81,7 +81,7 @@ def startup(folder, at=20e-6, final_from=70e-6):
 
 
 # the code steps of benches/codestep.sp, and the settling time after each
-CODE_STEPS = (40e-6, 80e-6)
+CODE_STEPS = (30e-6, 60e-6)
 CODE_SETTLE = 20e-6
 CODE_WINDOW = 10e-6
 
