@@ -65,18 +65,38 @@ def line(folder):
         _print("line_pct", measure.line_pct(table[name]))
 
 
-def startup(folder, at=20e-6, final_from=70e-6):
-    table = read_table(folder / "startup.dat", ("time",) + OUTPUTS + ("idd",))
+# Columns of the copies of benches/harness_codes.spice at codes -8, 0 and +7.
+# Code 0 keeps the plain names, so its record reads as that of one copy.
+CODE_OUTPUTS = tuple(name + suffix for suffix in ("_low", "", "_high") for name in OUTPUTS)
+
+# shortest final window behind a settling figure
+FINAL_LEAST = 4e-6
+
+
+def _check_final_window(time, final_from):
+    if time[-1] - final_from < FINAL_LEAST:
+        raise measure.MeasureError(
+            f"record ends at {time[-1] * 1e6:g} us, less than {FINAL_LEAST * 1e6:g} us "
+            f"after the final window opens at {final_from * 1e6:g} us")
+
+
+STARTUP_CHECK = 20e-6
+STARTUP_FINAL = 30e-6
+
+
+def startup(folder):
+    table = read_table(folder / "startup.dat", ("time",) + CODE_OUTPUTS + ("idd",))
     time = table["time"]
-    for name in OUTPUTS:
-        _print("error_pct", measure.settling_error_pct(time, table[name], at, final_from))
-    for name in OUTPUTS:
-        _print("peak_ratio", measure.peak_ratio(time, table[name], final_from))
-    for name in OUTPUTS:
+    _check_final_window(time, STARTUP_FINAL)
+    for name in CODE_OUTPUTS:
+        _print("error_pct", measure.settling_error_pct(time, table[name], STARTUP_CHECK, STARTUP_FINAL))
+    for name in CODE_OUTPUTS:
+        _print("peak_ratio", measure.peak_ratio(time, table[name], STARTUP_FINAL))
+    for name in CODE_OUTPUTS:
         _print("peak_ua", float(table[name].max()) * 1e6)
-    for name in OUTPUTS:
-        _print("settle_us", measure.settling_time(time, table[name], final_from) * 1e6)
-    window = table["idd"][time >= final_from]
+    for name in CODE_OUTPUTS:
+        _print("settle_us", measure.settling_time(time, table[name], STARTUP_FINAL) * 1e6)
+    window = table["idd"][time >= STARTUP_FINAL]
     _print("idd_ua", float(window.mean()) * 1e6)
 
 

@@ -129,6 +129,13 @@ def test_settling_error_sees_an_overshoot_and_a_late_edge():
     assert measure.settling_error_pct(time, late, 20e-6, 70e-6) == pytest.approx(100)
 
 
+def test_peak_ratio_and_settling_time_of_an_overshoot():
+    time = np.linspace(0, 40e-6, 4001)
+    values = 10e-6 * (1 + 0.5 * np.exp(-time / 2e-6))
+    assert measure.peak_ratio(time, values, 30e-6) == pytest.approx(1.5, rel=1e-6)
+    assert measure.settling_time(time, values, 30e-6) == pytest.approx(2e-6 * math.log(50), abs=2e-8)
+
+
 # -----------------------------------------------------------------------------
 # Phase margin
 # -----------------------------------------------------------------------------

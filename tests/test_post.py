@@ -106,21 +106,6 @@ def test_line_post(tmp_path, capsys):
     assert figures["line_pct"] == pytest.approx([0.36, 0.36, 0.0, 0.02 * 0.18 ** 2 * 100], rel=0.01, abs=1e-4)
 
 
-def test_startup_post_reads_error_at_20_us(tmp_path, capsys):
-    time = np.linspace(0, 80e-6, 4001)
-    fast = 10e-6 * (1 - np.exp(-time / 1e-6))
-    slow = 10e-6 * (1 - np.exp(-time / 5e-6))
-    _write(tmp_path / "startup.dat", {
-        "time": time, "iout1": fast, "iout2": slow, "iout3": fast, "iout4": fast,
-        "idd": 60e-6 * np.ones_like(time),
-    })
-    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
-    figures = _figures(capsys.readouterr().out)
-    assert figures["error_pct"][1] == pytest.approx(np.exp(-4) * 100, rel=1e-3)
-    assert figures["error_pct"][0] < 1e-3
-    assert figures["idd_ua"] == pytest.approx([60.0])
-
-
 def test_loop_post_on_two_poles(tmp_path, capsys):
     freq = np.logspace(1, 9, 321)
     gain = 1e4 / ((1 + 1j * freq / 100) * (1 + 1j * freq / 1e6))
@@ -146,6 +131,92 @@ def test_loop_post_fails_on_a_wrong_operating_point(tmp_path, capsys):
     (tmp_path / "op.dat").write_text("iout1 iout2 iout3 iout4\n1e-5 1e-5 1e-5 1e-12\n")
     assert post.main(["loop", "--dir", str(tmp_path)]) == 1
     assert "pm_deg" not in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# Start-up
+# -----------------------------------------------------------------------------
+
+CODE_OUTPUTS = [f"iout{k}{suffix}" for suffix in ("_low", "", "_high") for k in range(1, 5)]
+
+
+def _codes_run(path, time, outputs, **extra):
+    """A record of the three copies, every output a settled 10 uA unless given."""
+    columns = {"time": time, **extra}
+    for name in CODE_OUTPUTS:
+        columns[name] = outputs.get(name, 10e-6 * np.ones_like(time))
+    _write(path, columns)
+
+
+def _linear_settle(time, start):
+    """5 % low at start, closing linearly to exactly 10 uA 25 us later, so 1 % low after 20 us."""
+    return 10e-6 * (1 - 0.05 * np.clip(1 - (time - start) / 25e-6, 0, 1))
+
+
+def _startup_run(folder, outputs, idd=None):
+    time = np.linspace(0, 35e-6, 3501)
+    _codes_run(folder / "startup.dat", time, outputs,
+               idd=idd if idd is not None else 60e-6 * np.ones_like(time))
+    return time
+
+
+@pytest.mark.parametrize("slow", ["iout2_low", "iout3_high"])
+def test_startup_post_reads_error_at_20_us_in_every_copy(tmp_path, slow, capsys):
+    time = np.linspace(0, 35e-6, 3501)
+    fast = 10e-6 * (1 - np.exp(-time / 1e-6))
+    outputs = {name: fast for name in CODE_OUTPUTS}
+    outputs[slow] = _linear_settle(time, 0)
+    _startup_run(tmp_path, outputs)
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    errors = figures["error_pct"]
+    assert len(errors) == 12
+    assert errors[CODE_OUTPUTS.index(slow)] == pytest.approx(1.0, rel=1e-6)
+    assert max(errors) == errors[CODE_OUTPUTS.index(slow)]
+    assert sorted(errors)[-2] < 1e-3
+    assert figures["settle_us"][CODE_OUTPUTS.index(slow)] == pytest.approx(20.0, abs=0.02)
+
+
+@pytest.mark.parametrize("peaked", ["iout1_low", "iout4_high"])
+def test_startup_post_prints_the_peak_of_every_copy(tmp_path, peaked, capsys):
+    time = np.linspace(0, 35e-6, 3501)
+    outputs = {peaked: 10e-6 * (1 + 0.6 * np.exp(-((time - 8e-6) / 1e-6) ** 2))}
+    outputs["iout2"] = 10e-6 * (1 + 0.3 * np.exp(-((time - 8e-6) / 1e-6) ** 2))
+    _startup_run(tmp_path, outputs)
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    ratios = figures["peak_ratio"]
+    assert ratios[CODE_OUTPUTS.index(peaked)] == pytest.approx(1.6, rel=1e-6)
+    assert ratios[CODE_OUTPUTS.index("iout2")] == pytest.approx(1.3, rel=1e-6)
+    assert max(ratios) == pytest.approx(1.6, rel=1e-6)
+    assert max(figures["peak_ua"]) == pytest.approx(16.0, rel=1e-6)
+
+
+def test_startup_post_reads_idd_of_code_0_at_the_end(tmp_path, capsys):
+    time = np.linspace(0, 35e-6, 3501)
+    _startup_run(tmp_path, {}, idd=np.where(time < 20e-6, 120e-6, 60e-6))
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys.readouterr().out)["idd_ua"] == [pytest.approx(60.0)]
+
+
+@pytest.mark.parametrize("problem", ["missing_copy", "garbled", "short", "missing"])
+def test_startup_post_fails_on_bad_input(tmp_path, problem, capsys):
+    time = _startup_run(tmp_path, {})
+    path = tmp_path / "startup.dat"
+    if problem == "missing_copy":
+        table = read_table(path, ["time", "idd"] + CODE_OUTPUTS)
+        del table["iout3_high"]
+        _write(path, table)
+    elif problem == "garbled":
+        lines = path.read_text().splitlines()
+        lines[1000] = lines[1000].replace("e-05", "e-O5", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif problem == "short":
+        _codes_run(path, time[time <= 33e-6], {}, idd=60e-6 * np.ones(np.count_nonzero(time <= 33e-6)))
+    else:
+        path.unlink()
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "error_pct" not in capsys.readouterr().out
 
 
 # -----------------------------------------------------------------------------
