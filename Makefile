@@ -115,7 +115,7 @@ sizing:
 # of crossings/kedri_crossings.toml. iout_typ is a typical row, so its misses
 # there are expected and listed.
 CROSSING_CONFIG := crossings/kedri_crossings.toml
-CROSSING_BENCHES := dc tc line loop startup
+CROSSING_BENCHES := dc tc line loop startup enable
 
 crossings: layout
 	@mkdir -p build

@@ -143,6 +143,22 @@ def step_errors_pct(times, values, steps, after, window):
     return errors
 
 
+def first_rise(times, values, level):
+    """Time at which a record first rises through level, interpolated.
+
+    The record must start below level.
+    """
+    t, v = _series(times, values)
+    if not v[0] < level:
+        raise MeasureError(f"record starts at {v[0]:.6g}, not below {level:.6g}")
+    above = np.nonzero(v >= level)[0]
+    if above.size == 0:
+        raise MeasureError(f"record never reaches {level:.6g}")
+    k = int(above[0])
+    share = (level - v[k - 1]) / (v[k] - v[k - 1])
+    return float(t[k - 1] + share * (t[k] - t[k - 1]))
+
+
 def peak_ratio(times, values, final_from):
     """Largest value of a record over its final value, the mean after final_from."""
     t, v = _series(times, values)

@@ -100,6 +100,28 @@ def startup(folder):
     _print("idd_ua", float(window.mean()) * 1e6)
 
 
+# en of benches/enable.sp rises 20 us after the supply is up, on a 5 ns edge
+ENABLE_EDGE = 30e-6
+ENABLE_EDGE_TOLERANCE = 0.1e-6
+ENABLE_CHECK = 20e-6
+ENABLE_FINAL = 30e-6
+
+
+def enable(folder):
+    table = read_table(folder / "enable.dat", ("time", "en") + CODE_OUTPUTS)
+    time = table["time"]
+    edge = measure.first_rise(time, table["en"], 0.5 * float(table["en"][-1]))
+    if abs(edge - ENABLE_EDGE) > ENABLE_EDGE_TOLERANCE:
+        raise measure.MeasureError(f"en rises at {edge * 1e6:.4g} us, not at {ENABLE_EDGE * 1e6:g} us")
+    final_from = edge + ENABLE_FINAL
+    _check_final_window(time, final_from)
+    after = time >= edge
+    for name in CODE_OUTPUTS:
+        _print("error_pct", measure.settling_error_pct(time, table[name], edge + ENABLE_CHECK, final_from))
+    for name in CODE_OUTPUTS:
+        _print("peak_ratio", measure.peak_ratio(time[after], table[name][after], final_from))
+
+
 # the code steps of benches/codestep.sp, and the settling time after each
 CODE_STEPS = (30e-6, 60e-6)
 CODE_SETTLE = 20e-6
@@ -203,8 +225,8 @@ def vref(folder):
     _print("vref_sensitivity", measure.sensitivity(sweep, table["iout1"], at, VREF_WINDOW))
 
 
-BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "codestep": codestep, "loop": loop,
-           "noise": noise, "minsupply": minsupply, "vref": vref}
+BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "enable": enable,
+           "codestep": codestep, "loop": loop, "noise": noise, "minsupply": minsupply, "vref": vref}
 
 
 def main(argv=None):

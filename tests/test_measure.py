@@ -137,6 +137,32 @@ def test_peak_ratio_and_settling_time_of_an_overshoot():
 
 
 # -----------------------------------------------------------------------------
+# Edges
+# -----------------------------------------------------------------------------
+
+def test_first_rise_is_interpolated():
+    time = np.linspace(0, 60e-6, 1201)
+    en = np.clip((time - 30e-6) / 0.2e-6, 0, 1) * 1.8
+    assert measure.first_rise(time, en, 0.9) == pytest.approx(30.1e-6, abs=1e-12)
+
+
+def test_first_rise_takes_the_first_of_two():
+    time = np.linspace(0, 60e-6, 1201)
+    en = np.where((time > 20e-6) & (time < 25e-6) | (time > 40e-6), 1.8, 0.0)
+    assert 20e-6 < measure.first_rise(time, en, 0.9) < 20.05e-6
+
+
+@pytest.mark.parametrize("en", [
+    np.where(np.linspace(0, 60e-6, 1201) < 30e-6, 1.8, 0.0),
+    np.full(1201, 0.2),
+    np.full(1201, 1.8),
+])
+def test_first_rise_fails_without_a_rising_edge(en):
+    with pytest.raises(measure.MeasureError):
+        measure.first_rise(np.linspace(0, 60e-6, 1201), en, 0.9)
+
+
+# -----------------------------------------------------------------------------
 # Phase margin
 # -----------------------------------------------------------------------------
 

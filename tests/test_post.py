@@ -134,7 +134,7 @@ def test_loop_post_fails_on_a_wrong_operating_point(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
-# Start-up
+# Start-up and enable
 # -----------------------------------------------------------------------------
 
 CODE_OUTPUTS = [f"iout{k}{suffix}" for suffix in ("_low", "", "_high") for k in range(1, 5)]
@@ -216,6 +216,62 @@ def test_startup_post_fails_on_bad_input(tmp_path, problem, capsys):
     else:
         path.unlink()
     assert post.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "error_pct" not in capsys.readouterr().out
+
+
+def _enable_run(folder, outputs, rise=30e-6, falling=False):
+    time = np.linspace(0, 65e-6, 6501)
+    en = np.clip((time - rise) / 5e-9, 0, 1) * 1.8
+    _codes_run(folder / "enable.dat", time, outputs, en=1.8 - en if falling else en)
+    return time
+
+
+def _after(time, tau, rise=30e-6):
+    return 10e-6 * (1 - np.exp(-np.clip(time - rise, 0, None) / tau))
+
+
+@pytest.mark.parametrize("slow", ["iout1_low", "iout4_high"])
+def test_enable_post_reads_error_20_us_after_en(tmp_path, slow, capsys):
+    time = np.linspace(0, 65e-6, 6501)
+    outputs = {name: _after(time, 1e-6) for name in CODE_OUTPUTS}
+    outputs[slow] = np.where(time < 30e-6, 10e-6, _linear_settle(time, 30e-6))
+    _enable_run(tmp_path, outputs)
+    assert post.main(["enable", "--dir", str(tmp_path)]) == 0
+    errors = _figures(capsys.readouterr().out)["error_pct"]
+    assert len(errors) == 12
+    assert errors[CODE_OUTPUTS.index(slow)] == pytest.approx(1.0, rel=2e-3)
+    assert sorted(errors)[-2] < 1e-3
+
+
+@pytest.mark.parametrize("peaked", ["iout2_low", "iout3_high"])
+def test_enable_post_takes_the_peak_after_en_only(tmp_path, peaked, capsys):
+    time = np.linspace(0, 65e-6, 6501)
+    bump = np.exp(-((time - 33e-6) / 1e-6) ** 2)
+    outputs = {name: 10e-6 * (1 + 0.1 * bump) for name in CODE_OUTPUTS}
+    outputs[peaked] = 10e-6 * (1 + 0.4 * bump)
+    outputs["iout1"] = 10e-6 * (1 + 2.0 * np.exp(-((time - 8e-6) / 1e-6) ** 2) + 0.1 * bump)
+    _enable_run(tmp_path, outputs)
+    assert post.main(["enable", "--dir", str(tmp_path)]) == 0
+    ratios = _figures(capsys.readouterr().out)["peak_ratio"]
+    assert ratios[CODE_OUTPUTS.index(peaked)] == pytest.approx(1.4, rel=1e-4)
+    assert ratios[CODE_OUTPUTS.index("iout1")] == pytest.approx(1.1, rel=1e-4)
+    assert max(ratios) == pytest.approx(1.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("problem", ["falling", "early", "missing_en", "garbled", "missing"])
+def test_enable_post_fails_on_bad_input(tmp_path, problem, capsys):
+    _enable_run(tmp_path, {}, rise=10e-6 if problem == "early" else 30e-6, falling=problem == "falling")
+    path = tmp_path / "enable.dat"
+    if problem == "missing_en":
+        table = read_table(path, ["time"] + CODE_OUTPUTS)
+        _write(path, table)
+    elif problem == "garbled":
+        lines = path.read_text().splitlines()
+        lines[4000] = lines[4000] + " 1.0e-05"
+        path.write_text("\n".join(lines) + "\n")
+    elif problem == "missing":
+        path.unlink()
+    assert post.main(["enable", "--dir", str(tmp_path)]) == 1
     assert "error_pct" not in capsys.readouterr().out
 
 
