@@ -143,6 +143,26 @@ def step_errors_pct(times, values, steps, after, window):
     return errors
 
 
+def settled_mean(times, values, window, rel, floor):
+    """Mean over the last window of a record, checked against the window before.
+
+    The two means may differ by rel of the last one or by floor, whichever is
+    larger. A record still drifting by more than that fails.
+    """
+    t, v = _series(times, values)
+    end = float(t[-1])
+    if end - 2 * window < t[0]:
+        raise MeasureError(f"record of {end - t[0]:g} s is shorter than two {window:g} s windows")
+    last = v[t >= end - window]
+    before = v[(t >= end - 2 * window) & (t < end - window)]
+    if last.size < 2 or before.size < 2:
+        raise MeasureError(f"fewer than 2 points in one of the last two {window:g} s windows")
+    previous, final = float(np.mean(before)), float(np.mean(last))
+    if abs(final - previous) > max(rel * abs(final), floor):
+        raise MeasureError(f"still drifting: {previous:.6g} then {final:.6g} over the last two {window:g} s windows")
+    return final
+
+
 def first_rise(times, values, level):
     """Time at which a record first rises through level, interpolated.
 

@@ -122,6 +122,30 @@ def enable(folder):
         _print("peak_ratio", measure.peak_ratio(time[after], table[name][after], final_from))
 
 
+# The supply current in power-down is the mean of the last window, and the
+# window before it must agree within 1 % or 20 pA, whichever is larger.
+PD_SUPPLY_UP = 10e-6
+PD_WINDOW = 10e-6
+PD_DRIFT = 0.01
+PD_DRIFT_FLOOR = 20e-12
+PD_EN_LOW = 0.1
+
+
+def pd(folder):
+    table = read_table(folder / "pd.dat", ("time", "en", "idd"))
+    time = table["time"]
+    if table["en"].max() > PD_EN_LOW:
+        raise measure.MeasureError(f"en reaches {table['en'].max():.4g} V, above {PD_EN_LOW:g} V")
+    if time[-1] - 2 * PD_WINDOW < PD_SUPPLY_UP:
+        raise measure.MeasureError(
+            f"record ends at {time[-1] * 1e6:g} us, which leaves no two {PD_WINDOW * 1e6:g} us windows "
+            f"after the supply is up at {PD_SUPPLY_UP * 1e6:g} us")
+    current = measure.settled_mean(time, table["idd"], PD_WINDOW, PD_DRIFT, PD_DRIFT_FLOOR)
+    if not current > 0:
+        raise measure.MeasureError(f"supply current {current:.6g} A is not positive")
+    _print("idd_na", current * 1e9)
+
+
 # the code steps of benches/codestep.sp, and the settling time after each
 CODE_STEPS = (30e-6, 60e-6)
 CODE_SETTLE = 20e-6
@@ -225,7 +249,7 @@ def vref(folder):
     _print("vref_sensitivity", measure.sensitivity(sweep, table["iout1"], at, VREF_WINDOW))
 
 
-BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "enable": enable,
+BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "enable": enable, "pd": pd,
            "codestep": codestep, "loop": loop, "noise": noise, "minsupply": minsupply, "vref": vref}
 
 

@@ -134,7 +134,7 @@ def test_loop_post_fails_on_a_wrong_operating_point(tmp_path, capsys):
 
 
 # -----------------------------------------------------------------------------
-# Start-up and enable
+# Start-up, enable and power-down
 # -----------------------------------------------------------------------------
 
 CODE_OUTPUTS = [f"iout{k}{suffix}" for suffix in ("_low", "", "_high") for k in range(1, 5)]
@@ -273,6 +273,43 @@ def test_enable_post_fails_on_bad_input(tmp_path, problem, capsys):
         path.unlink()
     assert post.main(["enable", "--dir", str(tmp_path)]) == 1
     assert "error_pct" not in capsys.readouterr().out
+
+
+def _pd_run(folder, idd, en=0.0):
+    time = np.linspace(0, 50e-6, 501)
+    _write(folder / "pd.dat", {"time": time, "en": np.clip(time / 10e-6, 0, 1) * en, "idd": idd(time)})
+
+
+def test_pd_post_prints_na_from_the_last_window(tmp_path, capsys):
+    _pd_run(tmp_path, lambda time: np.where(time < 10e-6, 60e-6, 4e-9) + np.where(time > 39.55e-6, 0.02e-9, 0))
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 0
+    assert _figures(capsys.readouterr().out) == {"idd_na": [pytest.approx(4.02, rel=1e-4)]}
+
+
+@pytest.mark.parametrize("idd", [
+    lambda time: 4e-9 * (1 + np.exp(-time / 20e-6)),
+    lambda time: 4e-9 * (1 - np.exp(-time / 20e-6)),
+    lambda time: np.where(time < 40e-6, 4e-9, 8e-9),
+    lambda time: -4e-9 * np.ones_like(time),
+])
+def test_pd_post_fails_on_a_drift_or_a_negative_current(tmp_path, idd, capsys):
+    _pd_run(tmp_path, idd)
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+    assert "idd_na" not in capsys.readouterr().out
+
+
+def test_pd_post_fails_with_en_high(tmp_path, capsys):
+    _pd_run(tmp_path, lambda time: 4e-9 * np.ones_like(time), en=1.8)
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+    assert "idd_na" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["pd_garbled.dat", "pd_short.dat", "tc_garbled.dat", None])
+def test_pd_post_fails_on_bad_input(tmp_path, case, capsys):
+    if case is not None:
+        shutil.copy(CASES / case, tmp_path / "pd.dat")
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 1
+    assert "idd_na" not in capsys.readouterr().out
 
 
 # -----------------------------------------------------------------------------
