@@ -14,6 +14,10 @@ vload    vload 0    pwl(0 0 10u {vout})
 .param en_edge = 5n
 ven      en_src 0   pwl(0 0 {en_rise} 0 {en_rise+en_edge} {vdd})
 
+* At the default reltol the trapezoidal rule lets the sense currents ring and
+* drift by a few percent at ff after power-down.
+.options method=gear reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,8 @@ ren      en_src en  1k     $ logic drive
 
 * The default gmin of 1 pS across every junction adds about 85 pA to the
 * output mirror's own 22 pA of leakage at tt, so it is lowered with abstol.
-.options abstol=1e-15 gmin=1e-15
+* The trapezoidal rule rings by tens of nA once the step grows.
+.options abstol=1e-15 gmin=1e-15 method=gear
 
 .control
 set wr_singlescale

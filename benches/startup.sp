@@ -10,6 +10,10 @@ vsupply  vsupply 0  pwl(0 0 10u {vdd})
 vload    vload 0    pwl(0 0 10u {vout})
 ven      en_src 0   pwl(0 0 10u {vdd})
 
+* At the default reltol the trapezoidal rule lets the sense currents ring by
+* a few tenths of a percent, which reads as overshoot.
+.options method=gear reltol=1e-4
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -143,11 +143,12 @@ def step_errors_pct(times, values, steps, after, window):
     return errors
 
 
-def settled_mean(times, values, window, rel, floor):
-    """Mean over the last window of a record, checked against the window before.
+def falling_mean(times, values, window, rel, floor):
+    """Mean over the last window of a record that has settled or still falls.
 
-    The two means may differ by rel of the last one or by floor, whichever is
-    larger. A record still drifting by more than that fails.
+    A falling record reads high, so its mean bounds the settled value from
+    above. A record whose last mean rises above the window before by more
+    than rel of the last one or floor, whichever is larger, fails.
     """
     t, v = _series(times, values)
     end = float(t[-1])
@@ -158,8 +159,8 @@ def settled_mean(times, values, window, rel, floor):
     if last.size < 2 or before.size < 2:
         raise MeasureError(f"fewer than 2 points in one of the last two {window:g} s windows")
     previous, final = float(np.mean(before)), float(np.mean(last))
-    if abs(final - previous) > max(rel * abs(final), floor):
-        raise MeasureError(f"still drifting: {previous:.6g} then {final:.6g} over the last two {window:g} s windows")
+    if final - previous > max(rel * abs(final), floor):
+        raise MeasureError(f"still rising: {previous:.6g} then {final:.6g} over the last two {window:g} s windows")
     return final
 
 

@@ -122,12 +122,14 @@ def enable(folder):
         _print("peak_ratio", measure.peak_ratio(time[after], table[name][after], final_from))
 
 
-# The supply current in power-down is the mean of the last window, and the
-# window before it must agree within 1 % or 20 pA, whichever is larger.
+# The supply current in power-down is the mean of the last window. Leakage
+# nodes are still discharging at the end of the run, so the current may fall,
+# which reads high. A rise of more than 1 % or 20 pA, whichever is larger,
+# over the window before fails.
 PD_SUPPLY_UP = 10e-6
 PD_WINDOW = 10e-6
-PD_DRIFT = 0.01
-PD_DRIFT_FLOOR = 20e-12
+PD_RISE = 0.01
+PD_RISE_FLOOR = 20e-12
 PD_EN_LOW = 0.1
 
 
@@ -140,7 +142,7 @@ def pd(folder):
         raise measure.MeasureError(
             f"record ends at {time[-1] * 1e6:g} us, which leaves no two {PD_WINDOW * 1e6:g} us windows "
             f"after the supply is up at {PD_SUPPLY_UP * 1e6:g} us")
-    current = measure.settled_mean(time, table["idd"], PD_WINDOW, PD_DRIFT, PD_DRIFT_FLOOR)
+    current = measure.falling_mean(time, table["idd"], PD_WINDOW, PD_RISE, PD_RISE_FLOOR)
     if not current > 0:
         raise measure.MeasureError(f"supply current {current:.6g} A is not positive")
     _print("idd_na", current * 1e9)

@@ -143,34 +143,39 @@ def test_peak_ratio_and_settling_time_of_an_overshoot():
 END_TIME = np.linspace(0, 50e-6, 501)
 
 
-def test_settled_mean_of_a_flat_record():
+def test_falling_mean_of_a_flat_record():
     values = 5e-9 + 1e-12 * np.cos(END_TIME / 1e-7)
-    assert measure.settled_mean(END_TIME, values, 10e-6, 0.01, 20e-12) == pytest.approx(5e-9, rel=1e-3)
+    assert measure.falling_mean(END_TIME, values, 10e-6, 0.01, 20e-12) == pytest.approx(5e-9, rel=1e-3)
 
 
-def test_settled_mean_is_the_last_window():
+def test_falling_mean_is_the_last_window():
     values = np.where(END_TIME < 39.55e-6, 5.02e-9, 5.0e-9)
-    assert measure.settled_mean(END_TIME, values, 10e-6, 0.01, 20e-12) == pytest.approx(5.0e-9, rel=1e-9)
+    assert measure.falling_mean(END_TIME, values, 10e-6, 0.01, 20e-12) == pytest.approx(5.0e-9, rel=1e-9)
 
 
-@pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_settled_mean_fails_on_a_drift(sign):
-    values = 5e-9 * (1 + sign * 0.5 * np.exp(-END_TIME / 20e-6))
-    with pytest.raises(measure.MeasureError, match="drifting"):
-        measure.settled_mean(END_TIME, values, 10e-6, 0.01, 20e-12)
+def test_falling_mean_keeps_a_falling_record_above_its_end():
+    values = 5e-9 * (1 + 0.5 * np.exp(-END_TIME / 20e-6))
+    expected = 5e-9 * (1 + 0.5 * 20e-6 / 10e-6 * (np.exp(-40e-6 / 20e-6) - np.exp(-50e-6 / 20e-6)))
+    assert measure.falling_mean(END_TIME, values, 10e-6, 0.01, 20e-12) == pytest.approx(expected, rel=1e-3)
 
 
-def test_settled_mean_fails_when_the_current_doubles():
+def test_falling_mean_fails_on_a_rise():
+    values = 5e-9 * (1 - 0.5 * np.exp(-END_TIME / 20e-6))
+    with pytest.raises(measure.MeasureError, match="rising"):
+        measure.falling_mean(END_TIME, values, 10e-6, 0.01, 20e-12)
+
+
+def test_falling_mean_fails_when_the_current_doubles():
     values = np.where(END_TIME < 39.55e-6, 1e-9, 2e-9)
-    with pytest.raises(measure.MeasureError, match="drifting"):
-        measure.settled_mean(END_TIME, values, 10e-6, 0.01, 20e-12)
+    with pytest.raises(measure.MeasureError, match="rising"):
+        measure.falling_mean(END_TIME, values, 10e-6, 0.01, 20e-12)
 
 
-def test_settled_mean_takes_the_floor_below_it():
+def test_falling_mean_takes_the_floor_below_it():
     values = np.where(END_TIME < 39.55e-6, 1e-12, 11e-12)
-    assert measure.settled_mean(END_TIME, values, 10e-6, 0.01, 20e-12) == pytest.approx(11e-12)
-    with pytest.raises(measure.MeasureError, match="drifting"):
-        measure.settled_mean(END_TIME, values, 10e-6, 0.01, 5e-12)
+    assert measure.falling_mean(END_TIME, values, 10e-6, 0.01, 20e-12) == pytest.approx(11e-12)
+    with pytest.raises(measure.MeasureError, match="rising"):
+        measure.falling_mean(END_TIME, values, 10e-6, 0.01, 5e-12)
 
 
 @pytest.mark.parametrize("times, values", [
@@ -178,9 +183,9 @@ def test_settled_mean_takes_the_floor_below_it():
     (END_TIME, np.where(END_TIME > 45e-6, np.nan, 1e-9)),
     (END_TIME[:-1], np.full(END_TIME.size, 1e-9)),
 ])
-def test_settled_mean_fails_on_a_bad_record(times, values):
+def test_falling_mean_fails_on_a_bad_record(times, values):
     with pytest.raises(measure.MeasureError):
-        measure.settled_mean(times, values, 10e-6, 0.01, 20e-12)
+        measure.falling_mean(times, values, 10e-6, 0.01, 20e-12)
 
 
 def test_first_rise_is_interpolated():

@@ -286,13 +286,19 @@ def test_pd_post_prints_na_from_the_last_window(tmp_path, capsys):
     assert _figures(capsys.readouterr().out) == {"idd_na": [pytest.approx(4.02, rel=1e-4)]}
 
 
+def test_pd_post_reads_a_falling_current_high(tmp_path, capsys):
+    _pd_run(tmp_path, lambda time: 4e-9 * (1 + np.exp(-time / 20e-6)))
+    assert post.main(["pd", "--dir", str(tmp_path)]) == 0
+    expected = 4 * (1 + 20e-6 / 10e-6 * (np.exp(-40e-6 / 20e-6) - np.exp(-50e-6 / 20e-6)))
+    assert _figures(capsys.readouterr().out) == {"idd_na": [pytest.approx(expected, rel=1e-3)]}
+
+
 @pytest.mark.parametrize("idd", [
-    lambda time: 4e-9 * (1 + np.exp(-time / 20e-6)),
     lambda time: 4e-9 * (1 - np.exp(-time / 20e-6)),
     lambda time: np.where(time < 40e-6, 4e-9, 8e-9),
     lambda time: -4e-9 * np.ones_like(time),
 ])
-def test_pd_post_fails_on_a_drift_or_a_negative_current(tmp_path, idd, capsys):
+def test_pd_post_fails_on_a_rise_or_a_negative_current(tmp_path, idd, capsys):
     _pd_run(tmp_path, idd)
     assert post.main(["pd", "--dir", str(tmp_path)]) == 1
     assert "idd_na" not in capsys.readouterr().out
