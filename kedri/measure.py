@@ -286,14 +286,19 @@ def phase_margin(freq, gain):
 BOLTZMANN = 1.380649e-23
 
 
-def density_at(freq, density, at):
-    """Noise density at a frequency, interpolated on log-log axes."""
-    f, d = _series(freq, density)
-    if np.any(f <= 0) or np.any(d <= 0):
-        raise MeasureError("frequency or density is not positive")
+def log_log_at(freq, values, at):
+    """A positive quantity at a frequency, interpolated on log-log axes."""
+    f, v = _series(freq, values)
+    if np.any(f <= 0) or np.any(v <= 0):
+        raise MeasureError("frequency or value is not positive")
     if not f[0] <= at <= f[-1]:
         raise MeasureError(f"{at} Hz lies outside the sweep {f[0]:g} .. {f[-1]:g} Hz")
-    return float(10 ** np.interp(math.log10(at), np.log10(f), np.log10(d)))
+    return float(10 ** np.interp(math.log10(at), np.log10(f), np.log10(v)))
+
+
+def density_at(freq, density, at):
+    """Noise density at a frequency, interpolated on log-log axes."""
+    return log_log_at(freq, density, at)
 
 
 def thermal_noise(ohms, temp_c):
@@ -351,3 +356,18 @@ def sensitivity(x, y, at, half_width):
     if value == 0 or at == 0:
         raise MeasureError("sensitivity is undefined at a zero value")
     return slope_at(x, y, at, half_width) * at / value
+
+
+# -----------------------------------------------------------------------------
+# Supply rejection
+# -----------------------------------------------------------------------------
+
+def worst_ripple(freq, columns, at):
+    """Largest ripple gain of several outputs at one frequency.
+
+    Each column is interpolated on log-log axes, so a gain that rises as a
+    power of frequency is read exactly between grid points.
+    """
+    if not columns:
+        raise MeasureError("no output given")
+    return max(log_log_at(freq, values, at) for values in columns)

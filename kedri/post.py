@@ -251,8 +251,21 @@ def vref(folder):
     _print("vref_sensitivity", measure.sensitivity(sweep, table["iout1"], at, VREF_WINDOW))
 
 
+RIPPLE_POINTS = (("ripple_1khz", 1e3), ("ripple_100khz", 1e5), ("ripple_1mhz", 1e6), ("ripple_10mhz", 1e7))
+
+
+def psrr(folder):
+    check_point(folder)
+    table = read_table(folder / "psrr.dat", ("frequency",) + OUTPUTS)
+    columns = [table[name] for name in OUTPUTS]
+    figures = [(name, measure.worst_ripple(table["frequency"], columns, at)) for name, at in RIPPLE_POINTS]
+    for name, value in figures:
+        _print(name, value)
+
+
 BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "enable": enable, "pd": pd,
-           "codestep": codestep, "loop": loop, "noise": noise, "minsupply": minsupply, "vref": vref}
+           "codestep": codestep, "loop": loop, "noise": noise, "minsupply": minsupply, "vref": vref,
+           "psrr": psrr}
 
 
 def main(argv=None):
