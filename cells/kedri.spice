@@ -17,7 +17,8 @@ xrref   n_top vss vss                                       kedri_rcomp
 * -----------------------------------------------------------------------------
 xbias   vdd vss rtop ibias nbias vbc en hold                kedri_bias
 xrbm    rtop vss vss                                        kedri_rcomp
-xmdac   vdd vss nbias n_top tc0 tc1 tc2 tc3                 kedri_mdac
+xmdac   vdd_sign vss nbias n_top tc0 tc1 tc2 tc3            kedri_mdac
+xbypass vdd vss vdd_sign                                    kedri_bypass
 
 * -----------------------------------------------------------------------------
 * Output mirror and q feedback
