@@ -30,7 +30,7 @@ A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, fr
 
 ## Results
 
-The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless a row names the codes. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only). kedri_ota, kedri_pass, kedri_bias, kedri_mdac and kedri_qdac are simulated from their schematics with junction areas and estimated wire loads. The run writes this table to build/signoff/kedri/spec/table.md. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
+The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless a row names the codes. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only). kedri_ota, kedri_pass, kedri_bias, kedri_mdac, kedri_qdac and kedri_bypass are simulated from their schematics with junction areas and estimated wire loads. The run writes this table to build/signoff/kedri/spec/table.md. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
 
 | Row | Limit | Worst | Corner | Netlist |
 | --- | --- | --- | --- | --- |

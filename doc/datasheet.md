@@ -21,6 +21,7 @@ The blocks are listed in the table below.
 | kedri_bias | beta-multiplier with start-up, OTA bias and cascode bias | schematic |
 | kedri_mdac | PTAT sink m I_bm, a base and four binary bits mirrored from the beta-multiplier | schematic |
 | kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line | schematic |
+| kedri_bypass | RC filter on the supply of the m DAC's sign inverter | schematic |
 
 The blocks are connected as shown in the diagram below.
 
@@ -79,7 +80,7 @@ The TC code pins are MOS gates that draw no DC current. Each DAC decodes the cod
 
 ## 4 Electrical characteristics
 
-The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff at code 0, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`, which writes the table to build/signoff/kedri/spec/table.md and prints no figure itself; `signoff sim signoff/kedri.toml BENCH --corner tt,ss,ff` prints each bench's figures. In the source column, "extracted" means that kedri_rcomp and kedri_mirror were simulated from their extracted layouts (wiring capacitance only), and kedri_ota, kedri_pass, kedri_bias, kedri_mdac and kedri_qdac from their schematics with junction areas and estimated wire loads. Those five blocks are not drawn.
+The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff at code 0, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`, which writes the table to build/signoff/kedri/spec/table.md and prints no figure itself; `signoff sim signoff/kedri.toml BENCH --corner tt,ss,ff` prints each bench's figures. In the source column, "extracted" means that kedri_rcomp and kedri_mirror were simulated from their extracted layouts (wiring capacitance only), and kedri_ota, kedri_pass, kedri_bias, kedri_mdac, kedri_qdac and kedri_bypass from their schematics with junction areas and estimated wire loads. Those six blocks are not drawn.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -170,7 +171,7 @@ The output against temperature at five codes, and the TC slope against the code 
 
 ## 6 Typical characteristics
 
-The figures that an integrator also expects of a bias reference are given in the table below at code 0. They come from the noise, minsupply, vref and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref startup --corner tt,ss,ff`, the loop bench of section 4 and the model bench, all extracted. Each bench prints the figures named in the last column.
+The figures that an integrator also expects of a bias reference are given in the table below at code 0. They come from the noise, minsupply, vref, psrr and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr startup --corner tt,ss,ff`, the loop bench of section 4 and the model bench, all extracted. Each bench prints the figures named in the last column.
 
 | Parameter | tt | ss | ff | Unit | Bench and figure |
 | --- | --- | --- | --- | --- | --- |
@@ -179,6 +180,10 @@ The figures that an integrator also expects of a bias reference are given in the
 | Output current noise density at 10 Hz | 45.7 | 39.3 | 53.3 | pA/sqrt(Hz) | noise, noise_10hz_pa |
 | Output current noise density at 1 kHz | 7.1 | 6.1 | 8.3 | pA/sqrt(Hz) | noise, noise_1khz_pa |
 | Output current change for a change of vref | 19.0 | 17.3 | 21.4 | uA/V | vref, diout_dvref_ua_per_v |
+| Output ripple per volt of supply ripple at 1 kHz | 0.46 | 0.85 | 0.32 | %/V | psrr, ripple_1khz |
+| Output ripple per volt of supply ripple at 100 kHz | 0.55 | 1.08 | 0.37 | %/V | psrr, ripple_100khz |
+| Output ripple per volt of supply ripple at 1 MHz | 1.97 | 1.82 | 1.51 | %/V | psrr, ripple_1mhz |
+| Output ripple per volt of supply ripple at 10 MHz | 92.7 | 113.6 | 74.3 | %/V | psrr, ripple_10mhz |
 | Normalised vref sensitivity, (dI/I)/(dV/V) | 0.86 | 0.89 | 0.83 | | vref, vref_sensitivity |
 | Supply current, outputs included | 67.6 | 56.4 | 81.7 | uA | startup, idd_ua |
 | Loop unity-gain frequency | 673 | 520 | 859 | kHz | loop, ugf_khz |
@@ -188,6 +193,8 @@ The figures that an integrator also expects of a bias reference are given in the
 | Output resistance at 0.9 V | 55.6 | 23.2 | 98.8 | MOhm | model, rout_mohm |
 
 The noise figures are from .noise at the operating point, which the bench checks against a power-up transient. The bench also checks that both poly types show sqrt(4kTR) thermal noise. The PDK's poly models have no flicker noise, so the flicker noise in the 10 Hz figure comes from the MOS devices alone.
+
+The supply ripple is 100 |i_out(f)| / I_out for 1 V of AC on the supply, with every output held at 0.9 V by an ideal source, and the worst of the four outputs is given. Its operating point is checked against a power-up transient as well. Up to 100 kHz it stays close to the DC line regulation. Above the loop's unity-gain frequency the loop no longer holds node N, and above a few MHz each output follows the supply through about 120 fF inside the mirror. That capacitance is the cascodes' drain junctions to their n-well, their gate overlap to vbc, and wiring to vbc, the mid nodes and vdd, all of which move with the supply. A load with its own impedance sees less of this current. kedri_bypass feeds the m DAC's sign inverter through 500 kOhm and 2.1 pF, because at code 0 that inverter holds the bit-3 switch gates at the supply and coupled its ripple into node N. Without the filter the figures at 1 MHz were 4.32, 4.83 and 3.20 %/V at tt, ss and ff.
 
 During start-up the outputs overshoot before they settle. At ss the peak is 61 % above the final 8.78 uA. A load that must not see more than its bias current at power-up needs its own enable. The output resistance is 1 / (g I_out), with g the model bench's fit of the extracted mirror's output conductance.
 
@@ -228,7 +235,7 @@ The composite and the mirror are drawn by Magic Tcl scripts (layout/) from the P
 | kedri_rcomp | 6762 um2 | 90.7 x 74.5 um | 153 fF |
 | kedri_mirror | 9401 um2 | 124.4 x 75.5 um | 1.83 pF |
 
-Two composites are placed in the reference, so the drawn blocks take 22925 um2. The OTA, the pass device, the bias block and the two DACs are not drawn, so no area is given for the whole reference.
+Two composites are placed in the reference, so the drawn blocks take 22925 um2. The OTA, the pass device, the bias block, the two DACs and the supply filter are not drawn, so no area is given for the whole reference.
 
 The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 alpha R_B units of res_high_po interleaved in a second row, with a dummy at each end of every row and the substrate ring tapped. The mirror holds its 25 main units in one common-centroid array inside a ring of dummies, with the input and each output centred on the array and two dummies one column either side of the centre, and the 25 cascodes in two rows of their own.
 
@@ -267,7 +274,7 @@ The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
 - Antenna and density rules were not run on the drawn blocks.
 - Wire resistance was not extracted, only capacitance.
-- The OTA, the pass device, the bias block and the two DACs are not drawn, so their wiring is estimated.
-- Power-supply rejection was run as DC line regulation only, not over frequency.
+- The OTA, the pass device, the bias block, the two DACs and the supply filter are not drawn, so their wiring is estimated.
+- Supply rejection over frequency has no limit. It was run at code 0 only, into outputs held by ideal sources.
 - The poly models of the PDK have no flicker noise.
 - The model records were not run again after the two DACs were added, and the crossing corners were run at code 0 only.
