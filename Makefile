@@ -81,7 +81,7 @@ PLOT_RUNS := build/plots
 plots: layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	rm -rf $(PLOT_RUNS)
-	$(SIGNOFF) sim signoff/kedri.toml tc line startup loop --corner tt,ss,ff --out $(PLOT_RUNS)/corners
+	$(SIGNOFF) sim signoff/kedri.toml tc line startup enable psrr loop --corner tt,ss,ff --out $(PLOT_RUNS)/corners
 	$(SIGNOFF) sim signoff/kedri.toml skew --corner tt --out $(PLOT_RUNS)/skew
 	$(SIGNOFF) sim signoff/kedri.toml match --corner tt --samples 30 --out $(PLOT_RUNS)/match
 	$(SIGNOFF) sim signoff/kedri.toml tcode --corner tt,ss,ff --out $(PLOT_RUNS)/codes

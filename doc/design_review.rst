@@ -173,9 +173,10 @@ to build the model.
 
 Four cases were found in the plans for power-down, the programmable TC, the
 controller and the whole core drawn (KEDRI architecture, section 8). The TC
-code is built, so E3 and E4 are covered. E1 and E2 stay open because their
-parts, the controller and the power-down with its start-up repair, are not
-built yet.
+code, the power-down and the start-up repair are built, so E2, E3 and E4
+are covered. E1 stays open because the controller is not built yet. E2's
+last check, the controller driving en through the mixed-signal run, comes
+with the controller as well.
 
 .. list-table::
    :header-rows: 1
@@ -201,9 +202,16 @@ built yet.
      - serious
      - In power-down the cascode replica is cut at its top and vbc pulled to
        vss, and the loop gets an anti-windup measure.
-     - Open: power-down and the start-up repair are not built yet. The
-       startup bench now prints the peak, 1.61 times the final output at ss
-       at code 0.
+     - startup bench at tt, ss and ff, codes -8, 0 and +7 in one deck: peak
+       1.000 to 1.0015 times the final output (row startup_peak, 1.2).
+       enable bench, en rising 20 us after the supply, same corners and
+       codes: peak 1.0000, every output within 1e-8 % of its final value
+       20 us after en (rows enable_peak and enable_settle). pd bench: 0.69,
+       0.092 and 26.8 nA off current at tt, ss and ff (rows pd_idd_typ and
+       pd_idd_all). make crossings: both peaks at most 1.0006 at the five
+       crossing corners. The vbc parked at vdd of the failing case is not
+       built. vbc is held at vss with the replica cut, and the cause of the
+       old overshoot is doc/failures.rst, entry 20.
    * - E3
      - The restructuring voids checks: dc.sp tapped xmirror.mid_q, which
        left with outq, @ probes of blocks to be drawn stop with "no such

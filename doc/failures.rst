@@ -244,3 +244,42 @@ outputs settle within 2.1 us and hold, with a peak of 1.002 times the final
 value. The drift was the integration error of the output sense currents at
 the default reltol of 1e-3, not the circuit, so the enable and power-down
 benches set their own reltol.
+
+22. Output ripple above the loop's bandwidth
+============================================
+
+The psrr bench gave 0.46, 0.61, 4.32 and 96.4 %/V of output ripple per volt
+of supply ripple at 1 kHz, 100 kHz, 1 MHz and 10 MHz at tt (0.85, 1.14,
+4.83 and 117.9 at ss). AC probes of the internal nodes showed that the
+mirror's gate line follows vdd to within 2 % at 1 MHz and 3.5 % at 10 MHz,
+so it was not the path. The output current was split into its paths by
+feeding one block at a time from a copy of vdd with the ripple filtered
+off, and by holding the gate line and vbc to vdd with ideal 100 pF.
+
+At 10 MHz about 120 fF per output inside the drawn mirror carries the
+ripple straight into a held output: the cascodes' drain junctions to their
+n-well, their gate overlap to vbc, and extracted wiring to vbc, the mid
+nodes and vdd. With both lines held to vdd, 76 %/V remained at tt. At
+1 MHz, above the loop's unity-gain frequency of 673 kHz, three paths of
+similar size partly cancel: the OTA's own feed-through onto the pass gate
+(about 11 %/V), the mirror's capacitance (about 7 %/V), and the m DAC's
+sign inverter, which at code 0 holds the eight bit-3 switch gates at vdd
+so that their gate capacitance couples vdd into node N (about 2.6 %/V).
+
+Two changes were tried, each at tt, ss and ff.
+
+1. Capacitors of 4 pF from the gate line and 2 pF from vbc to vdd lowered
+   10 MHz by 7 to 8 % and left 1 MHz where it was (worse at ff), because
+   they remove a path that partly cancels the direct one. 10 pF on the gate
+   line made 1 MHz worse still (5.0 %/V at tt). Not kept.
+2. kedri_bypass feeds the sign inverter through 500 kOhm of res_high_po and
+   a 2.1 pF MIM capacitor, a corner near 150 kHz. The inverter draws no
+   static current, so the filter drops no voltage. 1 MHz fell by a factor
+   of 2.1 to 2.7, to 1.96, 1.80 and 1.51 %/V at tt, ss and ff, and 10 MHz
+   by about 4 %, to 92.7, 113.6 and 74.3 %/V. The phase margin and the
+   code step settling did not change. Kept.
+
+The 10 MHz figure can only move with the mirror itself, for example with
+narrower cascode drains or the cascodes in an n-well of their own fed from
+a filtered supply, which needs the mirror drawn again. The OTA's path at
+1 MHz would need a change inside kedri_ota.

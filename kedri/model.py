@@ -103,7 +103,7 @@ def _run(run, deck_text, osdi=None):
         raise ModelError(f"{run}: ngspice ran past 900 s") from None
     log = result.stdout + result.stderr
     (run / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)", log, re.M):
+    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)|simulation\(s\) aborted", log, re.M):
         raise ModelError(f"{run / 'run.sp'}: ngspice failed, see {run / 'run.log'}")
 
 

@@ -25,6 +25,9 @@ TEMP_SPAN = (-40.0, 85.0)
 SUPPLY_SPAN = (1.62, 1.98)
 STARTUP_WINDOW_US = 30.0
 STARTUP_CHECK_US = 20.0
+ENABLE_LEVEL = 0.5
+ENABLE_WINDOW_US = 20.0
+RIPPLE_SPAN = (1e3, 1e7)
 
 SIZE = (6.0, 3.5)
 DPI = 100
@@ -175,6 +178,51 @@ def startup_records(runs, corners=CORNERS):
     return records, note
 
 
+def enable_records(runs, corners=CORNERS):
+    """Code-0 outputs against the time since en crossed half the supply."""
+    records = {}
+    for corner in corners:
+        path = corner_folder(runs, "enable", corner) / "enable.dat"
+        table = read_table(path, ("time", "en") + OUTPUTS)
+        time = table["time"]
+        if time.size < 2 or np.any(np.diff(time) <= 0):
+            raise PlotError(f"{path}: time is not strictly increasing")
+        if not np.max(table["en"]) > 0:
+            raise PlotError(f"{path}: en never rises")
+        level = ENABLE_LEVEL * float(np.max(table["en"]))
+        try:
+            edge = measure.first_rise(time, table["en"], level)
+        except measure.MeasureError as error:
+            raise PlotError(f"{path}: {error}") from None
+        if time[-1] - edge < ENABLE_WINDOW_US * 1e-6:
+            raise PlotError(f"{path}: record ends {(time[-1] - edge) * 1e6:g} us after en rises, "
+                            f"before {ENABLE_WINDOW_US:g} us")
+        records[corner] = {"time_us": (time - edge) * 1e6,
+                           "iout_ua": [table[name] * 1e6 for name in OUTPUTS]}
+    note = netlist_note([corner_folder(runs, "enable", corner) for corner in corners])
+    return records, note
+
+
+def ripple_curves(runs, corners=CORNERS):
+    """The worst output's ripple per volt of supply ripple, in %/V."""
+    curves = {}
+    for corner in corners:
+        path = corner_folder(runs, "psrr", corner) / "psrr.dat"
+        table = read_table(path, ("frequency",) + OUTPUTS)
+        frequency = table["frequency"]
+        if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+            raise PlotError(f"{path}: frequency is not strictly increasing")
+        if frequency[0] > RIPPLE_SPAN[0] or frequency[-1] < RIPPLE_SPAN[1]:
+            raise PlotError(f"{path}: sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                            f"not {RIPPLE_SPAN[0]:g} to {RIPPLE_SPAN[1]:g} Hz")
+        worst = np.max([table[name] for name in OUTPUTS], axis=0)
+        if not np.all(worst > 0):
+            raise PlotError(f"{path}: ripple is not positive at every frequency")
+        curves[corner] = {"frequency": frequency, "ripple_pct": worst}
+    note = netlist_note([corner_folder(runs, "psrr", corner) for corner in corners])
+    return curves, note
+
+
 def loop_gains(runs, corners=CORNERS):
     """Middlebrook loop gain of each corner as magnitude, phase and margin."""
     gains = {}
@@ -273,6 +321,8 @@ def collect(runs):
         "skew": skew_sweeps(runs / "skew"),
         "line": line_sweeps(corners),
         "startup": startup_records(corners),
+        "enable": enable_records(corners),
+        "ripple": ripple_curves(corners),
         "loop": loop_gains(corners),
         "mismatch": mismatch_samples(runs / "match"),
         "code_temperature": code_sweeps(runs / "codes"),
@@ -383,6 +433,39 @@ def draw_startup(plt, data):
     return figure
 
 
+def draw_enable(plt, data):
+    records, note = data
+    figure, axis = _figure(plt)
+    for corner, record in records.items():
+        time = record["time_us"]
+        shown = (time >= -2) & (time <= ENABLE_WINDOW_US)
+        for number, current in enumerate(record["iout_ua"]):
+            axis.plot(time[shown], current[shown], color=COLOURS.get(corner), linewidth=0.8,
+                      label=corner if number == 0 else None)
+    axis.set_xlabel("Time after en rises (us)")
+    axis.set_ylabel("Output current (uA)")
+    axis.set_xlim(-2, ENABLE_WINDOW_US)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    _finish(figure, "iout1 to iout4 after en rises, code 0",
+            f"enable bench at {_corner_list(records)}, {note}, en low for 20 us after the supply")
+    return figure
+
+
+def draw_ripple(plt, data):
+    curves, note = data
+    figure, axis = _figure(plt)
+    for corner, curve in curves.items():
+        axis.loglog(curve["frequency"], curve["ripple_pct"], color=COLOURS.get(corner), label=corner)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Output ripple (%/V of supply ripple)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    _finish(figure, "Output ripple per volt of supply ripple, worst output, code 0",
+            f"psrr bench at {_corner_list(curves)}, {note}, outputs held at 0.9 V")
+    return figure
+
+
 def draw_loop(plt, data):
     gains, note = data
     figure, axes = _figure(plt, 2)
@@ -458,6 +541,8 @@ DRAWINGS = {
     "skew": draw_skew,
     "line": draw_line,
     "startup": draw_startup,
+    "enable": draw_enable,
+    "ripple": draw_ripple,
     "loop": draw_loop,
     "mismatch": draw_mismatch,
 }

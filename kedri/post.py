@@ -120,6 +120,8 @@ def enable(folder):
         _print("error_pct", measure.settling_error_pct(time, table[name], edge + ENABLE_CHECK, final_from))
     for name in CODE_OUTPUTS:
         _print("peak_ratio", measure.peak_ratio(time[after], table[name][after], final_from))
+    for name in CODE_OUTPUTS:
+        _print("settle_us", (measure.settling_time(time[after], table[name][after], final_from) - edge) * 1e6)
 
 
 # The supply current in power-down is the mean of the last window. Leakage

@@ -333,3 +333,25 @@ def test_card_copy_refuses_a_run_without_a_card(tmp_path):
     (tmp_path / "kedri_fitted.model").write_text(".model other kedri\n+ m_base=0.2\n")
     with pytest.raises(model.ModelError, match="not one card"):
         model.write_card(tmp_path, "tt", tmp_path / "kedri_tt.model")
+
+
+# -----------------------------------------------------------------------------
+# Block runs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n",
+                                 "Error: no such vector\n"])
+def test_block_run_fails_on_an_aborted_analysis(tmp_path, monkeypatch, log):
+    def finished(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, stdout=log, stderr="")
+    monkeypatch.setattr(model.subprocess, "run", finished)
+    with pytest.raises(model.ModelError, match="ngspice failed"):
+        model._run(tmp_path / "off", "deck\n.end\n")
+
+
+def test_block_run_passes_a_clean_log(tmp_path, monkeypatch):
+    def finished(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, stdout="No. of Data Rows : 51\n", stderr="")
+    monkeypatch.setattr(model.subprocess, "run", finished)
+    model._run(tmp_path / "off", "deck\n.end\n")
+    assert (tmp_path / "off" / "run.log").read_text() == "No. of Data Rows : 51\n"

@@ -27,7 +27,7 @@ def runs(tmp_path):
 
 
 def _every_corner(runs):
-    for bench in ("tc", "line", "startup", "loop"):
+    for bench in ("tc", "line", "startup", "enable", "psrr", "loop"):
         for corner in ("ss", "ff"):
             shutil.copytree(runs / "corners" / "spec" / bench / "tt",
                             runs / "corners" / "spec" / bench / corner)
@@ -86,6 +86,52 @@ def test_startup_record_in_us_and_ua():
     assert record["time_us"] == pytest.approx([0, 5, 10, 20, 40])
     assert [current[2] for current in record["iout_ua"]] == pytest.approx([9.0, 9.1, 9.2, 9.3])
     assert record["idd_ua"] == pytest.approx([0, 0.4, 60, 66, 66])
+
+
+def test_enable_record_from_the_edge():
+    records, _ = plots.enable_records(RUNS / "corners", ONLY_TT)
+    record = records["tt"]
+    assert record["time_us"] == pytest.approx([-30, -20, -10, -0.1, 0.1, 5, 20, 30])
+    assert [current[5] for current in record["iout_ua"]] == pytest.approx([9.5, 9.595, 9.69, 9.785])
+
+
+def test_enable_record_fails_without_an_edge(runs):
+    path = runs / "corners/spec/enable/tt/enable.dat"
+    path.write_text(path.read_text().replace("1.8000000000e+00", "0.0000000000e+00"))
+    with pytest.raises(plots.PlotError, match="never rises"):
+        plots.enable_records(runs / "corners", ONLY_TT)
+
+
+def test_enable_record_fails_when_it_ends_too_soon(runs):
+    path = runs / "corners/spec/enable/tt/enable.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-2]) + "\n")
+    with pytest.raises(plots.PlotError, match="before 20 us"):
+        plots.enable_records(runs / "corners", ONLY_TT)
+
+
+def test_ripple_curve_takes_the_worst_output_at_each_point():
+    curves, _ = plots.ripple_curves(RUNS / "corners", ONLY_TT)
+    curve = curves["tt"]
+    assert curve["frequency"] == pytest.approx([10, 1e3, 1e5, 1e6, 1e7, 1e8])
+    assert curve["ripple_pct"] == pytest.approx([0.5, 0.5, 0.7, 3.0, 95.0, 500.0])
+
+
+def test_ripple_curve_fails_on_a_short_sweep(runs):
+    path = runs / "corners/spec/psrr/tt/psrr.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-2]) + "\n")
+    with pytest.raises(plots.PlotError, match="sweep covers"):
+        plots.ripple_curves(runs / "corners", ONLY_TT)
+
+
+def test_ripple_curve_fails_on_a_dead_point(runs):
+    path = runs / "corners/spec/psrr/tt/psrr.dat"
+    path.write_text(path.read_text().replace("9.5000000000e+01", "0.0000000000e+00")
+                    .replace("9.0000000000e+01", "0.0000000000e+00").replace("2.0000000000e-01", "0.0000000000e+00")
+                    .replace("1.0000000000e-01", "0.0000000000e+00"))
+    with pytest.raises(plots.PlotError, match="not positive"):
+        plots.ripple_curves(runs / "corners", ONLY_TT)
 
 
 def test_loop_gain_from_both_injections():

@@ -237,10 +237,15 @@ def test_enable_post_reads_error_20_us_after_en(tmp_path, slow, capsys):
     outputs[slow] = np.where(time < 30e-6, 10e-6, _linear_settle(time, 30e-6))
     _enable_run(tmp_path, outputs)
     assert post.main(["enable", "--dir", str(tmp_path)]) == 0
-    errors = _figures(capsys.readouterr().out)["error_pct"]
+    figures = _figures(capsys.readouterr().out)
+    errors = figures["error_pct"]
     assert len(errors) == 12
     assert errors[CODE_OUTPUTS.index(slow)] == pytest.approx(1.0, rel=2e-3)
     assert sorted(errors)[-2] < 1e-3
+    settle = figures["settle_us"]
+    assert len(settle) == 12
+    assert settle[CODE_OUTPUTS.index("iout2")] == pytest.approx(1e6 * 1e-6 * np.log(100), abs=0.02)
+    assert max(settle) > 20.0
 
 
 @pytest.mark.parametrize("peaked", ["iout2_low", "iout3_high"])

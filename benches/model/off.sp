@@ -13,8 +13,9 @@ ren      en_src en  1k
 
 btemp    tsense 0  v={temper}
 
-* Leakage of a few pA per device must not drown in the default gmin.
-.options reltol=1e-4 abstol=1e-16 gmin=1e-16
+* Leakage of a few pA per device must not drown in the default gmin, and
+* the trapezoidal rule rings by tens of nA once the step grows.
+.options abstol=1e-15 gmin=1e-15 method=gear
 
 .control
 set wr_vecnames
@@ -22,7 +23,7 @@ save tsense vsupply#branch vo1#branch vo2#branch vo3#branch vo4#branch
 echo "temp idd iout" > off.dat
 foreach temperature -40 27 85
   option temp=$temperature
-  tran 200n 50u
+  tran 100n 50u
   linearize
   let last = length(time) - 1
   let first = last - 50

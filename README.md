@@ -6,26 +6,30 @@ A two-stage Miller OTA and an NMOS pass device force vref across the 44.6 kOhm c
 
 A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from about -380 ppm/C at code -8 to +278 ppm/C at code +7 in steps of 36 to 53 ppm/C. The m DAC sets the PTAT sink m I_bm from node N and the q DAC the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.4 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
 
+The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.69 nA at typical. When en rises the reference starts through its power-up path, and every output is within 1 % within 5 us at every corner. The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
+
 ```
-                    vref (0.45 V)
-                         │
- ┌────────────┐ ibias ┌──▼─────────┐ gate ┌────────────┐ mirror_in ┌──────────────┐
- │ kedri_bias ├──────►│ kedri_ota  ├─────►│ kedri_pass ├─────┬────►│ kedri_mirror ├──► iout1..iout4
- │ beta-mult. │       └──▲─────────┘      └─────┬──────┘     │     │  1:1 (x4)    │
- │ start-up   ├─ vbc ────┼─────────────────────┼─────────┬──┼────►│              │
- │            │          │ inn                  │         │  │     └──────────────┘
- │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
- └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3
-    │     │              │                      │        │ q I_ref      │
-    │  ┌──▼───────────┐  │                      │        └──────┬───────┘
-    │  │ kedri_mdac   │◄─┼──── tc0..tc3         │               │
-    │  │ m I_bm       │  │                      │               │
-    │  └──────┬───────┘  │                      │               │
-    │         └──────────┴──── n_top (0.45 V) ◄─┴───────────────┘
-    │                                │
- kedri_rcomp (replica)          kedri_rcomp (44.6 kOhm)
-    │                                │
-   VSS                              VSS
+                          vref (0.45 V)
+                               │
+       ┌────────────┐ ibias ┌──▼─────────┐ gate ┌────────────┐ mirror_in ┌──────────────┐
+ en ──►│ kedri_bias ├──────►│ kedri_ota  ├─────►│ kedri_pass ├─────┬────►│ kedri_mirror ├──► iout1..iout4
+       │ beta-mult. │ hold  │            │      └─────┬──────┘     │     │  1:1 (x4)    │
+       │ start-up   ├──────►│            │            │            │     │              │
+       │ power-down │       └──▲─────────┘            │            │     │              │
+       │            ├─ vbc ────┼──────────────────────┼─────────┬──┼────►│              │
+       │            │          │ inn                  │         │  │     └──────────────┘
+       │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
+       └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3, en
+          │     │              │                      │        │ q I_ref      │
+          │  ┌──▼───────────┐  │                      │        └──────┬───────┘
+          │  │ kedri_mdac   │◄─┼──── tc0..tc3         │               │
+          │  │ m I_bm       │◄─┼──── kedri_bypass     │               │
+          │  └──────┬───────┘  │                      │               │
+          │         └──────────┴──── n_top (0.45 V) ◄─┴───────────────┘
+          │                                │
+       kedri_rcomp (replica)          kedri_rcomp (44.6 kOhm)
+          │                                │
+         VSS                              VSS
 ```
 
 ## Results
@@ -54,6 +58,11 @@ The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless
 | Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % | ss | Verilog-A model against extracted composite and mirror |
 | The same at codes -8 and +7 | 0.5 % max | 0.083 % | ss | Verilog-A model against extracted composite and mirror |
 | Model output TC, box method | 200 ppm/C max | 29.1 ppm/C | ss | Verilog-A model |
+| Supply current with en low, at typical | 10 nA max | 0.69 nA | tt | extracted composite and mirror |
+| Supply current with en low, every corner | 1000 nA max | 26.8 nA | ff | extracted composite and mirror |
+| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.1e-8 % | ss | extracted composite and mirror |
+| Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0001 | tt | extracted composite and mirror |
+| Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0009 | ff | extracted composite and mirror |
 
 The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 10.00 uA, a sigma of 0.56 % and a range of 9.86 to 10.11 uA.
 
@@ -66,7 +75,7 @@ Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own 
 | kedri_mirror | mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | 9401 um2 |
 | kedri_mirror | copy gain error of outputs 1 and 4 | -1 to 1 % | -0.07 to 0.08 % | |
 
-The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, run with both DACs at code 0, where every row that applies is met.
+The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, run with both DACs at code 0 and the start-up and enable benches at codes -8, 0 and +7, where every row that applies is met.
 
 `signoff/pending` lists what is not met or not built, and every run prints it. It holds the four rows of the controller (logic_bench, logic_reset, flow_violations, flow_slack), the controller cell and its planted logic fault, none of which is built yet, so `signoff run signoff/kedri.toml` ends in SIGNOFF OPEN. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
@@ -87,7 +96,7 @@ The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen, 
 | Path | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit for each block, and the top level kedri.spice |
-| benches/ | ngspice decks, one for each row group, the shared harness, the code inputs, the tap map, and the block decks of the model bench in benches/model |
+| benches/ | ngspice decks, one for each row group, the shared harness and its three-code copy, the code and enable inputs, the tap map, and the block decks of the model bench in benches/model |
 | model/ | the Verilog-A model, its fitted cards of tt, ss and ff (generated by `make cards`), and an example deck |
 | kedri/ | measurements, the tap check, the skew, code and model benches and their fits, the model records, the plots and the composite sizing, in Python |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do. A signed 4-bit code sets the output TC from about -380 to +278 ppm/C for sensor compensation, while the output at 27 C stays put.
+KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do. A signed 4-bit code sets the output TC from about -380 to +278 ppm/C for sensor compensation, while the output at 27 C stays put. An enable input switches the whole reference off for duty-cycled sensing, where it draws under 1 nA at typical, and back on within 5 us at every corner.
 
 A two-stage Miller OTA and an NMOS pass device force the external 0.45 V reference across a 44.6 kOhm composite resistor (R_A || R_B + alpha R_B, with R_A of res_generic_po and R_B of res_high_po). The composite is sized so that the first derivative of its TC against the ratio of the two sheets is zero. Both poly types have a positive TC in this PDK, so the composite's +553 ppm/C is cancelled by a PTAT current. A weak-inversion beta-multiplier, built on a second copy of the same composite, makes I_bm = V(rtop) / R. The m DAC sinks m I_bm from the composite's top node N, and the q DAC returns a share q of the reference branch to that node. The reference branch then carries
 
@@ -10,41 +10,45 @@ A two-stage Miller OTA and an NMOS pass device force the external 0.45 V referen
 
 with V_N held at vref by the loop. The weight of the correction depends on neither sheet resistance, so the skew-flat TC of the composite carries through to the outputs. A wide-swing cascoded PMOS mirror copies I_ref 1:1 into the four outputs.
 
+The beta-multiplier's start-up detector drives a node hold, which is high from power-up until the core carries about a fifth of its current, and whenever en is low. While hold is high the cascode replica is cut at its top, vbc is held at vss so that every cascode is fully on, and the OTA's output, the pass gate, is held at vss. The loop therefore starts from a known state with a working input branch, and the outputs rise without overshoot. With en low the core, the OTA bias and the mirror's gate line are pulled to their off rails as well (section 6).
+
 The blocks are listed in the table below.
 
 | Block | Function | Views |
 | --- | --- | --- |
 | kedri_rcomp | composite resistor, reference copy and beta-multiplier copy | schematic, Magic layout |
 | kedri_mirror | cascoded PMOS output mirror, four outputs | schematic, Magic layout |
-| kedri_ota | two-stage Miller OTA with PMOS input pair | schematic |
+| kedri_ota | two-stage Miller OTA with PMOS input pair, its output held at vss while hold is high | schematic |
 | kedri_pass | NMOS pass device | schematic |
-| kedri_bias | beta-multiplier with start-up, OTA bias and cascode bias | schematic |
+| kedri_bias | beta-multiplier with start-up and hold, OTA bias, cascode bias and the power-down switches | schematic |
 | kedri_mdac | PTAT sink m I_bm, a base and four binary bits mirrored from the beta-multiplier | schematic |
-| kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line | schematic |
+| kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line, and the gate line's pull-up with en low | schematic |
 | kedri_bypass | RC filter on the supply of the m DAC's sign inverter | schematic |
 
 The blocks are connected as shown in the diagram below.
 
 ```
-                    vref (0.45 V)
-                         │
- ┌────────────┐ ibias ┌──▼─────────┐ gate ┌────────────┐ mirror_in ┌──────────────┐
- │ kedri_bias ├──────►│ kedri_ota  ├─────►│ kedri_pass ├─────┬────►│ kedri_mirror ├──► iout1..iout4
- │ beta-mult. │       └──▲─────────┘      └─────┬──────┘     │     │  1:1 (x4)    │
- │ start-up   ├─ vbc ────┼─────────────────────┼─────────┬──┼────►│              │
- │            │          │ inn                  │         │  │     └──────────────┘
- │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
- └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3
-    │     │              │                      │        │ q I_ref      │
-    │  ┌──▼───────────┐  │                      │        └──────┬───────┘
-    │  │ kedri_mdac   │◄─┼──── tc0..tc3         │               │
-    │  │ m I_bm       │  │                      │               │
-    │  └──────┬───────┘  │                      │               │
-    │         └──────────┴──── n_top (0.45 V) ◄─┴───────────────┘
-    │                                │
- kedri_rcomp (replica)          kedri_rcomp (44.6 kOhm)
-    │                                │
-   VSS                              VSS
+                          vref (0.45 V)
+                               │
+       ┌────────────┐ ibias ┌──▼─────────┐ gate ┌────────────┐ mirror_in ┌──────────────┐
+ en ──►│ kedri_bias ├──────►│ kedri_ota  ├─────►│ kedri_pass ├─────┬────►│ kedri_mirror ├──► iout1..iout4
+       │ beta-mult. │ hold  │            │      └─────┬──────┘     │     │  1:1 (x4)    │
+       │ start-up   ├──────►│            │            │            │     │              │
+       │ power-down │       └──▲─────────┘            │            │     │              │
+       │            ├─ vbc ────┼──────────────────────┼─────────┬──┼────►│              │
+       │            │          │ inn                  │         │  │     └──────────────┘
+       │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
+       └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3, en
+          │     │              │                      │        │ q I_ref      │
+          │  ┌──▼───────────┐  │                      │        └──────┬───────┘
+          │  │ kedri_mdac   │◄─┼──── tc0..tc3         │               │
+          │  │ m I_bm       │◄─┼──── kedri_bypass     │               │
+          │  └──────┬───────┘  │                      │               │
+          │         └──────────┴──── n_top (0.45 V) ◄─┴───────────────┘
+          │                                │
+       kedri_rcomp (replica)          kedri_rcomp (44.6 kOhm)
+          │                                │
+         VSS                              VSS
 ```
 
 ## 2 Pins
@@ -57,6 +61,7 @@ The pins of the top level, cells/kedri.spice, are listed in the table below.
 | vss | supply | ground, also the substrate of both composites |
 | vref | input | 0.45 V reference, the gate of the OTA's PMOS input pair |
 | iout1 to iout4 | output | 10 uA sourcing current outputs |
+| en | input | enable, 1.8 V CMOS levels, high is on; low switches the reference off |
 | tc0 to tc3 | input | TC code, two's complement with tc3 the sign bit, 1.8 V CMOS levels; every pin low is code 0 |
 
 ## 3 Operating conditions
@@ -70,13 +75,14 @@ Every figure of this datasheet was simulated under the conditions in the table b
 | vref | 0.45 V through a 10 kOhm source impedance |
 | Output voltage | 0.9 V on every output |
 | TC code | code 0 unless a row names another, each pin driven from 0 or vdd through 1 kOhm |
+| en | high, rising with the supply through 1 kOhm, unless a row names another |
 | Corners | tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low) |
 
 The outputs stay within 1 % of their current while the voltage across them (vdd - V(iout)) is at least 0.36, 0.28 and 0.43 V at tt, ss and ff. These points come from the model's compliance, fitted by the model bench to a sweep of the extracted mirror. An output held at 0.9 V therefore keeps its accuracy down to the lowest supply.
 
-vref sets the outputs directly. The output moves by 19.0, 17.3 and 21.4 uA per volt of vref at tt, ss and ff, a normalised sensitivity of 0.86, 0.89 and 0.83 (vref bench, extracted). The sensitivity is below 1 because the PTAT share of the output does not follow vref. A vref error of 1 % therefore moves the outputs by about 0.86 %, and the 9.7 to 10.3 uA window at typical leaves room for a vref within about 3 % of 0.45 V. vref noise reaches the outputs with the same 19 uA/V, so 100 nV/sqrt(Hz) of vref noise adds 1.9 pA/sqrt(Hz) to the 7.1 pA/sqrt(Hz) of the reference itself at 1 kHz (section 6). The pin is the gate of the OTA's input pair, 240 um2 of thin-oxide gate, and draws no DC current, so any source impedance serves at DC. A source impedance R adds a time constant of R times about 2 pF (estimated from the gate area, not simulated) to the start-up, 0.2 us for 100 kOhm. The benches use 10 kOhm. Before vref is present the outputs carry almost nothing. With vref at 0 V each output carries 0.20 uA, and at 0.2 V it carries 5.25 uA (dc bench at tt with vref set to 0 and 0.2 V, extracted), so the outputs follow vref up and reach their value once it has settled.
+vref sets the outputs directly. The output moves by 19.0, 17.3 and 21.4 uA per volt of vref at tt, ss and ff, a normalised sensitivity of 0.86, 0.89 and 0.83 (vref bench, extracted). The sensitivity is below 1 because the PTAT share of the output does not follow vref. A vref error of 1 % therefore moves the outputs by about 0.86 %, and the 9.7 to 10.3 uA window at typical leaves room for a vref within about 3 % of 0.45 V. vref noise reaches the outputs with the same 19 uA/V, so 100 nV/sqrt(Hz) of vref noise adds 1.9 pA/sqrt(Hz) to the 7.1 pA/sqrt(Hz) of the reference itself at 1 kHz (section 7). The pin is the gate of the OTA's input pair, 240 um2 of thin-oxide gate, and draws no DC current, so any source impedance serves at DC. A source impedance R adds a time constant of R times about 2 pF (estimated from the gate area, not simulated) to the start-up, 0.2 us for 100 kOhm. The benches use 10 kOhm. Before vref is present the outputs carry almost nothing. With vref at 0 V each output carries 0.20 uA, and at 0.2 V it carries 5.25 uA (dc bench at tt with vref set to 0 and 0.2 V, extracted), so the outputs follow vref up and reach their value once it has settled.
 
-The TC code pins are MOS gates that draw no DC current. Each DAC decodes the code itself, so a code is applied by driving the four pins together. A code change settles to 1 % of the new output within 20 us (section 5).
+The TC code pins and en are MOS gates that draw no DC current. Each DAC decodes the code itself, so a code is applied by driving the four pins together. A code change settles to 1 % of the new output within 20 us (section 5). The code is held by the logic that drives the pins, so it survives power-down.
 
 ## 4 Electrical characteristics
 
@@ -102,7 +108,7 @@ A simple series pair of the two poly types, sized to the same TC at typical, cha
 
 Under mismatch the outputs spread as well as differ. The dc bench over 30 samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted) gives 120 output currents with a mean of 10.00 uA, a sigma of 0.56 % and a range of 9.86 to 10.11 uA.
 
-The project's own rows guard the design margins, the drawn blocks and the model. They are listed in the table below, with the run that made each figure. The rows of the TC code are in section 5.
+The project's own rows guard the design margins, the drawn blocks, the model, power-down and start-up. They are listed in the table below, with the run that made each figure. The rows of the TC code are in section 5.
 
 | Row | Limit | Figure | Worst corner | Source and run |
 | --- | --- | --- | --- | --- |
@@ -111,6 +117,11 @@ The project's own rows guard the design margins, the drawn blocks and the model.
 | Output mirror, Vds - Vdsat of every main and cascode device | 50 mV min | 71.9 mV | ss | extracted, dc bench, same run |
 | Pass device, Vds - Vdsat | 80 mV min | 175 mV | ss | extracted, dc bench, same run |
 | Model output TC, box method | 200 ppm/C max | 29.1 ppm/C | ss | model, model bench, same run |
+| Supply current with en low, at typical | 10 nA max | 0.69 nA | tt | extracted, pd bench, same run |
+| Supply current with en low, every corner | 1000 nA max | 26.8 nA | ff | extracted, pd bench, same run |
+| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.1e-8 % | ss | extracted, enable bench, same run |
+| Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0001 | tt | extracted, enable bench, same run |
+| Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0009 | ff | extracted, startup bench, same run |
 | Composite resistance at 27 C | 44.11 to 45.01 kOhm | 44.55 kOhm | tt | extracted composite, `signoff run signoff/kedri_rcomp.toml` |
 | Composite TC at 27 C | 540 to 566 ppm/C | 552.8 to 553.4 ppm/C | tt, ss, ff | extracted composite, same run |
 | Mirror mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | tt | extracted mirror, `signoff run signoff/kedri_mirror.toml` |
@@ -118,7 +129,7 @@ The project's own rows guard the design margins, the drawn blocks and the model.
 
 Every margin is read on a shadow device in the dc bench, a copy of the real device whose terminals follow its nets through unity buffers. The nets are named in one map, benches/taps.spice, and the bench fails when a net it names is missing from the simulated netlist.
 
-The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings` at code 0. Every row that applies there is met, and crossings/results.md holds the figures. The smallest mirror margin there is 66.6 mV (ss, -40 C, 1.62 V, resistors low) and the smallest OTA pair margin 103 mV (fs, 85 C, 1.62 V).
+The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings`, at code 0 and, for the startup and enable benches, at codes -8, 0 and +7. Every row that applies there is met, and crossings/results.md holds the figures. The smallest mirror margin there is 68.2 mV (ss, -40 C, 1.62 V, resistors low) and the smallest OTA pair margin 103 mV (fs, 85 C, 1.62 V).
 
 ## 5 Programmable TC
 
@@ -169,9 +180,43 @@ The output against temperature at five codes, and the TC slope against the code 
 
 ![TC slope against the code](code_slope.png)
 
-## 6 Typical characteristics
+## 6 Power-down
 
-The figures that an integrator also expects of a bias reference are given in the table below at code 0. They come from the noise, minsupply, vref, psrr and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr startup --corner tt,ss,ff`, the loop bench of section 4 and the model bench, all extracted. Each bench prints the figures named in the last column.
+With en low no branch of the reference conducts and no node floats. The start-up's pull-up chain and its injection are cut, the core's gates and the OTA bias are pulled to their off rails, hold is pulled high, and the mirror's gate line is pulled to vdd. The switches are listed in the table below. Each is a long, narrow kit device, so in normal operation it leaks a few pA against microamps.
+
+| Node | With en low | Device |
+| --- | --- | --- |
+| start-up pull-up chain | cut, its gates on the inverse of en | xmsupu1 to xmsupu3 in kedri_bias |
+| start-up injection | cut in series | xmsuen in kedri_bias |
+| hold | vdd | xpdhold in kedri_bias |
+| nbias, the core and both DAC arrays | vss | xpdnbias in kedri_bias |
+| p2, the core's PMOS mirror | vdd | xpdp2 in kedri_bias |
+| ibias, the OTA bias | vdd | xpdibias in kedri_bias |
+| cascode replica and vbc | replica cut at its top, vbc at vss | xrepsw and xholdvbc in kedri_bias |
+| OTA output, the pass gate | vss | xhold in kedri_ota |
+| mirror_in, the mirror's gate line | vdd | xpdin in kedri_qdac |
+
+vbc is held at vss and not at vdd. With vbc at vdd every cascode would be off, node N would sit at 0, the OTA would wind up to its rail and every main device would be fully on, so the outputs would overshoot when the cascodes came back. When en rises, the reference starts through the same path as at power-up, and the code applied during power-down takes effect at once.
+
+The figures of power-down and enable are given in the table below, at codes -8, 0 and +7 where a bench runs them. The off current comes from the pd bench, which ramps the supply with en held low and takes the mean supply current over the last 10 us of a 50 us transient, with the outputs at 0.9 V. The leakage nodes are still discharging then, so the current still falls slowly and the figure bounds the settled value from above. The enable bench holds en low for 20 us after the supply is up and then raises it with a 5 ns edge through 1 kOhm. The figures come from `make plots` (pd from `signoff sim signoff/kedri.toml pd --corner tt,ss,ff`), with the composite and the mirror extracted and every other block from its schematic.
+
+| Parameter | Limit | tt | ss | ff | Bench and figure |
+| --- | --- | --- | --- | --- | --- |
+| Supply current with en low | 10 nA at tt, 1000 nA at every corner | 0.69 | 0.092 | 26.8 | pd, idd_na (nA) |
+| Time from en rising to every output within 1 % | | 3.1 | 4.8 | 2.2 | enable, settle_us (us) |
+| Worst output error 20 us after en rises | 1 % | 1.4e-8 | 2.1e-8 | 7.5e-9 | enable, error_pct (%) |
+| Peak output after en rises, over its final value | 1.2 | 1.0001 | 1.0000 | 1.0000 | enable, peak_ratio |
+| Peak output during start-up from the supply ramp, over its final value | 1.2 | 1.0002 | 1.0000 | 1.0009 | startup, peak_ratio |
+
+The off current is leakage and rises steeply with temperature. The model bench's off run at tt gives 0.093, 0.66 and 5.8 nA at -40, 27 and 85 C (benches/model/off.sp, 50 us after the supply ramp, gmin lowered to 1e-15 S). At the five crossing corners (`make crossings`, crossings/results.md) both peaks stay at 1.0006 or below and every output is within 1e-7 % of its value 20 us after en rises.
+
+Before the outputs rise, a short pulse enters each output when hold falls and vbc rises from vss, because the cascodes' gate capacitance couples that step into the output nodes. With the outputs held at 0.9 V the pulse peaks at 2.5 uA and carries 0.31 pC at tt, and 4.0 uA and 0.56 pC at ff, within the first microsecond after en rises (enable bench of `make plots`). The outputs after en rises at the three corners are shown in the figure below (enable bench of `make plots`).
+
+![Outputs after en rises](enable.png)
+
+## 7 Typical characteristics
+
+The figures that an integrator also expects of a bias reference are given in the table below at code 0 unless a row names the codes. They come from the noise, minsupply, vref, psrr and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr startup --corner tt,ss,ff`, the loop bench of section 4 and the model bench, all extracted. Each bench prints the figures named in the last column.
 
 | Parameter | tt | ss | ff | Unit | Bench and figure |
 | --- | --- | --- | --- | --- | --- |
@@ -187,18 +232,17 @@ The figures that an integrator also expects of a bias reference are given in the
 | Normalised vref sensitivity, (dI/I)/(dV/V) | 0.86 | 0.89 | 0.83 | | vref, vref_sensitivity |
 | Supply current, outputs included | 67.6 | 56.4 | 81.7 | uA | startup, idd_ua |
 | Loop unity-gain frequency | 673 | 520 | 859 | kHz | loop, ugf_khz |
-| Peak output current during start-up | 11.41 | 14.12 | 11.81 | uA | startup, peak_ua |
-| Peak over the final output | 1.14 | 1.61 | 1.02 | | startup, peak_ratio |
-| Time from the start of the supply ramp to every output within 1 % | 11.1 | 14.3 | 9.0 | us | startup, settle_us |
+| Peak over the final output during start-up, codes -8, 0 and +7 | 1.0002 | 1.0000 | 1.0009 | | startup, peak_ratio |
+| Time from the start of the supply ramp to every output within 1 %, codes -8, 0 and +7 | 10.9 | 13.5 | 9.1 | us | startup, settle_us |
 | Output resistance at 0.9 V | 55.6 | 23.2 | 98.8 | MOhm | model, rout_mohm |
 
 The noise figures are from .noise at the operating point, which the bench checks against a power-up transient. The bench also checks that both poly types show sqrt(4kTR) thermal noise. The PDK's poly models have no flicker noise, so the flicker noise in the 10 Hz figure comes from the MOS devices alone.
 
 The supply ripple is 100 |i_out(f)| / I_out for 1 V of AC on the supply, with every output held at 0.9 V by an ideal source, and the worst of the four outputs is given. Its operating point is checked against a power-up transient as well. Up to 100 kHz it stays close to the DC line regulation. Above the loop's unity-gain frequency the loop no longer holds node N, and above a few MHz each output follows the supply through about 120 fF inside the mirror. That capacitance is the cascodes' drain junctions to their n-well, their gate overlap to vbc, and wiring to vbc, the mid nodes and vdd, all of which move with the supply. A load with its own impedance sees less of this current. kedri_bypass feeds the m DAC's sign inverter through 500 kOhm and 2.1 pF, because at code 0 that inverter holds the bit-3 switch gates at the supply and coupled its ripple into node N. Without the filter the figures at 1 MHz were 4.32, 4.83 and 3.20 %/V at tt, ss and ff.
 
-During start-up the outputs overshoot before they settle. At ss the peak is 61 % above the final 8.78 uA. A load that must not see more than its bias current at power-up needs its own enable. The output resistance is 1 / (g I_out), with g the model bench's fit of the extracted mirror's output conductance.
+The outputs rise without overshoot from the supply ramp. Before the start-up was repaired they peaked at 1.14, 1.61 and 1.02 times their final value at tt, ss and ff (doc/failures.rst, entry 20). The output resistance is 1 / (g I_out), with g the model bench's fit of the extracted mirror's output conductance.
 
-## 7 Curves
+## 8 Curves
 
 The output current over temperature at the three corners is shown in the figure below (tc bench, extracted).
 
@@ -212,9 +256,13 @@ Line regulation at the three corners is shown in the figure below (line bench, e
 
 ![Line regulation](line.png)
 
-Start-up from a 10 us supply ramp is shown in the figure below (startup bench, extracted).
+Start-up from a 10 us supply ramp at code 0 is shown in the figure below (startup bench, extracted).
 
 ![Start-up](startup.png)
+
+The output ripple per volt of supply ripple at the three corners is shown in the figure below (psrr bench, extracted, worst of the four outputs at code 0).
+
+![Supply ripple](ripple.png)
 
 The loop gain and phase at the three corners are shown in the figure below (loop bench, Middlebrook's method, extracted).
 
@@ -226,7 +274,7 @@ The mismatch of outputs 1 and 4 over 30 samples at tt is shown in the figure bel
 
 The plots are drawn by `make plots` (kedri/plots.py) from fresh runs of those benches.
 
-## 8 Layout
+## 9 Layout
 
 The composite and the mirror are drawn by Magic Tcl scripts (layout/) from the PDK's device generators. Both pass DRC (Magic and KLayout) and LVS in their own sign-off configurations, `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`. Their sizes are given in the table below.
 
@@ -243,11 +291,11 @@ The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 
 
 ![kedri_mirror](kedri_mirror.png)
 
-## 9 Behavioural model
+## 10 Behavioural model
 
-model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents.
+model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, en and tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents. With en low the outputs carry nothing and the supply draws i_off exp(off_tc1 dt + off_tc2 dt^2), the off current fitted at the corner's supply.
 
-The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, and the whole circuit against a falling supply for the headroom. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.083 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`).
+The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, the whole circuit against a falling supply for the headroom, and the whole circuit with en low at -40, 27 and 85 C for the off current. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.083 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`).
 
 The fitted cards of tt, ss and ff are committed as model/kedri_tt.model, model/kedri_ss.model and model/kedri_ff.model, each with the name of the run that wrote it. `make cards` writes them again from fresh runs of the model bench. From a fresh clone the model runs as
 
@@ -256,19 +304,19 @@ The fitted cards of tt, ss and ff are committed as model/kedri_tt.model, model/k
 
 in the project's root. The example deck loads the compiled model with `pre_osdi build/model/kedri.osdi` and places
 
-    nkedri vdd 0 vref iout1 iout2 iout3 iout4 tc0 tc1 tc2 tc3 kedri_tt
+    nkedri vdd 0 vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3 kedri_tt
 
 pre_osdi reads its path from the folder that ngspice runs in, so from any other folder the absolute path of build/model/kedri.osdi must be given. The model bench itself runs inside the sign-off, as `make layout model` and then `signoff sim signoff/kedri.toml model --corner tt`.
 
-The model gives output current against temperature, supply, vref, sheet skew, code and output voltage at DC. It has no start-up, no noise, no loop dynamics and no mismatch, and its supply headroom is a fit of the falling supply on a 20 mV grid, which puts the 99 % point at 1.28, 1.39 and 1.34 V at tt, ss and ff against the minsupply bench's 1.27, 1.39 and 1.34 V.
+The model gives output current against temperature, supply, vref, sheet skew, code and output voltage at DC, and the off current with en low. It has no start-up, no enable timing, no noise, no loop dynamics and no mismatch, and its supply headroom is a fit of the falling supply on a 20 mV grid, which puts the 99 % point at 1.28, 1.39 and 1.34 V at tt, ss and ff against the minsupply bench's 1.27, 1.39 and 1.34 V.
 
 `make records` fits the model at tt and sweeps it over opposite sheet skew of up to 30 % in each direction, three supplies and -40 to 85 C, and runs six of those points on the transistors. records/results.md holds the table, and the plot is shown below. These records were made before the two DACs were added and have not been run again since. Their output TC stayed between 30.6 and 34.5 ppm/C over the whole skew range, and the model was within 0.14 % of the transistors at every point run on both.
 
 ![Model records](records.png)
 
-## 10 Verification
+## 11 Verification
 
-`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. signoff/pending also lists the controller cell and its logic fault as not built. Five planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
+`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. The power-down, enable and start-up peak rows are met at every corner. signoff/pending also lists the controller cell and its logic fault as not built. Five planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
 
 The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
@@ -276,5 +324,7 @@ The following was not run or not covered:
 - Wire resistance was not extracted, only capacitance.
 - The OTA, the pass device, the bias block, the two DACs and the supply filter are not drawn, so their wiring is estimated.
 - Supply rejection over frequency has no limit. It was run at code 0 only, into outputs held by ideal sources.
+- The off current is read 40 to 50 us after the supply ramp, while the leakage nodes still discharge. It was not run to its settled value in CI, and the model's off current is fitted to the same reading.
+- en is driven from an ideal source through 1 kOhm, not yet from the controller through standard cells.
 - The poly models of the PDK have no flicker noise.
 - The model records were not run again after the two DACs were added, and the crossing corners were run at code 0 only.
