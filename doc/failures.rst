@@ -283,3 +283,15 @@ The 10 MHz figure can only move with the mirror itself, for example with
 narrower cascode drains or the cascodes in an n-well of their own fed from
 a filtered supply, which needs the mirror drawn again. The OTA's path at
 1 MHz would need a change inside kedri_ota.
+
+23. Off-current fit lost to an aborted transient
+================================================
+
+The first off-current fit of the model bench ran its three transients at
+reltol = 1e-4 with gmin and abstol at 1e-16. At tt and -40 C the transient
+stopped at 24.9 us with a time step too small, ngspice carried on, and the
+fit read the mean of the partial record. Only the temperature check caught
+it. A block run now fails on any aborted analysis in its log, and the off
+deck runs at the default reltol with gmin and abstol at 1e-15 and the gear
+rule, as the pd bench does. The three temperatures then take 16 s at tt,
+ss and ff together.

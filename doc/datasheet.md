@@ -295,7 +295,7 @@ The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 
 
 model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, en and tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents. With en low the outputs carry nothing and the supply draws i_off exp(off_tc1 dt + off_tc2 dt^2), the off current fitted at the corner's supply.
 
-The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, the whole circuit against a falling supply for the headroom, and the whole circuit with en low at -40, 27 and 85 C for the off current. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.083 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`).
+The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, the whole circuit against a falling supply for the headroom, and the whole circuit with en low at -40, 27 and 85 C for the off current. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.083 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`). Its off current at the corner is 0.66, 0.085 and 26.8 nA at tt, ss and ff (model bench, off_na), fitted to the off run and within 0.001 % of it at each of the three temperatures (off_error_pct).
 
 The fitted cards of tt, ss and ff are committed as model/kedri_tt.model, model/kedri_ss.model and model/kedri_ff.model, each with the name of the run that wrote it. `make cards` writes them again from fresh runs of the model bench. From a fresh clone the model runs as
 
