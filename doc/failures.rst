@@ -231,7 +231,10 @@ vbc up to its value within about 1 us, and the loop starts from vss with a
 working input branch. The peak fell to 1.003, 1.000 and 1.001 times the
 final value at ss, tt and ff at code 0, and to 1.000 at codes -8 and +7 at
 ss (startup bench, schematic, extracted mirror and composites). The outputs
-are within 1 % by 13.2, 10.7 and 9.0 us.
+are within 1 % by 13.2, 10.7 and 9.0 us. The hold on vbc is the part that
+matters. With the replica switch and the vbc pull-down tied off and the pass
+gate hold kept (the planted fault vbc_released), the peak is back at 1.62
+from the supply ramp and 1.59 after en at ss.
 
 21. Output drift in an enable transient at the default reltol
 =============================================================

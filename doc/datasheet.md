@@ -316,7 +316,7 @@ The model gives output current against temperature, supply, vref, sheet skew, co
 
 ## 11 Verification
 
-`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. The power-down, enable and start-up peak rows are met at every corner. signoff/pending also lists the controller cell and its logic fault as not built. Five planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
+`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. The power-down, enable and start-up peak rows are met at every corner. signoff/pending also lists the controller cell and its logic fault as not built. Six planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; vbc_released (the cascode bias never held, so vbc rises with the supply while the reference is off) fails enable_peak; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
 
 The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
