@@ -160,14 +160,21 @@ def line_sweeps(runs, corners=CORNERS):
     return sweeps, note
 
 
+def _rising_table(path, columns):
+    """A table whose first column, time or frequency, strictly rises."""
+    table = read_table(path, columns)
+    axis = table[columns[0]]
+    if axis.size < 2 or np.any(np.diff(axis) <= 0):
+        raise PlotError(f"{path}: {columns[0]} is not strictly increasing")
+    return table
+
+
 def startup_records(runs, corners=CORNERS):
     records = {}
     for corner in corners:
         path = corner_folder(runs, "startup", corner) / "startup.dat"
-        table = read_table(path, ("time",) + OUTPUTS + ("idd",))
+        table = _rising_table(path, ("time",) + OUTPUTS + ("idd",))
         time = table["time"]
-        if time.size < 2 or np.any(np.diff(time) <= 0):
-            raise PlotError(f"{path}: time is not strictly increasing")
         if time[-1] < STARTUP_WINDOW_US * 1e-6:
             raise PlotError(f"{path}: record ends at {time[-1] * 1e6:g} us, "
                             f"before {STARTUP_WINDOW_US:g} us")
@@ -183,10 +190,8 @@ def enable_records(runs, corners=CORNERS):
     records = {}
     for corner in corners:
         path = corner_folder(runs, "enable", corner) / "enable.dat"
-        table = read_table(path, ("time", "en") + OUTPUTS)
+        table = _rising_table(path, ("time", "en") + OUTPUTS)
         time = table["time"]
-        if time.size < 2 or np.any(np.diff(time) <= 0):
-            raise PlotError(f"{path}: time is not strictly increasing")
         if not np.max(table["en"]) > 0:
             raise PlotError(f"{path}: en never rises")
         level = ENABLE_LEVEL * float(np.max(table["en"]))
@@ -208,10 +213,8 @@ def ripple_curves(runs, corners=CORNERS):
     curves = {}
     for corner in corners:
         path = corner_folder(runs, "psrr", corner) / "psrr.dat"
-        table = read_table(path, ("frequency",) + OUTPUTS)
+        table = _rising_table(path, ("frequency",) + OUTPUTS)
         frequency = table["frequency"]
-        if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
-            raise PlotError(f"{path}: frequency is not strictly increasing")
         if frequency[0] > RIPPLE_SPAN[0] or frequency[-1] < RIPPLE_SPAN[1]:
             raise PlotError(f"{path}: sweep covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
                             f"not {RIPPLE_SPAN[0]:g} to {RIPPLE_SPAN[1]:g} Hz")

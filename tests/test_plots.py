@@ -33,6 +33,11 @@ def _every_corner(runs):
                             runs / "corners" / "spec" / bench / corner)
 
 
+def _drop_last_rows(path, count):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-count]) + "\n")
+
+
 def _garble(path, old, new):
     text = path.read_text()
     assert old in text
@@ -103,9 +108,7 @@ def test_enable_record_fails_without_an_edge(runs):
 
 
 def test_enable_record_fails_when_it_ends_too_soon(runs):
-    path = runs / "corners/spec/enable/tt/enable.dat"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-2]) + "\n")
+    _drop_last_rows(runs / "corners/spec/enable/tt/enable.dat", 2)
     with pytest.raises(plots.PlotError, match="before 20 us"):
         plots.enable_records(runs / "corners", ONLY_TT)
 
@@ -118,9 +121,7 @@ def test_ripple_curve_takes_the_worst_output_at_each_point():
 
 
 def test_ripple_curve_fails_on_a_short_sweep(runs):
-    path = runs / "corners/spec/psrr/tt/psrr.dat"
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-2]) + "\n")
+    _drop_last_rows(runs / "corners/spec/psrr/tt/psrr.dat", 2)
     with pytest.raises(plots.PlotError, match="sweep covers"):
         plots.ripple_curves(runs / "corners", ONLY_TT)
 

@@ -160,6 +160,14 @@ def _startup_run(folder, outputs, idd=None):
     return time
 
 
+def _assert_one_slow(errors, slow, rel):
+    """Twelve errors, 1 % on the slow output and near zero on the rest."""
+    assert len(errors) == 12
+    assert errors[CODE_OUTPUTS.index(slow)] == pytest.approx(1.0, rel=rel)
+    assert max(errors) == errors[CODE_OUTPUTS.index(slow)]
+    assert sorted(errors)[-2] < 1e-3
+
+
 @pytest.mark.parametrize("slow", ["iout2_low", "iout3_high"])
 def test_startup_post_reads_error_at_20_us_in_every_copy(tmp_path, slow, capsys):
     time = np.linspace(0, 35e-6, 3501)
@@ -169,11 +177,7 @@ def test_startup_post_reads_error_at_20_us_in_every_copy(tmp_path, slow, capsys)
     _startup_run(tmp_path, outputs)
     assert post.main(["startup", "--dir", str(tmp_path)]) == 0
     figures = _figures(capsys.readouterr().out)
-    errors = figures["error_pct"]
-    assert len(errors) == 12
-    assert errors[CODE_OUTPUTS.index(slow)] == pytest.approx(1.0, rel=1e-6)
-    assert max(errors) == errors[CODE_OUTPUTS.index(slow)]
-    assert sorted(errors)[-2] < 1e-3
+    _assert_one_slow(figures["error_pct"], slow, 1e-6)
     assert figures["settle_us"][CODE_OUTPUTS.index(slow)] == pytest.approx(20.0, abs=0.02)
 
 
@@ -238,10 +242,7 @@ def test_enable_post_reads_error_20_us_after_en(tmp_path, slow, capsys):
     _enable_run(tmp_path, outputs)
     assert post.main(["enable", "--dir", str(tmp_path)]) == 0
     figures = _figures(capsys.readouterr().out)
-    errors = figures["error_pct"]
-    assert len(errors) == 12
-    assert errors[CODE_OUTPUTS.index(slow)] == pytest.approx(1.0, rel=2e-3)
-    assert sorted(errors)[-2] < 1e-3
+    _assert_one_slow(figures["error_pct"], slow, 2e-3)
     settle = figures["settle_us"]
     assert len(settle) == 12
     assert settle[CODE_OUTPUTS.index("iout2")] == pytest.approx(1e6 * 1e-6 * np.log(100), abs=0.02)

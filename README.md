@@ -40,31 +40,31 @@ The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless
 | --- | --- | --- | --- | --- |
 | Output current at typical | 9.7 to 10.3 uA | 10.00 uA | tt | extracted composite and mirror |
 | Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | extracted composite and mirror |
-| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.1 ppm/C | ss | extracted composite and mirror |
+| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.0 ppm/C | ss | extracted composite and mirror |
 | Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 9.3 ppm/C | tt | extracted composite and mirror |
 | The same for a simple series pair | printed only | 30.8 ppm/C | tt | extracted mirror, schematic series pair |
 | Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, schematic series pair |
 | Line regulation, 1.62 to 1.98 V | 0.5 % max | 0.26 % | ss | extracted composite and mirror |
-| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.40 % | tt | extracted composite and mirror |
+| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.35 % | tt | extracted composite and mirror |
 | OTA loop phase margin | 55 deg min | 75.5 deg | ff | extracted composite and mirror |
-| Output error 20 us after the start of the supply ramp | 1 % max | 1.0e-4 % | ss | extracted composite and mirror |
+| Output error 20 us after the start of the supply ramp, codes -8, 0 and +7 | 1 % max | 3.1e-5 % | ss | extracted composite and mirror |
 | Supply current, outputs included | 150 uA max | 67.6 uA | tt | extracted composite and mirror |
-| Mirror margin, every device above Vdsat | 50 mV min | 71.9 mV | ss | extracted mirror |
+| Mirror margin, every device above Vdsat | 50 mV min | 73.1 mV | ss | extracted mirror |
 | TC slope at code -8 | -280 ppm/C max | -372.4 ppm/C | ss | extracted composite and mirror |
 | TC slope at code +7 | +240 ppm/C min | +275.6 ppm/C | ss | extracted composite and mirror |
 | TC slope step between adjacent codes | 20 to 70 ppm/C | 35.7 to 53.3 ppm/C | ss, ff | extracted composite and mirror |
 | Output at 27 C over the 16 codes, against code 0 | 1.5 % max | 0.40 % | ff | extracted composite and mirror |
-| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.066 % | tt | extracted composite and mirror |
+| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.086 % | ff | extracted composite and mirror |
 | Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % | ss | Verilog-A model against extracted composite and mirror |
-| The same at codes -8 and +7 | 0.5 % max | 0.083 % | ss | Verilog-A model against extracted composite and mirror |
-| Model output TC, box method | 200 ppm/C max | 29.1 ppm/C | ss | Verilog-A model |
+| The same at codes -8 and +7 | 0.5 % max | 0.082 % | ss | Verilog-A model against extracted composite and mirror |
+| Model output TC, box method | 200 ppm/C max | 29.0 ppm/C | ss | Verilog-A model |
 | Supply current with en low, at typical | 10 nA max | 0.69 nA | tt | extracted composite and mirror |
 | Supply current with en low, every corner | 1000 nA max | 26.8 nA | ff | extracted composite and mirror |
 | Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.1e-8 % | ss | extracted composite and mirror |
 | Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0001 | tt | extracted composite and mirror |
 | Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0009 | ff | extracted composite and mirror |
 
-The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 10.00 uA, a sigma of 0.56 % and a range of 9.86 to 10.11 uA.
+The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.65 % and a range of 9.79 to 10.14 uA.
 
 Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own rows on the extracted netlist at tt, ss and ff. The table gives the figures of `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`, all from the extracted block.
 
@@ -81,7 +81,7 @@ The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five cr
 
 ## Commands
 
-`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and the model and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 9 min 20 s on 8 cores in a fresh clone with an empty HOME.
+`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and the model and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 8 min 53 s on 8 cores in a fresh clone with an empty HOME.
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. No GDS, extracted netlist or compiled model is committed.
 

@@ -92,21 +92,21 @@ The binding rows of the specification are given in the table below with their li
 | --- | --- | --- | --- | --- | --- |
 | Output current at typical, outputs at 0.9 V | 9.7 to 10.3 uA | 10.00 uA | tt | dc | extracted |
 | Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | dc | extracted |
-| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.1 ppm/C (tt 28.4, ff 27.9) | ss | tc | extracted |
+| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.0 ppm/C (tt 28.4, ff 27.9) | ss | tc | extracted |
 | Output TC change under opposite 20 % sheet skew, worse direction | 60 ppm/C max | 9.3 ppm/C | tt | skew | extracted |
 | The same, stretch row | 30 ppm/C max | 9.3 ppm/C | tt | skew | extracted |
 | Line regulation, 1.62 to 1.98 V, outputs at 0.9 V | 0.5 % max | 0.26 % (tt 0.17, ff 0.13) | ss | line | extracted |
-| Output-to-output mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.40 % | tt | match | extracted |
+| Output-to-output mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.35 % | tt | match | extracted |
 | OTA loop phase margin | 55 deg min | 75.5 deg (tt 78.4, ss 79.9) | ff | loop | extracted |
-| Output error 20 us after the start of a 10 us supply ramp | 1 % max | 1.0e-4 % | ss | startup | extracted |
+| Output error 20 us after the start of a 10 us supply ramp, codes -8, 0 and +7 | 1 % max | 3.1e-5 % | ss | startup | extracted |
 | Supply current, outputs included | 150 uA max | 67.6 uA | tt | startup | extracted |
 | Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % (tt 0.0062, ff 0.0061) | ss | model | model and extracted |
 
-The measures are defined as follows. The box TC is (I_max - I_min) / (I_mean x 125 C), each output on its own. The TC change under skew is taken for each skew direction both as the change of the least-squares slope of I(T) / I(27 C) and as the change of the box TC, both as magnitudes, and the row judges the largest of the four. Line regulation is (I_max - I_min) / I_mean over the supply sweep. Mismatch is 2 (I1 - I4) / (I1 + I4) in each sample. The output errors are |I(t) - I_final| / I_final, with I_final the mean of the last 10 us of the record.
+The measures are defined as follows. The box TC is (I_max - I_min) / (I_mean x 125 C), each output on its own. The TC change under skew is taken for each skew direction both as the change of the least-squares slope of I(T) / I(27 C) and as the change of the box TC, both as magnitudes, and the row judges the largest of the four. Line regulation is (I_max - I_min) / I_mean over the supply sweep. Mismatch is 2 (I1 - I4) / (I1 + I4) in each sample. The output errors are |I(t) - I_final| / I_final, with I_final the mean of the last 5 us of the start-up and enable records and of the last 10 us before each code step.
 
 A simple series pair of the two poly types, sized to the same TC at typical, changes the output TC by 30.8 ppm/C under the same skew (skew bench at tt, extracted mirror, series pair from its schematic). The composite's 9.3 ppm/C is three times smaller. Before the two DACs were added the figures were 3.3 and 23.4 ppm/C; doc/failures.rst, entry 19, gives the cause.
 
-Under mismatch the outputs spread as well as differ. The dc bench over 30 samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted) gives 120 output currents with a mean of 10.00 uA, a sigma of 0.56 % and a range of 9.86 to 10.11 uA.
+Under mismatch the outputs spread as well as differ. The dc bench over 30 samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.65 % and a range of 9.79 to 10.14 uA.
 
 The project's own rows guard the design margins, the drawn blocks, the model, power-down and start-up. They are listed in the table below, with the run that made each figure. The rows of the TC code are in section 5.
 
@@ -114,9 +114,9 @@ The project's own rows guard the design margins, the drawn blocks, the model, po
 | --- | --- | --- | --- | --- |
 | Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, rskew bench, `signoff run signoff/kedri.toml` |
 | OTA input pair, Vds - Vdsat | 50 mV min | 266 mV | ff | extracted, dc bench, same run |
-| Output mirror, Vds - Vdsat of every main and cascode device | 50 mV min | 71.9 mV | ss | extracted, dc bench, same run |
+| Output mirror, Vds - Vdsat of every main and cascode device | 50 mV min | 73.1 mV | ss | extracted, dc bench, same run |
 | Pass device, Vds - Vdsat | 80 mV min | 175 mV | ss | extracted, dc bench, same run |
-| Model output TC, box method | 200 ppm/C max | 29.1 ppm/C | ss | model, model bench, same run |
+| Model output TC, box method | 200 ppm/C max | 29.0 ppm/C | ss | model, model bench, same run |
 | Supply current with en low, at typical | 10 nA max | 0.69 nA | tt | extracted, pd bench, same run |
 | Supply current with en low, every corner | 1000 nA max | 26.8 nA | ff | extracted, pd bench, same run |
 | Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.1e-8 % | ss | extracted, enable bench, same run |
@@ -148,8 +148,8 @@ The rows of the TC code are given in the table below. They come from the tcode b
 | Smallest step of the TC slope between adjacent codes | 20 ppm/C min | 36.1 | 35.7 | 36.3 |
 | Largest step | 70 ppm/C max | 52.9 | 52.2 | 53.3 |
 | Output at 27 C over the 16 codes, largest change from code 0 | 1.5 % max | 0.018 % | 0.39 % | 0.40 % |
-| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.066 % | 0.040 % | 0.027 % |
-| Model against transistors at codes -8 and +7 | 0.5 % max | 0.034 % | 0.083 % | 0.041 % |
+| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.024 % | 0.062 % | 0.085 % |
+| Model against transistors at codes -8 and +7 | 0.5 % max | 0.034 % | 0.082 % | 0.041 % |
 
 The least-squares TC slope and the 27 C output of every code are given in the table below (mean of the four outputs, tcode bench of `make plots`, extracted). The 27 C output moves with the code at ss and ff because the q DAC's narrow units track the mirror's units to -5.8 and +4.3 % there, against -1.5 and +0.3 % for the m DAC (lsb against tt, qdac and mdac benches, `signoff sim signoff/kedri.toml qdac mdac --corner tt,ss,ff`, extracted mirror, schematic DACs).
 
@@ -295,7 +295,7 @@ The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 
 
 model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, en and tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents. With en low the outputs carry nothing and the supply draws i_off exp(off_tc1 dt + off_tc2 dt^2), the off current fitted at the corner's supply.
 
-The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, the whole circuit against a falling supply for the headroom, and the whole circuit with en low at -40, 27 and 85 C for the off current. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.083 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`). Its off current at the corner is 0.66, 0.085 and 26.8 nA at tt, ss and ff (model bench, off_na), fitted to the off run and within 0.001 % of it at each of the three temperatures (off_error_pct).
+The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, the whole circuit against a falling supply for the headroom, and the whole circuit with en low at -40, 27 and 85 C for the off current. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.082 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`). Its off current at the corner is 0.66, 0.085 and 26.8 nA at tt, ss and ff (model bench, off_na), fitted to the off run and within 0.001 % of it at each of the three temperatures (off_error_pct).
 
 The fitted cards of tt, ss and ff are committed as model/kedri_tt.model, model/kedri_ss.model and model/kedri_ff.model, each with the name of the run that wrote it. `make cards` writes them again from fresh runs of the model bench. From a fresh clone the model runs as
 
