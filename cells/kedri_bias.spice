@@ -45,7 +45,7 @@ xmsuen   inject  en    nbias  vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5    a
 * their off rails, and hold is pulled up so that the OTA output and vbc stay
 * at vss. Every pull is a long, narrow device, so its leakage in normal
 * operation is a few pA against microamps.
-xeninv_n en_n    en    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum inverter, drives five gates
+xeninv_n en_n    en    vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ minimum inverter, drives four gates
 xeninv_p en_n    en    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15   ad=0.244 as=0.244 pd=2.26  ps=2.26   $ twice the nfet
 xpdhold  hold    en    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ holds the detector high, msudet is off with nbias low
 xpdnbias nbias   en_n  vss    vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ nbias to vss, the core and both DAC arrays off

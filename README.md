@@ -6,7 +6,7 @@ A two-stage Miller OTA and an NMOS pass device force vref across the 44.6 kOhm c
 
 A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from about -380 ppm/C at code -8 to +278 ppm/C at code +7 in steps of 36 to 53 ppm/C. The m DAC sets the PTAT sink m I_bm from node N and the q DAC the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.4 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
 
-The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.69 nA at typical. When en rises the reference starts through its power-up path, and every output is within 1 % within 5 us at every corner. The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
+The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.69 nA at typical (pd bench of `signoff run signoff/kedri.toml`, extracted composite and mirror). When en rises the reference starts through its power-up path, and every output is within 1 % within 5 us at every corner (enable bench of `make plots`, the same netlists). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
 
 ```
                           vref (0.45 V)
