@@ -10,7 +10,7 @@ TYPICAL  := dc tc line loop startup
 # composite target TC at 27 C, from the bias bench's d ln V(rtop)/dT
 TARGET_PPM ?= 553
 
-.PHONY: all typical check test signoff layout model cards pictures plots records loop-codes sizing crossings clean
+.PHONY: all typical check test signoff layout model rtl flow cards pictures plots records loop-codes sizing crossings clean
 
 all: typical
 
@@ -51,6 +51,25 @@ build/model/kedri.osdi: model/kedri.va
 	@rm -f $@
 	openvaf $< -o $@
 	@test -s $@ || { echo "model: openvaf wrote no $@" >&2; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Controller
+# -----------------------------------------------------------------------------
+# Icarus image of the RTL for the mixed-signal bench's d_cosim instance
+
+rtl: build/rtl/kedri_ctrl.vvp
+
+build/rtl/kedri_ctrl.vvp: rtl/kedri_ctrl.sv
+	@mkdir -p build/rtl
+	@rm -f $@
+	verilator --lint-only -Wall $<
+	iverilog -g2012 -o $@ $<
+	@test -s $@ || { echo "rtl: iverilog wrote no $@" >&2; exit 1; }
+
+# The stock OpenROAD flow into build/flow/orfs, for a look at the layout
+# outside the sign-off, which runs it again in its own folder.
+flow:
+	flow/run.sh
 
 # Fitted cards of tt, ss and ff for the datasheet's users, from fresh runs of
 # the model bench. Each card names the run that wrote it.
@@ -96,7 +115,7 @@ check: test layout model signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
+signoff: layout model rtl
 	@echo "== signoff/pending"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row is pending)"; fi
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

@@ -173,10 +173,9 @@ to build the model.
 
 Four cases were found in the plans for power-down, the programmable TC, the
 controller and the whole core drawn (KEDRI architecture, section 8). The TC
-code, the power-down and the start-up repair are built, so E2, E3 and E4
-are covered. E1 stays open because the controller is not built yet. E2's
-last check, the controller driving en through the mixed-signal run, comes
-with the controller as well.
+code, the power-down, the start-up repair and the controller are built, so
+every finding is covered. The controller drives en and the code through
+standard cells in the mixed-signal run, which was E2's last check.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +191,13 @@ with the controller as well.
        before the outputs settle on any clock above 12.75 MHz.
      - serious
      - settle_cycles is 12 bits.
-     - Open: the controller is not built yet. Its logic bench cases and the
-       mixed-signal ready row come with it.
+     - logic bench: cases count_20us_50mhz (settle_cycles 1000) and
+       largest_count (4095) against the bench's cycle model, no failure
+       (row logic_bench). mixed bench at tt, ss and ff, the RTL through
+       d_cosim driving the reference at 1 MHz with settle_cycles 20: ready
+       rises 20.0 us after each change, with every output within 1.2e-5 %
+       of its final value (row mixed_ready, 1 %). ready_early fault: ready
+       one cycle early fails logic_bench.
    * - E2
      - With en low and vbc parked at vdd every cascode is off and the loop
        winds up, so the outputs overshoot by several times when en rises.
@@ -211,7 +215,9 @@ with the controller as well.
        pd_idd_all). make crossings: both peaks at most 1.0006 at the five
        crossing corners. The vbc parked at vdd of the failing case is not
        built. vbc is held at vss with the replica cut, and the cause of the
-       old overshoot is doc/failures.rst, entry 20.
+       old overshoot is doc/failures.rst, entry 20. mixed bench at tt, ss
+       and ff: en driven by the controller through sky130_fd_sc_hd__buf_2
+       cells at vdd (row mixed_ready).
    * - E3
      - The restructuring voids checks: dc.sp tapped xmirror.mid_q, which
        left with outq, @ probes of blocks to be drawn stop with "no such

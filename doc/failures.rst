@@ -298,3 +298,17 @@ it. A block run now fails on any aborted analysis in its log, and the off
 deck runs at the default reltol with gmin and abstol at 1e-15 and the gear
 rule, as the pd bench does. The three temperatures then take 16 s at tt,
 ss and ff together.
+
+24. Flow GDS with licon.8a errors in two delay buffers
+======================================================
+
+The first run of the controller's flow closed timing and routed with no
+violation, but Magic's DRC of the final GDS found 50 licon.8a errors, all
+inside sky130_fd_sc_hd__clkdlybuf4s15_1 and clkdlybuf4s18_1, which hold
+repair had placed. The platform's own GDS of those two cells differs from
+the PDK's copy, which is clean. Both cells are now in DONT_USE_CELLS, so
+repair uses other buffers. Magic then found no error in the GDS, and the
+fast corner's hold slack fell from 0.127 to 0.090 ns, still positive. The
+sign-off of the controller judges routing DRC and antennas from the flow's
+own reports. Magic's DRC of the flow's GDS was run once outside the
+sign-off and is not part of CI.

@@ -117,6 +117,17 @@ def settling_error_pct(times, values, at, final_from):
     return abs(value_at(t, v, at) - final) / final * 100
 
 
+def _window_mean(t, v, end, window):
+    """Mean of a record over the window that ends at end, which must be positive."""
+    held = v[(t >= end - window) & (t <= end)]
+    if held.size < 2:
+        raise MeasureError(f"fewer than 2 points in the window before {end:g} s")
+    final = float(np.mean(held))
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    return final
+
+
 def step_errors_pct(times, values, steps, after, window):
     """|value(step + after) - final| / final in % for each step of a record.
 
@@ -133,12 +144,7 @@ def step_errors_pct(times, values, steps, after, window):
     for step, end in zip(steps, ends):
         if not (t[0] <= step and step + after <= end - window):
             raise MeasureError(f"step at {step:g} s leaves no room for {after:g} s and a {window:g} s window")
-        held = v[(t >= end - window) & (t <= end)]
-        if held.size < 2:
-            raise MeasureError(f"fewer than 2 points in the window before {end:g} s")
-        final = float(np.mean(held))
-        if final <= 0:
-            raise MeasureError(f"final value {final} is not positive")
+        final = _window_mean(t, v, end, window)
         errors.append(abs(value_at(t, v, step + after) / final - 1) * 100)
     return errors
 
@@ -371,3 +377,44 @@ def worst_ripple(freq, columns, at):
     if not columns:
         raise MeasureError("no output given")
     return max(log_log_at(freq, values, at) for values in columns)
+
+
+# -----------------------------------------------------------------------------
+# Logic pins
+# -----------------------------------------------------------------------------
+
+def logic_edges(times, values, supply):
+    """Crossings of half the supply by a logic pin, as (time, rising) pairs."""
+    t, v = _series(times, values)
+    _, s = _series(times, supply)
+    above = v - 0.5 * s
+    high = above > 0
+    edges = []
+    for k in np.nonzero(high[1:] != high[:-1])[0]:
+        share = above[k] / (above[k] - above[k + 1])
+        edges.append((float(t[k] + share * (t[k + 1] - t[k])), bool(high[k + 1])))
+    return edges
+
+
+def logic_at(times, values, supply, at):
+    """Level of a logic pin at a time, against half the supply."""
+    return value_at(times, values, at) > 0.5 * value_at(times, supply, at)
+
+
+def ready_errors_pct(times, values, rises, changes, window):
+    """|value(rise) / final - 1| in % at each rise of ready.
+
+    final is the mean over the window that ends at the first change after
+    the rise, or at the end of the record.
+    """
+    t, v = _series(times, values)
+    changes = sorted(float(change) for change in changes)
+    errors = []
+    for rise in rises:
+        later = [change for change in changes if change > rise]
+        end = later[0] if later else float(t[-1])
+        if not (t[0] <= rise <= end - window):
+            raise MeasureError(f"ready rise at {rise:g} s leaves no {window:g} s window before {end:g} s")
+        final = _window_mean(t, v, end, window)
+        errors.append(abs(value_at(t, v, rise) / final - 1) * 100)
+    return errors

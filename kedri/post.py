@@ -163,6 +163,57 @@ def codestep(folder):
             _print("error_pct", error)
 
 
+# benches/mixed.sp enables the reference at code 0, then loads +7 and -8. The
+# output's final value after each rise of ready is its mean over the window
+# before the next pin change. The cells' outputs follow the supply while it
+# is low, so the pins are judged once it is within 10 % of its final value.
+MIXED_CODES = (0, 7, -8)
+MIXED_PINS = ("en", "tc0", "tc1", "tc2", "tc3")
+MIXED_WINDOW = 10e-6
+MIXED_SUPPLY_UP = 0.9
+
+
+def _pin_code(table, at):
+    bits = [measure.logic_at(table["time"], table[f"tc{k}"], table["vdd"], at) for k in range(4)]
+    return bits[0] + 2 * bits[1] + 4 * bits[2] - 8 * bits[3]
+
+
+def mixed(folder):
+    table = read_table(folder / "mixed.dat", ("time", "vdd", "ready") + MIXED_PINS + OUTPUTS)
+    up = np.nonzero(table["vdd"] >= MIXED_SUPPLY_UP * table["vdd"][-1])[0]
+    if up.size == 0 or not table["vdd"][-1] > 0:
+        raise measure.MeasureError(f"the supply ends at {table['vdd'][-1]:.4g} V and never comes up")
+    table = {name: values[up[0]:] for name, values in table.items()}
+    time, supply = table["time"], table["vdd"]
+
+    rises = [at for at, rising in measure.logic_edges(time, table["ready"], supply) if rising]
+    if len(rises) != len(MIXED_CODES):
+        raise measure.MeasureError(f"ready rises {len(rises)} times, {len(MIXED_CODES)} expected")
+    early = (table["ready"] > 0.5 * supply) & (table["en"] < 0.5 * supply)
+    if np.any(early):
+        raise measure.MeasureError(f"ready is high while en is low at {time[np.argmax(early)] * 1e6:.4g} us")
+
+    changes = sorted(at for pin in MIXED_PINS for at, _ in measure.logic_edges(time, table[pin], supply))
+    delays = []
+    for rise, code in zip(rises, MIXED_CODES):
+        if not measure.logic_at(time, table["en"], supply, rise):
+            raise measure.MeasureError(f"en is low when ready rises at {rise * 1e6:.4g} us")
+        found = _pin_code(table, rise)
+        if found != code:
+            raise measure.MeasureError(f"the pins hold code {found} when ready rises at {rise * 1e6:.4g} us, "
+                                       f"{code} expected")
+        before = [at for at in changes if at < rise]
+        if not before:
+            raise measure.MeasureError(f"no pin change before the ready rise at {rise * 1e6:.4g} us")
+        delays.append(rise - before[-1])
+
+    for name in OUTPUTS:
+        for error in measure.ready_errors_pct(time, table[name], rises, changes, MIXED_WINDOW):
+            _print("ready_error_pct", error)
+    for delay in delays:
+        _print("ready_delay_us", delay * 1e6)
+
+
 def check_point(folder):
     """The operating point must agree with the power-up transient."""
     settled = read_table(folder / "settle.dat", OUTPUTS)
@@ -267,7 +318,7 @@ def psrr(folder):
 
 BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "enable": enable, "pd": pd,
            "codestep": codestep, "loop": loop, "noise": noise, "minsupply": minsupply, "vref": vref,
-           "psrr": psrr}
+           "psrr": psrr, "mixed": mixed}
 
 
 def main(argv=None):

@@ -8,6 +8,20 @@ A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, fr
 
 The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.69 nA at typical (pd bench of `signoff run signoff/kedri.toml`, extracted composite and mirror). When en rises the reference starts through its power-up path, and every output is within 1 % within 5 us at every corner (enable bench of `make plots`, the same netlists). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
 
+The controller, rtl/kedri_ctrl.sv, drives en and the code from the chip's register bank. It applies a new code or enable on one clock edge and raises ready a programmable number of clock cycles later (settle_cycles, 12 bits, 1000 for 20 us at 50 MHz), once the outputs have settled. It reaches the pins through standard cells on vdd, and is routed by the kit's stock OpenROAD flow (flow/run.sh).
+
+```
+                 ┌────────────┐    en     ┌──────────┐
+ clk, rst_n ────►│            ├──►buf────►│          │
+ en_req     ────►│ kedri_ctrl │  tc0..tc3 │  KEDRI   ├──► iout1..iout4
+ tc_in, tc_load ►│            ├──►buf────►│reference │
+ settle_cycles ─►│            │           │          │◄── vref
+                 │            ├──► ready  └──────────┘
+                 └────────────┘
+```
+
+The reference itself is built from the blocks below.
+
 ```
                           vref (0.45 V)
                                │
@@ -63,6 +77,11 @@ The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless
 | Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.1e-8 % | ss | extracted composite and mirror |
 | Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0001 | tt | extracted composite and mirror |
 | Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0009 | ff | extracted composite and mirror |
+| Controller: logic bench failures against its cycle model | 0 | 0 | none | RTL in Icarus |
+| Controller: unknown outputs after reset | 0 | 0 | none | RTL in Icarus |
+| Controller: routing violations after the OpenROAD flow | 0 | 0 | none | routed layout |
+| Controller: worst setup or hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.090 ns | fast hold | routed layout with its parasitics |
+| Output error when ready rises, controller RTL driving the reference | 1 % max | 1.2e-5 % | ff | RTL through d_cosim, extracted composite and mirror |
 
 The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.65 % and a range of 9.79 to 10.14 uA.
 
@@ -77,30 +96,32 @@ Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own 
 
 The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, run with both DACs at code 0 and the start-up and enable benches at codes -8, 0 and +7, where every row that applies is met.
 
-`signoff/pending` lists what is not met or not built, and every run prints it. It holds the four rows of the controller (logic_bench, logic_reset, flow_violations, flow_slack), the controller cell and its planted logic fault, none of which is built yet, so `signoff run signoff/kedri.toml` ends in SIGNOFF OPEN. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
+`signoff/pending` lists what is not met or not built, and every run prints it. It is empty, and `signoff run` ends in SIGNOFF PASS on each configuration. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## Commands
 
 `make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts and the model and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 8 min 53 s on 8 cores in a fresh clone with an empty HOME.
 
-`make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. No GDS, extracted netlist or compiled model is committed.
+`make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. `make rtl` lints the controller with Verilator and compiles it with Icarus for the mixed-signal bench, and `make flow` runs the OpenROAD flow into `build/flow/orfs/`. No GDS, extracted netlist or compiled model is committed.
 
 Seven design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff and writes the cards in `model/`, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. The last two install matplotlib.
 
 ## Tools
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout and OpenVAF, Python 3 with numpy and pytest (and matplotlib for the plots), and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
+The project needs ngspice 45 with d_cosim, the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the plots), and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit for each block, and the top level kedri.spice |
-| benches/ | ngspice decks, one for each row group, the shared harness and its three-code copy, the code and enable inputs, the tap map, and the block decks of the model bench in benches/model |
+| benches/ | ngspice decks, one for each row group, the shared harness and its three-code copy, the code and enable inputs, the tap map, the block decks of the model bench in benches/model, and the controller's testbenches in benches/logic |
 | model/ | the Verilog-A model, its fitted cards of tt, ss and ff (generated by `make cards`), and an example deck |
-| kedri/ | measurements, the tap check, the skew, code and model benches and their fits, the model records, the plots and the composite sizing, in Python |
+| kedri/ | measurements, the logic and flow benches, the tap check, the skew, code and model benches and their fits, the model records, the plots and the composite sizing, in Python |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | one Magic Tcl script for each drawn block, and the picture script |
+| rtl/ | the controller, kedri_ctrl.sv |
+| flow/ | the controller's OpenROAD flow script, its configuration, constraints and one-corner timing script |
 | tests/ | pytest cases, the test inputs in tests/cases and the planted faults in tests/faults |
 | crossings/ | the crossing-corner configuration and its recorded results |
 | records/ | the model-records configuration and its recorded results |

@@ -24,8 +24,21 @@ The blocks are listed in the table below.
 | kedri_mdac | PTAT sink m I_bm, a base and four binary bits mirrored from the beta-multiplier | schematic |
 | kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line, and the gate line's pull-up with en low | schematic |
 | kedri_bypass | RC filter on the supply of the m DAC's sign inverter | schematic |
+| kedri_ctrl | enable, TC code and ready controller (section 7) | SystemVerilog RTL, routed by the OpenROAD flow |
 
-The blocks are connected as shown in the diagram below.
+The controller drives the reference's en and code pins from the chip's register bank through standard cells on vdd, as shown in the diagram below.
+
+```
+                 ┌────────────┐    en     ┌──────────┐
+ clk, rst_n ────►│            ├──►buf────►│          │
+ en_req     ────►│ kedri_ctrl │  tc0..tc3 │  KEDRI   ├──► iout1..iout4
+ tc_in, tc_load ►│            ├──►buf────►│reference │
+ settle_cycles ─►│            │           │          │◄── vref
+                 │            ├──► ready  └──────────┘
+                 └────────────┘
+```
+
+The blocks of the reference are connected as shown in the diagram below.
 
 ```
                           vref (0.45 V)
@@ -80,9 +93,9 @@ Every figure of this datasheet was simulated under the conditions in the table b
 
 The outputs stay within 1 % of their current while the voltage across them (vdd - V(iout)) is at least 0.36, 0.28 and 0.43 V at tt, ss and ff. These points come from the model's compliance, fitted by the model bench to a sweep of the extracted mirror. An output held at 0.9 V therefore keeps its accuracy down to the lowest supply.
 
-vref sets the outputs directly. The output moves by 19.0, 17.3 and 21.4 uA per volt of vref at tt, ss and ff, a normalised sensitivity of 0.86, 0.89 and 0.83 (vref bench, extracted). The sensitivity is below 1 because the PTAT share of the output does not follow vref. A vref error of 1 % therefore moves the outputs by about 0.86 %, and the 9.7 to 10.3 uA window at typical leaves room for a vref within about 3 % of 0.45 V. vref noise reaches the outputs with the same 19 uA/V, so 100 nV/sqrt(Hz) of vref noise adds 1.9 pA/sqrt(Hz) to the 7.1 pA/sqrt(Hz) of the reference itself at 1 kHz (section 7). The pin is the gate of the OTA's input pair, 240 um2 of thin-oxide gate, and draws no DC current, so any source impedance serves at DC. A source impedance R adds a time constant of R times about 2 pF (estimated from the gate area, not simulated) to the start-up, 0.2 us for 100 kOhm. The benches use 10 kOhm. Before vref is present the outputs carry almost nothing. With vref at 0 V each output carries 0.20 uA, and at 0.2 V it carries 5.25 uA (dc bench at tt with vref set to 0 and 0.2 V, extracted), so the outputs follow vref up and reach their value once it has settled.
+vref sets the outputs directly. The output moves by 19.0, 17.3 and 21.4 uA per volt of vref at tt, ss and ff, a normalised sensitivity of 0.86, 0.89 and 0.83 (vref bench, extracted). The sensitivity is below 1 because the PTAT share of the output does not follow vref. A vref error of 1 % therefore moves the outputs by about 0.86 %, and the 9.7 to 10.3 uA window at typical leaves room for a vref within about 3 % of 0.45 V. vref noise reaches the outputs with the same 19 uA/V, so 100 nV/sqrt(Hz) of vref noise adds 1.9 pA/sqrt(Hz) to the 7.1 pA/sqrt(Hz) of the reference itself at 1 kHz (section 8). The pin is the gate of the OTA's input pair, 240 um2 of thin-oxide gate, and draws no DC current, so any source impedance serves at DC. A source impedance R adds a time constant of R times about 2 pF (estimated from the gate area, not simulated) to the start-up, 0.2 us for 100 kOhm. The benches use 10 kOhm. Before vref is present the outputs carry almost nothing. With vref at 0 V each output carries 0.20 uA, and at 0.2 V it carries 5.25 uA (dc bench at tt with vref set to 0 and 0.2 V, extracted), so the outputs follow vref up and reach their value once it has settled.
 
-The TC code pins and en are MOS gates that draw no DC current. Each DAC decodes the code itself, so a code is applied by driving the four pins together. A code change settles to 1 % of the new output within 20 us (section 5). The code is held by the logic that drives the pins, so it survives power-down.
+The TC code pins and en are MOS gates that draw no DC current. Each DAC decodes the code itself, so a code is applied by driving the four pins together. A code change settles to 1 % of the new output within 20 us (section 5). The controller (section 7) holds the code in its registers, so it survives power-down.
 
 ## 4 Electrical characteristics
 
@@ -214,7 +227,59 @@ Before the outputs rise, a short pulse enters each output when hold falls and vb
 
 ![Outputs after en rises](enable.png)
 
-## 7 Typical characteristics
+## 7 Controller
+
+The controller, rtl/kedri_ctrl.sv, is one synthesisable SystemVerilog module in the clock domain of the chip's register bank. It holds the TC code, drives en and tc0 to tc3 of the reference from registers that all change on one clock edge, and raises ready once the outputs have settled. Its outputs reach the reference through standard cells on vdd, so the DAC switches see full-swing edges.
+
+The ports are listed in the table below.
+
+| Port | Direction | Width | Description |
+| --- | --- | --- | --- |
+| clk | in | 1 | register bank clock, 32 kHz to 50 MHz, rising edge |
+| rst_n | in | 1 | reset, active low, asserted asynchronously and released through a two-stage synchroniser |
+| en_req | in | 1 | reference wanted on, sampled on clk |
+| tc_in | in | 4 | new TC code, two's complement |
+| tc_load | in | 1 | load strobe, high for one clock cycle |
+| settle_cycles | in | 12 | clock cycles from a change of en or tc to ready, held steady while en is high |
+| en | out | 1 | to en of the reference |
+| tc | out | 4 | to tc3 to tc0 of the reference |
+| ready | out | 1 | high once the outputs have settled, low while en is low |
+
+After reset en, tc and ready are low. The registers first respond on the third rising edge of clk after rst_n is released. en takes the value of en_req on every rising edge. A load stores tc_in on the edge where tc_load is high. With en_req high the code is applied to tc on that same edge, and with en_req low it is kept and applied on the edge where en rises. The edge that changes en or tc, or that takes a load while en_req is high, restarts the count, even when the code is the same. ready rises exactly settle_cycles edges after that edge and stays high until the next change. It falls on the edge where en falls or a load is taken. tc keeps its value while en is low. A settle_cycles of 0 acts as 1.
+
+The outputs need 20 us after en rises or the code changes to settle within 1 % (sections 5 and 6), so settle_cycles must cover 20 us at the chip's clock. Typical settings are given in the table below. The largest count, 4095, gives 81.9 us at 50 MHz.
+
+| Clock | settle_cycles | Wait |
+| --- | --- | --- |
+| 32.768 kHz | 1 | 30.5 us |
+| 1 MHz | 20 | 20 us |
+| 10 MHz | 200 | 20 us |
+| 50 MHz | 1000 | 20 us |
+
+The module goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh at 50 MHz, with timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together. Each corner is then timed alone on the routed layout with its extracted parasitics and a 5 % derate. Input and output delays of 30 % of the period are set at the ports (flow/kedri_ctrl.sdc). The results of the flow bench of `signoff run signoff/kedri.toml` are given in the table below. The flow was run at 50 MHz only, so 50 MHz is the largest clock shown to close.
+
+| Parameter | Value |
+| --- | --- |
+| Standard cells, without fill, taps and decaps | 152 |
+| Core area | 4086 um2 |
+| Routing DRC and antenna violations | 0 |
+| Worst setup slack, slow and fast | 10.05 and 12.77 ns |
+| Worst hold slack, slow and fast | 0.266 and 0.090 ns |
+
+The sign-off rows of the controller are given in the table below, from `signoff run signoff/kedri.toml`. The logic bench holds the RTL in Icarus against a cycle model written in the testbench, over directed cases (reset, enable, loads while off, on and settling, en falling mid-count, reset while on, settle_cycles of 0, 1000 and 4095) and a random sequence of 12000 cycles with a fixed seed, 21423 cycles in all. The reset test checks every output bit for x and z after reset with and without a running clock. The mixed bench runs the RTL in ngspice through d_cosim, with the whole reference on transistors (composite and mirror extracted, every other block from its schematic). Its outputs drive en and tc0 to tc3 through sky130_fd_sc_hd__buf_2 cells from the kit's SPICE at vdd. The clock is 1 MHz and settle_cycles is 20. The bench resets the controller during the supply ramp, enables the reference at code 0, loads +7 and then -8, and waits for ready after each change.
+
+| Row | Limit | tt | ss | ff | Bench and figure |
+| --- | --- | --- | --- | --- | --- |
+| Logic bench failures | 0 | 0 | | | logic, failures |
+| Unknown outputs after reset | 0 | 0 | | | logic, reset_unknown |
+| Routing violations after the flow | 0 | 0 | | | flow, violations |
+| Worst setup or hold slack, slow and fast, 5 % derate | 0 ns min | 0.090 | | | flow, slack_ns (ns) |
+| Worst output error when ready rises | 1 % | 3.3e-6 | 1.9e-6 | 1.2e-5 | mixed, ready_error_pct (%) |
+| Time from the last pin change to ready | | 20.0 | 20.0 | 20.0 | mixed, ready_delay_us (us) |
+
+The logic and flow rows have no process corner and are judged once. The planted slip ready_early, in which ready rises one cycle early, is caught by the logic bench. The gate-level netlist of the flow was not simulated, and the controller's layout is not yet placed beside the reference.
+
+## 8 Typical characteristics
 
 The figures that an integrator also expects of a bias reference are given in the table below at code 0 unless a row names the codes. They come from the noise, minsupply, vref, psrr and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr startup --corner tt,ss,ff`, the loop bench of section 4 and the model bench, all extracted. Each bench prints the figures named in the last column.
 
@@ -242,7 +307,7 @@ The supply ripple is 100 |i_out(f)| / I_out for 1 V of AC on the supply, with ev
 
 The outputs rise without overshoot from the supply ramp. Before the start-up was repaired they peaked at 1.14, 1.61 and 1.02 times their final value at tt, ss and ff (doc/failures.rst, entry 20). The output resistance is 1 / (g I_out), with g the model bench's fit of the extracted mirror's output conductance.
 
-## 8 Curves
+## 9 Curves
 
 The output current over temperature at the three corners is shown in the figure below (tc bench, extracted).
 
@@ -274,7 +339,7 @@ The mismatch of outputs 1 and 4 over 30 samples at tt is shown in the figure bel
 
 The plots are drawn by `make plots` (kedri/plots.py) from fresh runs of those benches.
 
-## 9 Layout
+## 10 Layout
 
 The composite and the mirror are drawn by Magic Tcl scripts (layout/) from the PDK's device generators. Both pass DRC (Magic and KLayout) and LVS in their own sign-off configurations, `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`. Their sizes are given in the table below.
 
@@ -291,7 +356,7 @@ The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 
 
 ![kedri_mirror](kedri_mirror.png)
 
-## 10 Behavioural model
+## 11 Behavioural model
 
 model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, en and tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents. With en low the outputs carry nothing and the supply draws i_off exp(off_tc1 dt + off_tc2 dt^2), the off current fitted at the corner's supply.
 
@@ -314,9 +379,9 @@ The model gives output current against temperature, supply, vref, sheet skew, co
 
 ![Model records](records.png)
 
-## 11 Verification
+## 12 Verification
 
-`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The last runs ended in SIGNOFF OPEN on kedri.toml, with only the four rows of the controller pending because the controller is not built, and in SIGNOFF PASS on the other two. The power-down, enable and start-up peak rows are met at every corner. signoff/pending also lists the controller cell and its logic fault as not built. Six planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; vbc_released (the cascode bias never held, so vbc rises with the supply while the reference is off) fails enable_peak; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; and rcomp_dummy_strap (a dummy strapped into the string) fails LVS.
+`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The controller's logic and flow rows have no process corner and are judged once. The last runs ended in SIGNOFF PASS on all three, with signoff/pending empty. Seven planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; vbc_released (the cascode bias never held, so vbc rises with the supply while the reference is off) fails enable_peak; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; rcomp_dummy_strap (a dummy strapped into the string) fails LVS; and ready_early (ready rising one clock cycle early) fails logic_bench.
 
 The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
@@ -325,6 +390,7 @@ The following was not run or not covered:
 - The OTA, the pass device, the bias block, the two DACs and the supply filter are not drawn, so their wiring is estimated.
 - Supply rejection over frequency has no limit. It was run at code 0 only, into outputs held by ideal sources.
 - The off current is read 40 to 50 us after the supply ramp, while the leakage nodes still discharge. It was not run to its settled value in CI, and the model's off current is fitted to the same reading.
-- en is driven from an ideal source through 1 kOhm, not yet from the controller through standard cells.
+- Only the mixed bench drives en and the code from the controller through standard cells. Every other bench drives them from ideal sources through 1 kOhm.
+- The controller's gate-level netlist was not simulated, and Magic's DRC of its routed GDS is not part of CI. Its timing was judged at the slow and fast Liberty corners only.
 - The poly models of the PDK have no flicker noise.
 - The model records were not run again after the two DACs were added, and the crossing corners were run at code 0 only.
