@@ -207,10 +207,10 @@ standard cells in the mixed-signal run, which was E2's last check.
      - In power-down the cascode replica is cut at its top and vbc pulled to
        vss, and the loop gets an anti-windup measure.
      - startup bench at tt, ss and ff, codes -8, 0 and +7 in one deck: peak
-       1.000 to 1.0015 times the final output (row startup_peak, 1.2).
+       1.000 to 1.0009 times the final output (row startup_peak, 1.2).
        enable bench, en rising 20 us after the supply, same corners and
-       codes: peak 1.0000, every output within 1e-8 % of its final value
-       20 us after en (rows enable_peak and enable_settle). pd bench: 0.69,
+       codes: peak 1.0001 at most, every output within 2.1e-8 % of its
+       final value 20 us after en (rows enable_peak and enable_settle). pd bench: 0.69,
        0.092 and 26.8 nA off current at tt, ss and ff (rows pd_idd_typ and
        pd_idd_all). make crossings: both peaks at most 1.0006 at the five
        crossing corners. The vbc parked at vdd of the failing case is not
@@ -239,6 +239,6 @@ standard cells in the mixed-signal run, which was E2's last check.
        q_min = 0.0599, every bit sized from runs of its DAC block at tt, ss
        and ff.
      - tcode bench at tt, ss and ff: slope -372 to -382 ppm/C at code -8 and
-       +276 to +279 ppm/C at +7, steps 35.7 to 53.3 ppm/C, output at 27 C
+       +275 to +279 ppm/C at +7, steps 35.7 to 53.3 ppm/C, output at 27 C
        within 0.40 % over the 16 codes. mdac and qdac benches for the bits.
 

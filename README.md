@@ -64,11 +64,11 @@ The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless
 | Output error 20 us after the start of the supply ramp, codes -8, 0 and +7 | 1 % max | 3.1e-5 % | ss | extracted composite and mirror |
 | Supply current, outputs included | 150 uA max | 67.6 uA | tt | extracted composite and mirror |
 | Mirror margin, every device above Vdsat | 50 mV min | 73.1 mV | ss | extracted mirror |
-| TC slope at code -8 | -280 ppm/C max | -372.4 ppm/C | ss | extracted composite and mirror |
-| TC slope at code +7 | +240 ppm/C min | +275.6 ppm/C | ss | extracted composite and mirror |
+| TC slope at code -8 | -280 ppm/C max | -372.5 ppm/C | ss | extracted composite and mirror |
+| TC slope at code +7 | +240 ppm/C min | +275.5 ppm/C | ss | extracted composite and mirror |
 | TC slope step between adjacent codes | 20 to 70 ppm/C | 35.7 to 53.3 ppm/C | ss, ff | extracted composite and mirror |
 | Output at 27 C over the 16 codes, against code 0 | 1.5 % max | 0.40 % | ff | extracted composite and mirror |
-| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.086 % | ff | extracted composite and mirror |
+| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.085 % | ff | extracted composite and mirror |
 | Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % | ss | Verilog-A model against extracted composite and mirror |
 | The same at codes -8 and +7 | 0.5 % max | 0.082 % | ss | Verilog-A model against extracted composite and mirror |
 | Model output TC, box method | 200 ppm/C max | 29.0 ppm/C | ss | Verilog-A model |

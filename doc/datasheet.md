@@ -156,8 +156,8 @@ The rows of the TC code are given in the table below. They come from the tcode b
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| TC slope at code -8, least squares over -40 to 85 C | -280 ppm/C max | -378.3 | -372.4 | -382.2 |
-| TC slope at code +7 | +240 ppm/C min | +278.0 | +275.6 | +278.8 |
+| TC slope at code -8, least squares over -40 to 85 C | -280 ppm/C max | -378.3 | -372.5 | -382.1 |
+| TC slope at code +7 | +240 ppm/C min | +278.0 | +275.5 | +278.8 |
 | Smallest step of the TC slope between adjacent codes | 20 ppm/C min | 36.1 | 35.7 | 36.3 |
 | Largest step | 70 ppm/C max | 52.9 | 52.2 | 53.3 |
 | Output at 27 C over the 16 codes, largest change from code 0 | 1.5 % max | 0.018 % | 0.39 % | 0.40 % |
