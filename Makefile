@@ -29,7 +29,7 @@ typical: layout
 # old view first and fails when no new one was written.
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN    := kedri_rcomp kedri_mirror
+DRAWN    := kedri_rcomp kedri_mirror kedri_ota kedri_pass kedri_qdac kedri_bypass kedri_bias kedri_mdac
 
 layout: $(DRAWN:%=build/layout/%.mag)
 
@@ -72,7 +72,8 @@ flow:
 	flow/run.sh
 
 # Fitted cards of tt, ss and ff for the datasheet's users, from fresh runs of
-# the model bench. Each card names the run that wrote it.
+# the model bench. Each card names the run that wrote it, and the tt card's
+# values become the defaults of model/kedri.va.
 CARD_RUNS := build/cards
 
 cards: layout model
@@ -82,15 +83,21 @@ cards: layout model
 		$(PYTHON) -m kedri.model card --run $(CARD_RUNS)/spec/model/$$corner --corner $$corner \
 			--out model/kedri_$$corner.model || exit 1; \
 	done
+	$(PYTHON) -m kedri.model defaults --card model/kedri_tt.model --source model/kedri.va
 
 # -----------------------------------------------------------------------------
 # Datasheet pictures and plots
 # -----------------------------------------------------------------------------
 
-# Layout pictures for the documents, KLayout in batch from the GDS
+# Layout pictures for the documents: KLayout draws each GDS in batch, and
+# kedri.picture adds the scale in um and the legend of the layers.
 pictures: layout
+	$(PYTHON) -m pip install --quiet matplotlib
+	@mkdir -p build/pictures
 	@for cell in $(DRAWN); do \
-		klayout -b -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+		klayout -b -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=build/pictures/$$cell.png -rd width=700 \
+		&& $(PYTHON) -m kedri.picture --png build/pictures/$$cell.png --out doc/$$cell.png --title $$cell \
+		|| exit 1; \
 	done
 
 # Curves for the datasheet from fresh bench runs. The old runs are removed
@@ -130,11 +137,11 @@ signoff: layout model rtl
 sizing:
 	$(PYTHON) -m kedri.sizing --target-ppm $(TARGET_PPM)
 
-# Shortest benches at the crossing corners, outside CI. The corners are those
+# Benches at the crossing corners, outside CI. The corners are those
 # of crossings/kedri_crossings.toml. iout_typ is a typical row, so its misses
 # there are expected and listed.
 CROSSING_CONFIG := crossings/kedri_crossings.toml
-CROSSING_BENCHES := dc tc line loop startup enable
+CROSSING_BENCHES := dc tc line loop startup enable tcode codestep
 
 crossings: layout
 	@mkdir -p build
@@ -145,7 +152,7 @@ crossings: layout
 	&& netlists=$$(grep -h '^Not a sign-off' build/crossings.log | head -n 1 | sed 's/^Not a sign-off. //; s/; runs in.*//') \
 	&& { echo "Written by make crossings from build/crossings/spec/table.md."; \
 	     echo "Benches: $(CROSSING_BENCHES), at the corners $$corners of $(CROSSING_CONFIG)."; \
-	     echo "Netlists: $$netlists. Every other block is simulated from its extracted layout, wiring capacitance only."; \
+	     echo "Netlists: $$netlists, as signoff sim reports them. Every block listed in signoff/kedri.toml with a layout is simulated from its extracted layout, wiring capacitance only."; \
 	     echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
 	     echo; cat build/crossings/spec/table.md; } > crossings/results.md
 	@tail -n 1 build/crossings.log

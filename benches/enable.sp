@@ -16,7 +16,11 @@ ven      en_src 0   pwl(0 0 {en_rise} 0 {en_rise+en_edge} {vdd})
 
 * At the default reltol the trapezoidal rule lets the sense currents ring and
 * drift by a few percent at ff after power-down.
-.options method=gear reltol=1e-4
+*
+* Every node gets 1 fF to ground. The nodes between the start-up's series
+* pull-ups float while en is low and carry about 0.3 fF in the extracted bias
+* block, and without the shunt the time step collapses as en_n falls.
+.options method=gear reltol=1e-4 cshunt=1e-15
 
 .control
 set wr_singlescale

@@ -11,9 +11,9 @@ KEDRI reference loop gain and phase margin
 xota    vdd vss vref n_top ota_out ibias hold               kedri_ota
 xpass   mirror_in pass_gate n_top vss                       kedri_pass
 xrref   n_top vss vss                                       kedri_rcomp
-xbias   vdd vss rtop ibias nbias vbc en hold                kedri_bias
+xbias   vdd vss rtop ibias nbias vbc en hold dac_ref        kedri_bias
 xrbm    rtop vss vss                                        kedri_rcomp
-xmdac   vdd_sign vss nbias n_top tc0 tc1 tc2 tc3            kedri_mdac
+xmdac   vdd_sign vss dac_ref n_top tc0 tc1 tc2 tc3          kedri_mdac
 xbypass vdd vss vdd_sign                                    kedri_bypass
 xmirror vdd mirror_in vbc iout1 iout2 iout3 iout4           kedri_mirror
 xqdac   vdd vss mirror_in vbc n_top en tc0 tc1 tc2 tc3      kedri_qdac

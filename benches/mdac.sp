@@ -1,22 +1,24 @@
 KEDRI m DAC, correction sink against the TC code
 * =============================================================================
-* mdac.sp          m = I(itc)/I_bm at every code after power-up
+* mdac.sp          m = I(itc)/I_bm at every code and under skew
 * =============================================================================
 * itc is held at vref, the level of node N, and ibias near vdd - 0.6 V, where
 * the OTA's diode would hold it. vsense, in series with the core's composite,
-* reads I_bm.
+* reads I_bm. escale scales the composite's resistance by 1 + gain without
+* touching its TC, which moves I_bm as opposite sheet skew does.
 
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 vdiode   diode 0    dc {vdd - 0.6}
-vsense   rtop rbm   dc 0
-xbias    vdd 0 rtop diode nbias vbc en hold  kedri_bias
+vsense   rtop rscale dc 0
+escale   rscale rbm rbm 0 0
+xbias    vdd 0 rtop diode nbias vbc en hold dac_ref kedri_bias
 * en held high with the supply through 1 kOhm
 ven      en_src 0   dc {vdd} pwl(0 0 10u {vdd})
 ren      en_src en  1k
 xrbm     rbm 0 0                        kedri_rcomp
 
 vnode    itc 0      dc {vref}
-xdac     vdd 0 nbias itc tc0 tc1 tc2 tc3 kedri_mdac
+xdac     vdd 0 dac_ref itc tc0 tc1 tc2 tc3 kedri_mdac
 
 * -----------------------------------------------------------------------------
 * Code inputs
@@ -35,15 +37,14 @@ rcode3   drive3 tc3 1k
 btemp    tsense 0   v={temper}
 
 .csparam vhigh = {vdd}
+.csparam vnode = {vref}
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
 set wr_singlescale
 set wr_vecnames
-save tsense vsense#branch vnode#branch
+save tsense rtop vsense#branch vnode#branch
 save xdac.bit0 xdac.bit1 xdac.bit2 xdac.bit3
-save @m.xdac.xswitch0.msky130_fd_pr__nfet_01v8[id] @m.xdac.xswitch1.msky130_fd_pr__nfet_01v8[id]
-save @m.xdac.xswitch2.msky130_fd_pr__nfet_01v8[id] @m.xdac.xswitch3.msky130_fd_pr__nfet_01v8[id]
 
 * -----------------------------------------------------------------------------
 * Power-up and every code
@@ -52,7 +53,6 @@ setplot const
 let m_code = vector(16)
 let ibm_code = vector(16)
 let drains = vector(4)
-let leak = vector(4)
 let powered = vector(16)
 let settle_temp = vector(16)
 let index = 0
@@ -79,18 +79,12 @@ while index < 16
   let m_code[index] = -mean(vnode#branch[$&first,$&last])/ibm_code[index]
   let settle_temp[index] = mean(v(tsense)[$&first,$&last])
 
-* unit drains with every unit on, switch leakage with every bit off
+* unit drains with every unit on
   if index = 15
     let drains[0] = v(xdac.bit0)[last]
     let drains[1] = v(xdac.bit1)[last]
     let drains[2] = v(xdac.bit2)[last]
     let drains[3] = v(xdac.bit3)[last]
-  end
-  if index = 0
-    let leak[0] = @m.xdac.xswitch0.msky130_fd_pr__nfet_01v8[id][last]
-    let leak[1] = @m.xdac.xswitch1.msky130_fd_pr__nfet_01v8[id][last]
-    let leak[2] = @m.xdac.xswitch2.msky130_fd_pr__nfet_01v8[id][last]
-    let leak[3] = @m.xdac.xswitch3.msky130_fd_pr__nfet_01v8[id][last]
   end
   destroy
   let index = index + 1
@@ -113,14 +107,12 @@ let m_step_min = vecmin(steps)
 let m_step_max = vecmax(steps)
 let ibm_ua = ibm_code[8]*1e6
 let unit_vds_min_mv = vecmin(drains)*1e3
-let switch_leak_pct = 100*(leak[0] + leak[1] + leak[2] + leak[3])/(m_lsb*ibm_code[0])
 echo m_base = $&m_base
 echo m_lsb = $&m_lsb
 echo m_step_min = $&m_step_min
 echo m_step_max = $&m_step_max
 echo ibm_ua = $&ibm_ua
 echo unit_vds_min_mv = $&unit_vds_min_mv
-echo switch_leak_pct = $&switch_leak_pct
 
 * Every run must power up to the state in which code 0 settles.
 let powerup_spread_pct = 100*vecmax(abs(powered/m_code[8] - 1))
@@ -170,5 +162,56 @@ let m_high = -vnode#branch/vsense#branch
 let tc1_code_p7 = (m_high[125] - m_high[0])/(125*m_high[67])
 echo tc1_code_p7 = $&tc1_code_p7
 wrdata mdac_temp_p7.dat m_high
+
+* -----------------------------------------------------------------------------
+* Composite scaled as by opposite sheet skew
+* -----------------------------------------------------------------------------
+* 0.859 and 1.123 are the composite's resistance under opposite 20 % skew of
+* the two sheets, each way. m and V(rtop) are written for codes -8, 0 and +7
+* at the nominal and both scaled values; kedri.post turns them into the
+* change of the output TC.
+echo "vnode" > mdac_node.dat
+echo "$&vnode" >> mdac_node.dat
+
+* code -8
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = $&vhigh
+foreach scale 1 0.859 1.123
+  let gain = $scale - 1
+  alter escale gain = $&gain
+  dc temp -40 85 5
+  let m = -vnode#branch/vsense#branch
+  let vrtop = v(rtop)
+  wrdata mdac_skew_m8_{$scale}.dat m vrtop
+  destroy
+end
+
+* code 0
+alter vcode3 dc = 0
+foreach scale 1 0.859 1.123
+  let gain = $scale - 1
+  alter escale gain = $&gain
+  dc temp -40 85 5
+  let m = -vnode#branch/vsense#branch
+  let vrtop = v(rtop)
+  wrdata mdac_skew_0_{$scale}.dat m vrtop
+  destroy
+end
+
+* code +7
+alter vcode0 dc = $&vhigh
+alter vcode1 dc = $&vhigh
+alter vcode2 dc = $&vhigh
+foreach scale 1 0.859 1.123
+  let gain = $scale - 1
+  alter escale gain = $&gain
+  dc temp -40 85 5
+  let m = -vnode#branch/vsense#branch
+  let vrtop = v(rtop)
+  wrdata mdac_skew_p7_{$scale}.dat m vrtop
+  destroy
+end
 .endc
 .end

@@ -21,7 +21,7 @@ btemp    tsense 0  v={temper}
 .control
 set wr_singlescale
 set wr_vecnames
-save tsense vsupply vo1#branch vo2#branch vo3#branch vo4#branch
+save tsense vsupply vsupply#branch vo1#branch vo2#branch vo3#branch vo4#branch
 
 * The power-up check holds the sweep to 0.2 %, so the transient runs at a
 * looser reltol. Its settled value is the mean of the last 10 us.
@@ -44,6 +44,7 @@ let iout1 = vo1#branch
 let iout2 = vo2#branch
 let iout3 = vo3#branch
 let iout4 = vo4#branch
-wrdata tc.dat iout1 iout2 iout3 iout4
+let idd = -vsupply#branch
+wrdata tc.dat iout1 iout2 iout3 iout4 idd
 .endc
 .end

@@ -15,9 +15,9 @@ xrref   n_top vss vss                                       kedri_rcomp
 * -----------------------------------------------------------------------------
 * PTAT correction
 * -----------------------------------------------------------------------------
-xbias   vdd vss rtop ibias nbias vbc en hold                kedri_bias
+xbias   vdd vss rtop ibias nbias vbc en hold dac_ref        kedri_bias
 xrbm    rtop vss vss                                        kedri_rcomp
-xmdac   vdd_sign vss nbias n_top tc0 tc1 tc2 tc3            kedri_mdac
+xmdac   vdd_sign vss dac_ref n_top tc0 tc1 tc2 tc3          kedri_mdac
 xbypass vdd vss vdd_sign                                    kedri_bypass
 
 * -----------------------------------------------------------------------------

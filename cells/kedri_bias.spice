@@ -2,7 +2,7 @@
 * kedri_bias.spice          beta-multiplier bias with start-up
 * =============================================================================
 
-.subckt kedri_bias vdd vss rtop ibias nbias vbc en hold
+.subckt kedri_bias vdd vss rtop ibias nbias vbc en hold dac_ref
 
 * -----------------------------------------------------------------------------
 * PMOS mirror
@@ -10,6 +10,7 @@
 xp1      p2      p2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 2 uA, L=8 for output resistance
 xp2      nbias   p2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 2 uA, matched to xp1
 xp3      vcn     p2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 2 uA into the cascode bias
+xp4      dac_ref p2    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=8   ad=4.64  as=4.64  pd=32.58 ps=32.58  $ 2 uA into the m DAC's own diode
 
 * -----------------------------------------------------------------------------
 * NMOS core
@@ -55,7 +56,6 @@ xpdibias ibias   en    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1      a
 * -----------------------------------------------------------------------------
 * OTA bias
 * -----------------------------------------------------------------------------
-* nbias is a port, and kedri_mdac mirrors its correction sink from it.
 xmibias  ibias   nbias vss    vss  sky130_fd_pr__nfet_01v8     w=10   l=2 m=3  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 1.5 uA, 0.75 I_bm for the OTA
 
 * -----------------------------------------------------------------------------
@@ -78,24 +78,5 @@ xrepm1   stack1  vbc   reptop vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    a
 xrepm2   stack2  vbc   stack1 vdd  sky130_fd_pr__pfet_01v8_lvt w=6.5  l=8.5    ad=1.885 as=1.885 pd=13.58 ps=13.58  $ mirror main unit
 xrepc    vbc     vbc   stack2 vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=1 nf=4 ad=8.7   as=13.05 pd=61.16 ps=91.74  $ mirror cascode unit
 xholdvbc vbc     hold  vss    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5    ad=0.29  as=0.29  pd=2.58  ps=2.58   $ discharges the cascode gates, about 14 pF, within 0.1 us
-
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-cw_p2     p2      vss  5f
-cw_nbias  nbias   vss  10f
-cw_c2     c2      vss  5f
-cw_vcn    vcn     vss  3f
-cw_su1    su1     vss  1f
-cw_su2    su2     vss  1f
-cw_hold   hold    vss  4f
-cw_inject inject  vss  1f
-cw_en_n   en_n    vss  3f
-cw_reptop reptop  vss  2f
-cw_rtop   rtop    vss  5f
-cw_ibias  ibias   vss  5f
-cw_vbc    vbc     vss  10f
-cw_stack1 stack1  vss  2f
-cw_stack2 stack2  vss  2f
 
 .ends kedri_bias

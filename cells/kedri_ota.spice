@@ -86,16 +86,4 @@ xmiller   comp   out          sky130_fd_pr__cap_mim_m3_1  w=32   l=32           
 * wherever the unbiased output has drifted during the supply ramp.
 xhold     out    hold   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, pA of leakage at out in operation
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-
-cwire_ibias   ibias   vss  4f
-cwire_tail    tail    vss  3f
-cwire_stage1  stage1  vss  2f
-cwire_load    load    vss  2f
-cwire_comp    comp    vss  2f
-cwire_out     out     vss  5f
-cwire_hold    hold    vss  2f
-
 .ends kedri_ota

@@ -16,11 +16,4 @@ xpass2  drain  gate  source  sub  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as
 xpass3  drain  gate  source  sub  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58   $ 2.5 uA, wide for low Vdsat
 xpass4  drain  gate  source  sub  sky130_fd_pr__nfet_01v8  w=10  l=1  ad=2.9  as=2.9  pd=20.58  ps=20.58   $ 2.5 uA, wide for low Vdsat
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-
-cwire_drain   drain   sub  4f
-cwire_source  source  sub  3f
-
 .ends kedri_pass

@@ -4,11 +4,13 @@ Design review
 
 The architecture (KEDRI architecture, sections 1 to 5) was reviewed before
 any circuit existed. Each finding below was shown by a concrete failing case.
-The table gives its severity, the fix and the run that covers it. Figures are
-from ``signoff run signoff/kedri.toml`` with the TC code at 0, kedri_rcomp and
-kedri_mirror extracted and the other blocks from their schematics, unless
-another run is named. The crossing corners come from ``make crossings``
-(crossings/results.md), run with both DACs at code 0.
+The table gives its severity, the fix and the run that covers it. Figures in
+sections 1 to 4 are from the ``signoff run signoff/kedri.toml`` that closed
+each finding, with the TC code at 0, kedri_rcomp and kedri_mirror extracted
+and the other blocks from their schematics, unless another run is named or
+the entry says that every block was extracted. Figures in section 5 are from
+the run with every block drawn and extracted. The crossing corners come from
+``make crossings`` (crossings/results.md).
 
 1. Findings on the architecture
 ===============================
@@ -229,8 +231,11 @@ standard cells in the mixed-signal run, which was E2's last check.
        kedri_mdac.
      - dc bench at tt, ss and ff with the DACs in: every margin row met.
        tests/test_taps.py: a missing net, a missing instance and a deck
-       without taps fail. Faults group: itc_doubled fails iout_typ at
-       11.63 uA and itc_doubled_model fails model_tc at 387 to 406 ppm/C.
+       without taps fail. dc bench at tt, ss and ff after each block was
+       drawn, every margin read through the tap map on the extracted
+       blocks. Faults group: itc_doubled, now the count slip of G4, fails
+       iout_typ at 11.64 uA and itc_doubled_model fails model_tc at 387 to
+       395 ppm/C.
    * - E4
      - The steps shrink toward code +7, and with m_lsb = 0.083 the slope at
        +7 is +249 ppm/C at ff against +240, so m 2 % low fails.
@@ -238,7 +243,71 @@ standard cells in the mixed-signal run, which was E2's last check.
      - m_lsb = 0.087 with code 0 at m = 0.944, q_lsb = 0.01747 and
        q_min = 0.0599, every bit sized from runs of its DAC block at tt, ss
        and ff.
-     - tcode bench at tt, ss and ff: slope -372 to -382 ppm/C at code -8 and
-       +275 to +279 ppm/C at +7, steps 35.7 to 53.3 ppm/C, output at 27 C
-       within 0.40 % over the 16 codes. mdac and qdac benches for the bits.
+     - tcode bench at tt, ss and ff after the m DAC's repair (section 5):
+       slope -410 to -413 ppm/C at code -8 and +280 to +307 ppm/C at +7,
+       steps 37.1 to 59.5 ppm/C, output at 27 C within 0.35 % over the 16
+       codes (signoff run, every block extracted). The lsb is now 0.0975
+       with code 0 at m = 0.982, because the repaired units lost the tc1
+       that lifted the old +7 slope.
 
+5. Review of the m DAC repair and the drawing plan
+==================================================
+
+Four cases were found in the plan to repair the m DAC's units and to draw
+every remaining block (KEDRI architecture, sections 8.2.1 and 8.4). The
+repair is built and every block is drawn, so every finding is covered. The
+runs named below are `signoff run signoff/kedri.toml` with every block
+extracted unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Whole unit counts fed by a 1 : 1 copy cannot give m0 = 0.944 and
+       m_lsb = 0.087 together, and the nearest counts take the +7 slope
+       inside the 15 ppm/C margin.
+     - serious
+     - The DAC's diode and its units share one stack (three nfet_01v8 of
+       l = 2.15 um in series), and widths in that stack set the base and
+       the lsb. The end slopes keep 15 ppm/C of margin.
+     - tcode bench at tt, ss and ff: +280.2 ppm/C at worst at +7 (ss) and
+       -410.0 at -8. make crossings, tcode bench at the five crossing
+       corners: +258.6 ppm/C at worst at +7 (sf cold, resistors high) and
+       -402.5 at -8, so both ends keep at least 18.6 ppm/C of margin
+       (crossings/results.md).
+   * - G2
+     - A single l = 2 unit of 0.087 I_bm is 3.5 um wide, in the 3 to 5 um
+       bin that failure 15 showed to be off by -8 and +6 % over process.
+     - serious
+     - Not used. Every unit and the diode are stacks of 7.88 to 11.33 um,
+       in the bin above 7 um.
+     - mdac bench at tt, ss and ff: m_lsb 0.0975, 0.0969 and 0.0979, within
+       0.7 % of tt. signoff run signoff/kedri_mdac.toml: lsb 0.0964 to
+       0.0969 against the ideal diode current (row mdac_lsb).
+   * - G3
+     - Opposite 20 % skew moves I_bm by +16.4 and -11.0 %, and a check at
+       5 % or at one temperature misses most of the m error.
+     - serious
+     - The mdac bench scales the beta-multiplier's composite by 0.859 and
+       1.123 over -40 to 85 C and prints the change of the output TC
+       carried by m and its slope, at codes -8, 0 and +7.
+     - row mdac_skew (2 ppm/C): 0.92, 0.96 and 0.92 ppm/C at tt, ss and ff,
+       against 11.8 ppm/C at tt on the first DAC (doc/failures.rst, entry
+       25). skew bench at tt: 4.0 ppm/C, series pair 24.4 ppm/C.
+       tests/test_measure.py and tests/test_post.py hold the figure's
+       known-answer cases.
+   * - G4
+     - Once diode and units share one structure, a doubled unit width
+       doubles the diode too, so itc_doubled no longer moves m.
+     - serious
+     - itc_doubled becomes a count slip, the diode drawn with six stacks in
+       place of twelve, patched in the schematic and the layout script.
+     - faults group: itc_doubled fails iout_typ at 11.64 uA (tt),
+       itc_doubled_model fails model_tc at 387 to 395 ppm/C, and in
+       signoff/kedri_mdac.toml the same patch fails mdac_lsb.

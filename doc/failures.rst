@@ -312,3 +312,86 @@ fast corner's hold slack fell from 0.127 to 0.090 ns, still positive. The
 sign-off of the controller judges routing DRC and antennas from the flow's
 own reports. Magic's DRC of the flow's GDS was run once outside the
 sign-off and is not part of CI.
+
+25. m DAC units mirrored from the core's diode
+==============================================
+
+Entry 19 left the skew change of the output TC at 9.3 ppm/C with the DACs
+in, against 3.3 before them. The mdac bench now scales the beta-multiplier's
+composite by 0.859 and 1.123, the reach of opposite 20 % sheet skew, and
+prints how much the change of m and of its slope moves the output TC. On the
+first DAC this gave 2.4, 8.0 and 11.8 ppm/C at codes -8, 0 and +7 (tt,
+schematic), because its units of three 10.18/2.15 devices in series were
+mirrored from the core's diode of 10/2, so m moved with I_bm, and m carried
+a tc1 of 1.65e-4 /C that a copy of the diode would not.
+
+The DAC now mirrors its units from a diode of its own, twelve stacks of the
+units' structure fed with I_bm by xp4, a fourth copy of the core's PMOS
+mirror, and widths in that one structure set the base and the bits. The
+figure fell to 0.92 ppm/C and the skew change to 4.0 ppm/C (series pair
+24.4) at tt, and m's tc1 to 6e-5 /C (signoff run, every block extracted). With that tc1 gone, code 0's
+slope fell by 13 ppm/C and the slope at code +7 to +258 ppm/C at tt, +246 at
+ss and +245 at sf_cold_high, inside the 15 ppm/C margin to the +240 row. The
+base was raised until code 0's slope at tt was back at +4 ppm/C (m = 0.982
+against 0.944), and the bit width until the +7 slope kept 15 ppm/C of margin
+at every corner and crossing (m_lsb = 0.0975 against 0.087). The q DAC's
+bits and base were scaled with m_lsb and m_base, so the 27 C output stays
+within 0.03 % over the 16 codes at tt and at 10.00 uA at code 0 (tcode
+bench of the same run). The diode's copy adds 2 uA of supply current, and
+power-down cuts it with the rest of the PMOS mirror.
+
+The base was set at tt only. The old units' tc1 was not the same at every
+corner, so code 0's slope now spreads further over the corners: +3.7, -3.0
+and +12.0 ppm/C at tt, ss and ff against +4.8, +5.8 and +3.7 before, and
+the box TC is 27.2, 27.0 and 32.0 ppm/C against 28.4, 29.0 and 27.9. The
+row's limit is 200 ppm/C.
+
+26. Device centres off the grid after a width trim
+==================================================
+
+The q DAC's layout passed DRC at its first widths and failed via.5a at 32
+places after the bits were trimmed to 1.165 um and the base to 3.245 um. The
+generator centres a device on its own origin, so a width whose half is not
+a multiple of 0.005 um puts the gate pad half a grid step away from the
+track that the script draws to it. Every width of the two DACs is now a
+multiple of 0.01 um (bits 1.17 um, base 3.24 um, m DAC units 11.33 and
+7.88 um), and the q DAC's script takes the stripe and pad heights from the
+widths instead of from a table.
+
+27. Time step lost when en rises on the extracted bias block
+============================================================
+
+With the bias block extracted, the enable and mixed benches stopped with
+"Timestep too small" a few nanoseconds after en rose, at every corner. The
+schematic without estimated wire loads stopped the same way, and with them
+it ran. The nodes su1 and su2 between the start-up's three series pull-ups
+float while en is low, and the extraction gives them 0.16 fF of wiring on
+top of their small junctions. When en_n falls, the long gates above them
+move these nodes faster than the solver can follow. Both benches now add
+1 fF from every node to ground (cshunt). A 1 fF capacitor on su1 and su2
+alone also let the bench run, which locates the cause.
+
+28. Extracted blocks against their schematics
+=============================================
+
+The reference was run at tt, ss and ff with all eight blocks extracted
+(signoff run) and with the six blocks drawn in this round simulated from
+their schematics, which no longer carry estimated wire loads. The output
+currents, every margin and the line regulation agree within 0.04 %, and
+every TC, skew and code-slope figure within 0.03 ppm/C. These figures moved
+by more than 0.1 %:
+
+- The phase margin fell by 1.2 deg at each corner (78.5, 80.1 and 75.6 deg
+  to 77.4, 78.9 and 74.5 deg). The OTA's wiring adds about 90 fF from comp
+  to out beside the Miller MIM, and the q DAC's gate line in carries 270 fF
+  of wiring against 20 fF estimated.
+- The worst output error 20 us after the code steps rose from 0.0011,
+  0.010 and 0.013 % to 0.076, 0.044 and 0.046 %, still far under its 1 %
+  row. The code lines' wiring couples each step into the q DAC's gate line
+  and node N.
+- The start-up peak at ff rose from 1.0008 to 1.0024 of the final output.
+- The off current with en low rose from 0.70 to 0.83 nA at tt and from
+  0.095 to 0.32 nA at ss, and fell from 27.7 to 27.3 nA at ff. Its cause
+  was not isolated.
+
+Every row is still met, so nothing was changed.

@@ -72,6 +72,27 @@ def skew_changes(temps, nominal, skewed):
     return changes
 
 
+def correction_slope_ppm(temps, m, vrtop, vnode):
+    """Slope of 1 + x, x = m V(rtop) / V(N), in ppm/C: the correction's share of the output's TC."""
+    t, m = _series(temps, m, least=3)
+    _, vrtop = _series(temps, vrtop, least=3)
+    if not vnode > 0:
+        raise MeasureError(f"node voltage {vnode} is not positive")
+    return slope_ppm(t, 1 + m * vrtop / vnode)
+
+
+def correction_skew_ppm(temps, vnode, nominal, scaled):
+    """|Change| of the correction's slope for each scaled composite, in ppm/C.
+
+    nominal is (m, vrtop) over temps, and scaled maps a name to the same pair.
+    """
+    if not scaled:
+        raise MeasureError("no scaled sweep given")
+    reference = correction_slope_ppm(temps, *nominal, vnode)
+    return {name: abs(correction_slope_ppm(temps, *pair, vnode) - reference)
+            for name, pair in scaled.items()}
+
+
 def worst_ratio(numerators, denominators):
     """Largest numerator / denominator over matching directions."""
     if not numerators or set(numerators) != set(denominators):

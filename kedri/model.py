@@ -357,7 +357,7 @@ def output_sweep(folder, name, header_file, includes, osdi=None, code=0, step=No
     lines += [f".include {path}" for path in skew.HARNESS]
     lines += [f".param tcode={code}", body, ""]
     _run(run, "\n".join(lines), osdi)
-    table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
+    table = read_table(run / "tc.dat", ("temp-sweep", "idd") + OUTPUTS)
     check_settled(run, table["temp-sweep"], table, "temp")
     return table
 
@@ -472,6 +472,8 @@ def compare(folder, header_text, netlist):
             raise ModelError("model and transistor sweeps differ in their temperatures")
         errors[code] = fit.worst_difference_pct({n: model[n] for n in OUTPUTS},
                                                 {n: transistors[code][n] for n in OUTPUTS})
+        if code == 0:
+            idd_error = fit.worst_difference_pct({"idd": model["idd"]}, {"idd": transistors[code]["idd"]})
     model_top = folder / "model_off.spice"
     model_top.write_text(MODEL_TOP + model_card(params) + "\n")
     model_off = off_run(folder, "model_off", header_file, [model_top], OSDI)
@@ -489,6 +491,7 @@ def compare(folder, header_text, netlist):
         print(f"error_codes_pct = {errors[code]:.6g}")
     print(f"model_iout_ua = {iout * 1e6:.6g}")
     print(f"model_tc_ppm = {measure.box_tc_ppm(temps, mean):.6g}")
+    print(f"idd_error_pct = {idd_error:.6g}")
     print(f"model_m = {dac_value(params, 'm', 0):.6g}")
     print(f"model_q = {dac_value(params, 'q', 0):.6g}")
     print(f"vdd_min_v = {params['vdd_min']:.6g}")
@@ -519,6 +522,49 @@ def write_card(run, corner, out):
                          + text.replace(".model kedri_fitted kedri", f".model kedri_{corner} kedri", 1))
 
 
+DEFAULT_LINE = re.compile(r"^(\s*parameter\s+(?:real|integer)\s+)(\w+)(\s*=\s*)([^;]+)(;.*)$")
+CARD_LINE = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def card_values(text):
+    """Parameter values of the one card in text."""
+    cards = re.findall(r"^\.model\s", text, re.M)
+    if len(cards) != 1:
+        raise ModelError(f"the card file holds {len(cards)} .model lines, expected one")
+    values = {}
+    for line in re.split(r"^\.model\s.*$", text, maxsplit=1, flags=re.M)[1].splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = CARD_LINE.match(line)
+        if not found:
+            raise ModelError(f"card line not understood: {line}")
+        float(found.group(2))
+        values[found.group(1)] = found.group(2)
+    if not values:
+        raise ModelError("the card sets no parameter")
+    return values
+
+
+def write_defaults(card, source):
+    """Give every parameter of source that card sets the card's value as its default."""
+    values = card_values(Path(card).read_text())
+    lines = Path(source).read_text().splitlines(keepends=True)
+    seen = set()
+    for number, line in enumerate(lines):
+        found = DEFAULT_LINE.match(line.rstrip("\n"))
+        if found and found.group(2) in values:
+            name = found.group(2)
+            value = values[name]
+            if "integer" in found.group(1):
+                value = str(int(float(value)))
+            lines[number] = found.group(1) + name + found.group(3) + value + found.group(5) + "\n"
+            seen.add(name)
+    missing = sorted(set(values) - seen)
+    if missing:
+        raise ModelError(f"{source} has no parameter {', '.join(missing)}")
+    Path(source).write_text("".join(lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kedri.model")
     commands = parser.add_subparsers(dest="what", required=True)
@@ -527,10 +573,15 @@ def main(argv=None):
     card.add_argument("--run", required=True, help="the model bench's run folder of one corner")
     card.add_argument("--corner", required=True)
     card.add_argument("--out", required=True)
+    defaults = commands.add_parser("defaults", help="write a card's values into the model's defaults")
+    defaults.add_argument("--card", required=True)
+    defaults.add_argument("--source", required=True)
     args = parser.parse_args(argv)
     try:
         if args.what == "card":
             write_card(args.run, args.corner, args.out)
+        elif args.what == "defaults":
+            write_defaults(args.card, args.source)
         else:
             compare(*command.bench_inputs())
     except (command.InputError, ModelError, DataError, measure.MeasureError, skew.SkewError) as error:

@@ -105,6 +105,8 @@ ENABLE_EDGE = 30e-6
 ENABLE_EDGE_TOLERANCE = 0.1e-6
 ENABLE_CHECK = 20e-6
 ENABLE_FINAL = 30e-6
+ENABLE_GLITCH = 1e-6
+CODE_OF_SUFFIX = {"_low": -8, "": 0, "_high": 7}
 
 
 def enable(folder):
@@ -122,6 +124,20 @@ def enable(folder):
         _print("peak_ratio", measure.peak_ratio(time[after], table[name][after], final_from))
     for name in CODE_OUTPUTS:
         _print("settle_us", (measure.settling_time(time[after], table[name][after], final_from) - edge) * 1e6)
+
+    # current pushed into the outputs in the first microsecond after en rises
+    window = (time >= edge) & (time <= edge + ENABLE_GLITCH)
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasureError("fewer than 10 samples in the first microsecond after en rises")
+    glitches = {}
+    for name in CODE_OUTPUTS:
+        current = np.abs(table[name][window])
+        charge = float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time[window])))
+        glitches[name] = (float(np.max(current)), charge)
+    worst = max(glitches, key=lambda name: glitches[name][0])
+    _print("glitch_ua", glitches[worst][0] * 1e6)
+    _print("glitch_pc", max(charge for _, charge in glitches.values()) * 1e12)
+    _print("glitch_code", CODE_OF_SUFFIX[worst[len("iout1"):]])
 
 
 # The supply current in power-down is the mean of the last window. Leakage
@@ -212,6 +228,33 @@ def mixed(folder):
             _print("ready_error_pct", error)
     for delay in delays:
         _print("ready_delay_us", delay * 1e6)
+
+
+MDAC_CODES = ("m8", "0", "p7")
+MDAC_SCALES = ("0.859", "1.123")
+
+
+def mdac(folder):
+    """Change of the output TC through m when the core's composite is scaled."""
+    vnode = float(read_table(folder / "mdac_node.dat", ("vnode",))["vnode"][0])
+    columns = ("temp-sweep", "m", "vrtop")
+    worst = 0.0
+    for code in MDAC_CODES:
+        nominal = read_table(folder / f"mdac_skew_{code}_1.dat", columns)
+        temps = nominal["temp-sweep"]
+        if temps[0] > -40 or temps[-1] < 85:
+            raise measure.MeasureError(f"code {code}: sweep covers {temps[0]} to {temps[-1]} C, not -40 to 85 C")
+        scaled = {}
+        for scale in MDAC_SCALES:
+            table = read_table(folder / f"mdac_skew_{code}_{scale}.dat", columns)
+            if not np.array_equal(table["temp-sweep"], temps):
+                raise measure.MeasureError(f"code {code}, scale {scale}: temperatures differ from the nominal sweep")
+            scaled[scale] = (table["m"], table["vrtop"])
+        changes = measure.correction_skew_ppm(temps, vnode, (nominal["m"], nominal["vrtop"]), scaled)
+        code_worst = max(changes.values())
+        _print("skew_code_ppm", code_worst)
+        worst = max(worst, code_worst)
+    _print("skew_ppm", worst)
 
 
 def check_point(folder):
@@ -318,7 +361,7 @@ def psrr(folder):
 
 BENCHES = {"dc": dc, "tc": tc, "line": line, "startup": startup, "enable": enable, "pd": pd,
            "codestep": codestep, "loop": loop, "noise": noise, "minsupply": minsupply, "vref": vref,
-           "psrr": psrr, "mixed": mixed}
+           "psrr": psrr, "mixed": mixed, "mdac": mdac}
 
 
 def main(argv=None):

@@ -1,8 +1,10 @@
 // =============================================================================
 // kedri.va          KEDRI bias-current reference, behavioural model
 // =============================================================================
-// Defaults are the model bench's fit at tt, 1.8 V, 27 C, rounded. The fitted
-// cards of tt, ss and ff are model/kedri_tt.model and the like.
+// The default of every fitted parameter is its value in the tt card,
+// model/kedri_tt.model, written here by make cards together with the cards
+// (python3 -m kedri.model defaults). A bare .model of kedri is therefore the
+// tt fit at 1.8 V and 27 C; ss and ff need their own cards.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -22,17 +24,17 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3)
     parameter integer gen_units  = 25;
     parameter integer high_units = 9;
     parameter integer comp_units = 10;
-    parameter real gen_head      = 0.0;
-    parameter real gen_head_tc1  = 0.0;
-    parameter real gen_body      = 692.26;
-    parameter real gen_tc1       = 8.916e-4;
-    parameter real gen_tc2       = 8.443e-7;
-    parameter real high_head     = 115.09;
-    parameter real high_head_tc1 = 0.0;
-    parameter real high_body     = 3240.1;
-    parameter real high_tc1      = 5.0746e-4;
-    parameter real high_tc2      = 1.2219e-6;
-    parameter real r_scale       = 1.0;
+    parameter real gen_head      = 0;
+    parameter real gen_head_tc1  = 0;
+    parameter real gen_body      = 692.255144;
+    parameter real gen_tc1       = 0.0008916;
+    parameter real gen_tc2       = 8.44299999e-07;
+    parameter real high_head     = 115.092918;
+    parameter real high_head_tc1 = -4.99339682e-12;
+    parameter real high_body     = 3240.12647;
+    parameter real high_tc1      = 0.000507456927;
+    parameter real high_tc2      = 1.22187071e-06;
+    parameter real r_scale       = 1;
     parameter real gen_skew      = 1.0;
     parameter real high_skew     = 1.0;
 
@@ -43,11 +45,11 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3)
     // of I_bm.
 
     parameter real vdd_nom       = 1.8;
-    parameter real vrtop0        = 89.469e-3;
-    parameter real vrtop_tc1     = 3.2550e-3;
-    parameter real vrtop_tc2     = 9.491e-7;
-    parameter real vrtop_psr     = 5.519e-4;
-    parameter real quiescent     = 7.162;
+    parameter real vrtop0        = 0.0894676539;
+    parameter real vrtop_tc1     = 0.00325379704;
+    parameter real vrtop_tc2     = 9.58017966e-07;
+    parameter real vrtop_psr     = 0.000551916395;
+    parameter real quiescent     = 8.17209307;
 
     // -------------------------------------------------------------------------
     // TC code
@@ -55,36 +57,36 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3)
     // m and q are a base, at code -8, plus one weight for each bit of the
     // offset-binary code, each with its own tc1 and tc2.
 
-    parameter real m_base        = 0.248;
-    parameter real m_base_tc1    = 0.0;
-    parameter real m_base_tc2    = 0.0;
-    parameter real m_bit0        = 0.087;
-    parameter real m_bit0_tc1    = 0.0;
-    parameter real m_bit0_tc2    = 0.0;
-    parameter real m_bit1        = 0.174;
-    parameter real m_bit1_tc1    = 0.0;
-    parameter real m_bit1_tc2    = 0.0;
-    parameter real m_bit2        = 0.348;
-    parameter real m_bit2_tc1    = 0.0;
-    parameter real m_bit2_tc2    = 0.0;
-    parameter real m_bit3        = 0.696;
-    parameter real m_bit3_tc1    = 0.0;
-    parameter real m_bit3_tc2    = 0.0;
-    parameter real q_base        = 0.0599;
-    parameter real q_base_tc1    = 0.0;
-    parameter real q_base_tc2    = 0.0;
-    parameter real q_bit0        = 0.01747;
-    parameter real q_bit0_tc1    = 0.0;
-    parameter real q_bit0_tc2    = 0.0;
-    parameter real q_bit1        = 0.03494;
-    parameter real q_bit1_tc1    = 0.0;
-    parameter real q_bit1_tc2    = 0.0;
-    parameter real q_bit2        = 0.06988;
-    parameter real q_bit2_tc1    = 0.0;
-    parameter real q_bit2_tc2    = 0.0;
-    parameter real q_bit3        = 0.13976;
-    parameter real q_bit3_tc1    = 0.0;
-    parameter real q_bit3_tc2    = 0.0;
+    parameter real m_base        = 0.201968276;
+    parameter real m_base_tc1    = 7.45628525e-05;
+    parameter real m_base_tc2    = -1.09652636e-07;
+    parameter real m_bit0        = 0.0975181339;
+    parameter real m_bit0_tc1    = 5.45911196e-05;
+    parameter real m_bit0_tc2    = -6.34750506e-08;
+    parameter real m_bit1        = 0.195036268;
+    parameter real m_bit1_tc1    = 5.45911185e-05;
+    parameter real m_bit1_tc2    = -6.34750334e-08;
+    parameter real m_bit2        = 0.390072536;
+    parameter real m_bit2_tc1    = 5.45911207e-05;
+    parameter real m_bit2_tc2    = -6.34750642e-08;
+    parameter real m_bit3        = 0.780145071;
+    parameter real m_bit3_tc1    = 5.45911155e-05;
+    parameter real m_bit3_tc2    = -6.34751232e-08;
+    parameter real q_base        = 0.0510071421;
+    parameter real q_base_tc1    = -2.04700596e-05;
+    parameter real q_base_tc2    = -9.35228576e-07;
+    parameter real q_bit0        = 0.019622025;
+    parameter real q_bit0_tc1    = -3.85478128e-05;
+    parameter real q_bit0_tc2    = -7.87187941e-07;
+    parameter real q_bit1        = 0.0392439216;
+    parameter real q_bit1_tc1    = -3.85365174e-05;
+    parameter real q_bit1_tc2    = -7.87164126e-07;
+    parameter real q_bit2        = 0.0784876005;
+    parameter real q_bit2_tc1    = -3.85190409e-05;
+    parameter real q_bit2_tc2    = -7.87224808e-07;
+    parameter real q_bit3        = 0.156974497;
+    parameter real q_bit3_tc1    = -3.84864735e-05;
+    parameter real q_bit3_tc2    = -7.87401208e-07;
 
     // -------------------------------------------------------------------------
     // Supply headroom
@@ -92,17 +94,17 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3)
     // Every current follows tanh((supply - v_floor) / v_soft) below the knee.
     // The defaults put 99 % at the fitted minimum supply of tt, 1.27 V.
 
-    parameter real v_floor       = 1.10;
-    parameter real v_soft        = 0.064;
+    parameter real v_floor       = 0.96608201;
+    parameter real v_soft        = 0.116966128;
 
     // -------------------------------------------------------------------------
     // Loop offset
     // -------------------------------------------------------------------------
 
-    parameter real offset0       = 1.021e-4;
-    parameter real offset_tc1    = 1.408e-7;
-    parameter real offset_tc2    = 3.53e-10;
-    parameter real offset_psr    = -1.254e-5;
+    parameter real offset0       = 0.000102049571;
+    parameter real offset_tc1    = 1.42652137e-07;
+    parameter real offset_tc2    = 3.63700868e-10;
+    parameter real offset_psr    = -1.25394498e-05;
 
     // -------------------------------------------------------------------------
     // Output mirror
@@ -111,14 +113,14 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3)
     // current change per volt of source-drain voltage above that, and v_knee
     // sets the compliance, 99 % of the current at 2.65 v_knee.
 
-    parameter real copy0         = 1.00016;
-    parameter real copy_tc1      = 1.13e-6;
-    parameter real copy_tc2      = -8.9e-9;
+    parameter real copy0         = 1.00015973;
+    parameter real copy_tc1      = 1.14347976e-06;
+    parameter real copy_tc2      = -8.91927673e-09;
     parameter real vsd_nom       = 0.9;
     parameter real vsdq_nom      = 1.35;
-    parameter real g_copy        = 1.801e-3;
-    parameter real g_q           = 1.388e-3;
-    parameter real v_knee        = 0.1347;
+    parameter real g_copy        = 0.00178824392;
+    parameter real g_q           = 0.00139932392;
+    parameter real v_knee        = 0.13506578;
 
     // -------------------------------------------------------------------------
     // Power-down
@@ -126,9 +128,9 @@ module kedri(vdd, vss, vref, iout1, iout2, iout3, iout4, en, tc0, tc1, tc2, tc3)
     // With en low the outputs carry nothing and the supply draws the leakage
     // i_off exp(off_tc1 dt + off_tc2 dt^2), fitted at the corner's supply.
 
-    parameter real i_off         = 1.4e-9;
-    parameter real off_tc1       = 0.0;
-    parameter real off_tc2       = 0.0;
+    parameter real i_off         = 7.71986e-10;
+    parameter real off_tc1       = 0.0221504293;
+    parameter real off_tc2       = 0.000205765409;
 
     real dt, r_gen, r_high, r_a, r_b, r_c, r, on;
     real supply, headroom, v_rtop, i_bm, m, v_node, q, i_ref, copy;

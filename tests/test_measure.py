@@ -354,3 +354,55 @@ def test_slope_needs_three_points_in_its_window():
         measure.slope_at(VREF, VREF, 0.45, 0.004)
     with pytest.raises(measure.MeasureError):
         measure.slope_at(VREF, VREF, 0.55, 0.0101)
+
+
+# -----------------------------------------------------------------------------
+# Correction under a scaled composite
+# -----------------------------------------------------------------------------
+
+
+def _ptat(tc=3e-3, at27=0.09):
+    return at27 * (1 + tc * (TEMPS - 27))
+
+
+def test_correction_slope_of_a_ptat_share():
+    # 1 + x = 1.2 + 6e-4 (T - 27), so the slope is 6e-4 / 1.2 = 500 ppm/C
+    slope = measure.correction_slope_ppm(TEMPS, np.ones_like(TEMPS), _ptat(), 0.45)
+    assert slope == pytest.approx(500.0, rel=1e-9)
+
+
+def test_correction_slope_keeps_the_sign_of_m_falling():
+    falling = 1 - 2e-3 * (TEMPS - 27)
+    slope = measure.correction_slope_ppm(TEMPS, falling, np.full_like(TEMPS, 0.09), 0.45)
+    assert slope == pytest.approx(-2e-3 * 0.2 / 1.2 * 1e6, rel=1e-3)
+
+
+def test_correction_skew_of_a_scaled_m():
+    # m up by 10 %: 1 + x = 1.22 + 6.6e-4 (T - 27), slope 541.0 ppm/C
+    ones = np.ones_like(TEMPS)
+    changes = measure.correction_skew_ppm(TEMPS, 0.45, (ones, _ptat()),
+                                          {"low": (0.9 * ones, _ptat()), "high": (1.1 * ones, _ptat())})
+    assert changes["high"] == pytest.approx(0.66e-3 / 1.22 * 1e6 - 500.0, rel=1e-9)
+    assert changes["low"] == pytest.approx(500.0 - 0.54e-3 / 1.18 * 1e6, rel=1e-9)
+    assert changes["low"] > changes["high"] > 40
+
+
+def test_correction_skew_sees_a_change_of_slope_alone():
+    ones = np.ones_like(TEMPS)
+    tilted = 1 + 1e-4 * (TEMPS - 27)
+    changes = measure.correction_skew_ppm(TEMPS, 0.45, (ones, _ptat()), {"tilt": (tilted, _ptat())})
+    assert 10 < changes["tilt"] < 25
+
+
+@pytest.mark.parametrize("vnode", [0.0, -0.45, float("nan")])
+def test_correction_needs_a_positive_node(vnode):
+    with pytest.raises(measure.MeasureError):
+        measure.correction_slope_ppm(TEMPS, np.ones_like(TEMPS), _ptat(), vnode)
+
+
+def test_correction_skew_needs_a_scaled_sweep():
+    ones = np.ones_like(TEMPS)
+    with pytest.raises(measure.MeasureError):
+        measure.correction_skew_ppm(TEMPS, 0.45, (ones, _ptat()), {})
+    with pytest.raises(measure.MeasureError):
+        measure.correction_skew_ppm(TEMPS, 0.45, (ones, _ptat()), {"short": (ones[:-1], _ptat()[:-1])})

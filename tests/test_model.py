@@ -323,8 +323,48 @@ def test_example_deck_gives_10_ua(tmp_path, osdi):
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", "example.sp"], cwd=tmp_path, capture_output=True, text=True)
     currents = [float(value) for value in re.findall(r"^\d+\s+\S+\s+(\S+)\s*$", result.stdout, re.M)]
-    assert len(currents) == 6, result.stdout + result.stderr
+    assert len(currents) == 12, result.stdout + result.stderr
     assert min(currents) > 9.7e-6 and max(currents) < 10.3e-6
+    measured = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)", result.stdout, re.M)}
+    for output in range(1, 5):
+        assert abs(measured[f"iout{output}_off"]) < 1e-9
+        assert 9.7e-6 < measured[f"iout{output}_code0"] < 10.3e-6
+        assert 9.7e-6 < measured[f"iout{output}_code7"] < 10.3e-6
+    assert 60e-6 < -measured["idd_code0"] < 75e-6
+
+
+SOURCE = """    parameter real    gain   = 1.0;
+    parameter integer units  = 3;
+    parameter real    offset = 0.0;
+"""
+
+
+def test_defaults_take_the_card_values(tmp_path):
+    (tmp_path / "a.va").write_text(SOURCE)
+    (tmp_path / "a.model").write_text("* card\n.model a_tt kedri\n+ gain=2.5e-3\n+ units=25\n")
+    model.write_defaults(tmp_path / "a.model", tmp_path / "a.va")
+    text = (tmp_path / "a.va").read_text()
+    assert "gain   = 2.5e-3;" in text and "units  = 25;" in text and "offset = 0.0;" in text
+
+
+@pytest.mark.parametrize("card", [".model a kedri\n+ missing=1\n", ".model a kedri\n+ gain 2\n",
+                                  ".model a kedri\n+ gain=two\n", "+ gain=2\n",
+                                  ".model a kedri\n+ gain=2\n.model b kedri\n+ gain=3\n"])
+def test_defaults_refuse_a_bad_card(tmp_path, card):
+    (tmp_path / "a.va").write_text(SOURCE)
+    (tmp_path / "a.model").write_text(card)
+    with pytest.raises((model.ModelError, ValueError)):
+        model.write_defaults(tmp_path / "a.model", tmp_path / "a.va")
+    assert (tmp_path / "a.va").read_text() == SOURCE
+
+
+def test_committed_defaults_are_the_tt_card():
+    card = model.card_values((ROOT / "model" / "kedri_tt.model").read_text())
+    source = (ROOT / "model" / "kedri.va").read_text()
+    defaults = {found.group(2): float(found.group(4))
+                for found in map(model.DEFAULT_LINE.match, source.splitlines()) if found}
+    for name, value in card.items():
+        assert defaults[name] == pytest.approx(float(value), rel=1e-9, abs=1e-30), name
 
 
 def test_card_copy_refuses_a_run_without_a_card(tmp_path):

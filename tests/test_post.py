@@ -489,3 +489,77 @@ def test_vref_post_fails_on_bad_input(tmp_path, problem, capsys):
         shutil.copy(CASES / problem, tmp_path / "vref.dat")
     assert post.main(["vref", "--dir", str(tmp_path)]) == 1
     assert "vref_sensitivity" not in capsys.readouterr().out
+
+
+# -----------------------------------------------------------------------------
+# m DAC under a scaled composite
+# -----------------------------------------------------------------------------
+
+def _mdac_run(folder, scale_of=lambda code, scale: 1.0, temps=None):
+    temps = np.arange(-40.0, 86.0, 5.0) if temps is None else temps
+    (folder / "mdac_node.dat").write_text("vnode\n0.45\n")
+    vrtop = 0.09 * (1 + 3e-3 * (temps - 27))
+    for code, m in (("m8", 0.25), ("0", 0.95), ("p7", 1.56)):
+        for scale in ("1", "0.859", "1.123"):
+            values = m * scale_of(code, scale) * np.ones_like(temps)
+            _write(folder / f"mdac_skew_{code}_{scale}.dat", {"temp-sweep": temps, "m": values, "vrtop": vrtop})
+
+
+def _share_slope(m):
+    # slope of 1 + x for x = m 0.2 (1 + 3e-3 (T - 27)), in ppm/C
+    return 0.6e-3 * m / (1 + 0.2 * m) * 1e6
+
+
+def test_mdac_post_of_a_ratio_that_holds(tmp_path, capsys):
+    _mdac_run(tmp_path)
+    assert post.main(["mdac", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["skew_ppm"] == [pytest.approx(0.0, abs=1e-9)]
+
+
+@pytest.mark.parametrize("worst", ["0.859", "1.123"])
+def test_mdac_post_takes_the_worst_code_and_scale(tmp_path, worst, capsys):
+    def scale_of(code, scale):
+        if code != "p7" or scale == "1":
+            return 1.0
+        return 1.02 if scale == worst else 0.995
+    _mdac_run(tmp_path, scale_of)
+    assert post.main(["mdac", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["skew_ppm"] == [pytest.approx(_share_slope(1.56 * 1.02) - _share_slope(1.56), rel=1e-4)]
+    assert figures["skew_code_ppm"][:2] == [pytest.approx(0.0, abs=1e-9)] * 2
+
+
+@pytest.mark.parametrize("problem", ["missing", "short", "shifted"])
+def test_mdac_post_fails_on_bad_input(tmp_path, problem, capsys):
+    _mdac_run(tmp_path)
+    if problem == "missing":
+        (tmp_path / "mdac_skew_0_1.123.dat").unlink()
+    elif problem == "short":
+        temps = np.arange(-40.0, 60.0, 5.0)
+        _write(tmp_path / "mdac_skew_m8_1.dat", {"temp-sweep": temps, "m": np.ones_like(temps),
+                                                  "vrtop": np.ones_like(temps)})
+    else:
+        temps = np.arange(-40.0, 86.0, 5.0) + 1.0
+        _write(tmp_path / "mdac_skew_p7_0.859.dat", {"temp-sweep": temps, "m": np.ones_like(temps),
+                                                      "vrtop": np.ones_like(temps)})
+    assert post.main(["mdac", "--dir", str(tmp_path)]) == 1
+    assert "post mdac" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("worst", ["iout3_low", "iout2_high"])
+def test_enable_post_reads_the_glitch_after_en(tmp_path, worst, capsys):
+    # triangles 0.5 us wide after en rises: 4 uA and 1 pC, 1 uA elsewhere;
+    # the outputs rise from 1.5 us after en
+    time = np.linspace(0, 65e-6, 6501)
+    triangle = np.clip(1 - np.abs(time - 30.35e-6) / 0.25e-6, 0, None)
+    early = 8e-6 * np.clip(1 - np.abs(time - 20e-6) / 0.25e-6, 0, None)
+    rising = _after(time, 1e-6, rise=31.5e-6)
+    outputs = {name: rising + 1e-6 * triangle + early for name in CODE_OUTPUTS}
+    outputs[worst] = rising + 4e-6 * triangle + early
+    _enable_run(tmp_path, outputs)
+    assert post.main(["enable", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["glitch_ua"] == [pytest.approx(4.0, rel=0.02)]
+    assert figures["glitch_pc"] == [pytest.approx(1.0, rel=0.05)]
+    assert figures["glitch_code"] == [{"iout3_low": -8, "iout2_high": 7}[worst]]

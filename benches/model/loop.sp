@@ -12,9 +12,9 @@ vdrain   drain 0    dc {vdd - 0.75}
 xota     vdd 0 vref n_top gate ibias hold  kedri_ota
 xpass    drain gate n_top 0            kedri_pass
 xrref    n_top 0 0                     kedri_rcomp
-xbias    vdd 0 rtop ibias nbias vbc en hold  kedri_bias
+xbias    vdd 0 rtop ibias nbias vbc en hold dac_ref kedri_bias
 xrbm     rtop 0 0                      kedri_rcomp
-xmdac    vdd 0 nbias n_top lo lo lo lo  kedri_mdac
+xmdac    vdd 0 dac_ref n_top lo lo lo lo  kedri_mdac
 rlow     lo 0  1k
 * en held high with the supply through 1 kOhm
 ven      en_src 0   dc {vdd} pwl(0 0 10u {vdd})

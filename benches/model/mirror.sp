@@ -8,7 +8,7 @@ KEDRI model fit, output mirror
 
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 vdiode   diode 0    dc {vdd - 0.6}
-xbias    vdd 0 rtop diode nbias vbc en hold  kedri_bias
+xbias    vdd 0 rtop diode nbias vbc en hold dac_ref kedri_bias
 * en held high with the supply through 1 kOhm
 ven      en_src 0   dc {vdd} pwl(0 0 10u {vdd})
 ren      en_src en  1k

@@ -11,7 +11,7 @@ KEDRI model fit, q DAC
 
 vsupply  vdd 0      dc {vdd} pwl(0 0 10u {vdd})
 vdiode   diode 0    dc {vdd - 0.6}
-xbias    vdd 0 rtop diode nbias vbc hi hold  kedri_bias
+xbias    vdd 0 rtop diode nbias vbc hi hold dac_ref kedri_bias
 xrbm     rtop 0 0                    kedri_rcomp
 
 * The input sink fades out below 0.2 V. A plain current source lets the DC

@@ -4,9 +4,9 @@ KEDRI is a SKY130 bias-current reference for a wearable sensing chip. It sources
 
 A two-stage Miller OTA and an NMOS pass device force vref across the 44.6 kOhm composite. Both poly types have a positive TC in this kit, so no mix of them has zero TC. The composite is sized for +553 ppm/C instead, and a PTAT current from a beta-multiplier, built on a second copy of the same composite, cancels it at node N. A wide-swing cascoded PMOS mirror copies the reference branch 1:1 into the four outputs.
 
-A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from about -380 ppm/C at code -8 to +278 ppm/C at code +7 in steps of 36 to 53 ppm/C. The m DAC sets the PTAT sink m I_bm from node N and the q DAC the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.4 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
+A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from about -413 ppm/C at code -8 to +293 ppm/C at code +7 at tt, in steps of 37 to 60 ppm/C over the corners. The m DAC sets the PTAT sink m I_bm from node N, mirrored from a diode of its own that a copy of the beta-multiplier's PMOS mirror feeds, so m holds while I_bm moves with the sheet skew. The q DAC sets the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.35 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
 
-The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.69 nA at typical (pd bench of `signoff run signoff/kedri.toml`, extracted composite and mirror). When en rises the reference starts through its power-up path, and every output is within 1 % within 5 us at every corner (enable bench of `make plots`, the same netlists). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
+The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.83 nA at typical (pd bench of `signoff run signoff/kedri.toml`, every block extracted). When en rises the reference starts through its power-up path, and every output is within 1 % within 3.6 us at every corner (enable bench of the same run). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
 
 The controller, rtl/kedri_ctrl.sv, drives en and the code from the chip's register bank. It applies a new code or enable on one clock edge and raises ready a programmable number of clock cycles later (settle_cycles, 12 bits, 1000 for 20 us at 50 MHz), once the outputs have settled. It reaches the pins through standard cells on vdd, and is routed by the kit's stock OpenROAD flow (flow/run.sh).
 
@@ -32,7 +32,7 @@ The reference itself is built from the blocks below.
        │ power-down │       └──▲─────────┘            │            │     │              │
        │            ├─ vbc ────┼──────────────────────┼─────────┬──┼────►│              │
        │            │          │ inn                  │         │  │     └──────────────┘
-       │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
+       │rtop dac_ref│          │                      │ source ┌▼──▼──────────┐
        └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3, en
           │     │              │                      │        │ q I_ref      │
           │  ┌──▼───────────┐  │                      │        └──────┬───────┘
@@ -48,44 +48,45 @@ The reference itself is built from the blocks below.
 
 ## Results
 
-The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless a row names the codes. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). kedri_rcomp and kedri_mirror are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only). kedri_ota, kedri_pass, kedri_bias, kedri_mdac, kedri_qdac and kedri_bypass are simulated from their schematics with junction areas and estimated wire loads. The run writes this table to build/signoff/kedri/spec/table.md. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
+The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless a row names the codes. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). All eight blocks are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only). The blocks are not yet placed and wired as one macro, so the wiring between them is ideal. The run writes this table to build/signoff/kedri/spec/table.md. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
 
 | Row | Limit | Worst | Corner | Netlist |
 | --- | --- | --- | --- | --- |
-| Output current at typical | 9.7 to 10.3 uA | 10.00 uA | tt | extracted composite and mirror |
-| Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | extracted composite and mirror |
-| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.0 ppm/C | ss | extracted composite and mirror |
-| Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 9.3 ppm/C | tt | extracted composite and mirror |
-| The same for a simple series pair | printed only | 30.8 ppm/C | tt | extracted mirror, schematic series pair |
+| Output current at typical | 9.7 to 10.3 uA | 10.00 uA | tt | extracted blocks |
+| Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | extracted blocks |
+| Output TC, box method, -40 to 85 C | 200 ppm/C max | 32.0 ppm/C | ff | extracted blocks |
+| Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 4.0 ppm/C | tt | extracted blocks |
+| The same for a simple series pair | printed only | 24.4 ppm/C | tt | extracted blocks, schematic series pair |
+| Output TC change through m, core composite scaled by 0.859 and 1.123 | 2 ppm/C max | 0.96 ppm/C | ss | extracted blocks |
 | Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, schematic series pair |
-| Line regulation, 1.62 to 1.98 V | 0.5 % max | 0.26 % | ss | extracted composite and mirror |
-| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.35 % | tt | extracted composite and mirror |
-| OTA loop phase margin | 55 deg min | 75.5 deg | ff | extracted composite and mirror |
-| Output error 20 us after the start of the supply ramp, codes -8, 0 and +7 | 1 % max | 3.1e-5 % | ss | extracted composite and mirror |
-| Supply current, outputs included | 150 uA max | 67.6 uA | tt | extracted composite and mirror |
-| Mirror margin, every device above Vdsat | 50 mV min | 73.1 mV | ss | extracted mirror |
-| TC slope at code -8 | -280 ppm/C max | -372.5 ppm/C | ss | extracted composite and mirror |
-| TC slope at code +7 | +240 ppm/C min | +275.5 ppm/C | ss | extracted composite and mirror |
-| TC slope step between adjacent codes | 20 to 70 ppm/C | 35.7 to 53.3 ppm/C | ss, ff | extracted composite and mirror |
-| Output at 27 C over the 16 codes, against code 0 | 1.5 % max | 0.40 % | ff | extracted composite and mirror |
-| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.085 % | ff | extracted composite and mirror |
-| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % | ss | Verilog-A model against extracted composite and mirror |
-| The same at codes -8 and +7 | 0.5 % max | 0.082 % | ss | Verilog-A model against extracted composite and mirror |
-| Model output TC, box method | 200 ppm/C max | 29.0 ppm/C | ss | Verilog-A model |
-| Supply current with en low, at typical | 10 nA max | 0.69 nA | tt | extracted composite and mirror |
-| Supply current with en low, every corner | 1000 nA max | 26.8 nA | ff | extracted composite and mirror |
-| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.1e-8 % | ss | extracted composite and mirror |
-| Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0001 | tt | extracted composite and mirror |
-| Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0009 | ff | extracted composite and mirror |
+| Line regulation, 1.62 to 1.98 V | 0.5 % max | 0.27 % | ss | extracted blocks |
+| Mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.36 % | tt | extracted blocks |
+| OTA loop phase margin | 55 deg min | 74.5 deg | ff | extracted blocks |
+| Output error 20 us after the start of the supply ramp, codes -8, 0 and +7 | 1 % max | 8.5e-5 % | ss | extracted blocks |
+| Supply current, outputs included | 150 uA max | 69.8 uA | tt | extracted blocks |
+| Mirror margin, every device above Vdsat | 50 mV min | 73.1 mV | ss | extracted blocks |
+| TC slope at code -8 | -280 ppm/C max | -410.0 ppm/C | ss | extracted blocks |
+| TC slope at code +7 | +240 ppm/C min | +280.2 ppm/C | ss | extracted blocks |
+| TC slope step between adjacent codes | 20 to 70 ppm/C | 37.1 to 59.5 ppm/C | ss, ff | extracted blocks |
+| Output at 27 C over the 16 codes, against code 0 | 1.5 % max | 0.35 % | ff | extracted blocks |
+| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.076 % | tt | extracted blocks |
+| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.056 % | ss | Verilog-A model against extracted blocks |
+| The same at codes -8 and +7 | 0.5 % max | 0.075 % | ss | Verilog-A model against extracted blocks |
+| Model output TC, box method | 200 ppm/C max | 31.8 ppm/C | ff | Verilog-A model |
+| Supply current with en low, at typical | 10 nA max | 0.83 nA | tt | extracted blocks |
+| Supply current with en low, every corner | 1000 nA max | 27.3 nA | ff | extracted blocks |
+| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.8e-8 % | ss | extracted blocks |
+| Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0000 | tt | extracted blocks |
+| Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0024 | ff | extracted blocks |
 | Controller: logic bench failures against its cycle model | 0 | 0 | none | RTL in Icarus |
 | Controller: unknown outputs after reset | 0 | 0 | none | RTL in Icarus |
 | Controller: routing violations after the OpenROAD flow | 0 | 0 | none | routed layout |
 | Controller: worst setup or hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.090 ns | fast hold | routed layout with its parasitics |
-| Output error when ready rises, controller RTL driving the reference | 1 % max | 1.2e-5 % | ff | RTL through d_cosim, extracted composite and mirror |
+| Output error when ready rises, controller RTL driving the reference | 1 % max | 9.2e-6 % | ff | RTL through d_cosim, extracted blocks |
 
-The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted composite and mirror) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.65 % and a range of 9.79 to 10.14 uA.
+The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted blocks) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.55 % and a range of 9.85 to 10.12 uA.
 
-Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own rows on the extracted netlist at tt, ss and ff. The table gives the figures of `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`, all from the extracted block.
+Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own row on the extracted netlist at tt, ss and ff. The table gives the figures of `signoff run signoff/kedri_BLOCK.toml` for each block, all from the extracted block.
 
 | Block | Row | Limit | Figure | Area |
 | --- | --- | --- | --- | --- |
@@ -93,18 +94,24 @@ Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own 
 | kedri_rcomp | TC at 27 C | 540 to 566 ppm/C | 552.8 to 553.4 ppm/C | |
 | kedri_mirror | mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | 9401 um2 |
 | kedri_mirror | copy gain error of outputs 1 and 4 | -1 to 1 % | -0.07 to 0.08 % | |
+| kedri_ota | input offset, sigma of 30 samples | 2.0 mV max | 1.10 mV | 5351 um2 |
+| kedri_pass | gate voltage for 10 uA with 0.18 V across | 1.45 V max | 1.19 V | 137 um2 |
+| kedri_bias | core current 10 us after the supply ramp, against its final value | 2 % max | 1.4e-5 % | 15404 um2 |
+| kedri_mdac | least bit against the diode's current | 0.0917 to 0.1014 | 0.0964 to 0.0969 | 8654 um2 |
+| kedri_qdac | least bit against the input branch's current | 0.0177 to 0.0216 | 0.0186 to 0.0204 | 3732 um2 |
+| kedri_bypass | attenuation at 1 MHz | 12 dB min | 15.3 dB | 1816 um2 |
 
-The layouts are in `doc/kedri_rcomp.png` and `doc/kedri_mirror.png`. The five crossing corners are recorded in `crossings/results.md`, run with both DACs at code 0 and the start-up and enable benches at codes -8, 0 and +7, where every row that applies is met.
+The drawn blocks take 58019 um2 with both composites, before the wiring between them. Their layouts are shown in doc/ (kedri_BLOCK.png) and in the datasheet, section 10. The five crossing corners are recorded in `crossings/results.md`, run with every block extracted, at code 0, with the start-up and enable benches at codes -8, 0 and +7 and the tcode and codestep benches at every code. Every row that applies is met there, and the code's end slopes keep at least 18.6 ppm/C of margin to their rows.
 
 `signoff/pending` lists what is not met or not built, and every run prints it. It is empty, and `signoff run` ends in SIGNOFF PASS on each configuration. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
 ## Commands
 
-`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts, the model and the controller's Icarus image and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 6 min 29 s on 8 cores in a fresh clone with an empty HOME.
+`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts, the model and the controller's Icarus image and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took CI_TIME on 8 cores in a fresh clone with an empty HOME.
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. `make rtl` lints the controller with Verilator and compiles it with Icarus for the mixed-signal bench, and `make flow` runs the OpenROAD flow into `build/flow/orfs/`. No GDS, extracted netlist or compiled model is committed.
 
-Seven design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the shortest benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff and writes the cards in `model/`, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. The last two install matplotlib.
+Seven design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the dc, tc, line, loop, startup, enable, tcode and codestep benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff, writes the cards in `model/` and the tt card's values into the model's defaults, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, each with a scale and a legend of the layers, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. The last three install matplotlib.
 
 ## Tools
 
@@ -117,9 +124,9 @@ The project needs ngspice 45 with d_cosim, the sky130A kit under `$PDK_ROOT`, Ma
 | cells/ | one SPICE subcircuit for each block, and the top level kedri.spice |
 | benches/ | ngspice decks, one for each row group, the shared harness and its three-code copy, the code and enable inputs, the tap map, the block decks of the model bench in benches/model, and the controller's testbenches in benches/logic |
 | model/ | the Verilog-A model, its fitted cards of tt, ss and ff (generated by `make cards`), and an example deck |
-| kedri/ | measurements, the logic and flow benches, the tap check, the skew, code and model benches and their fits, the model records, the plots and the composite sizing, in Python |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| layout/ | one Magic Tcl script for each drawn block, and the picture script |
+| kedri/ | measurements, the logic and flow benches, the tap check, the skew, code and model benches and their fits, the model records, the plots, the layout pictures' scale and legend, and the composite sizing, in Python |
+| signoff/ | the sign-off configuration of the reference, one for each drawn block, the locked limits and the pending list |
+| layout/ | one Magic Tcl script for each block, and the picture script |
 | rtl/ | the controller, kedri_ctrl.sv |
 | flow/ | the controller's OpenROAD flow script, its configuration, constraints and one-corner timing script |
 | tests/ | pytest cases, the test inputs in tests/cases and the planted faults in tests/faults |

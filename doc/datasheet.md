@@ -2,9 +2,9 @@
 
 ## 1 Description
 
-KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do. A signed 4-bit code sets the output TC from about -380 to +278 ppm/C for sensor compensation, while the output at 27 C stays put. An enable input switches the whole reference off for duty-cycled sensing, where it draws under 1 nA at typical, and back on within 5 us at every corner.
+KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do. A signed 4-bit code sets the output TC from about -413 to +293 ppm/C for sensor compensation, while the output at 27 C stays put. An enable input switches the whole reference off for duty-cycled sensing, where it draws under 1 nA at typical, and back on within 5 us at every corner.
 
-A two-stage Miller OTA and an NMOS pass device force the external 0.45 V reference across a 44.6 kOhm composite resistor (R_A || R_B + alpha R_B, with R_A of res_generic_po and R_B of res_high_po). The composite is sized so that the first derivative of its TC against the ratio of the two sheets is zero. Both poly types have a positive TC in this PDK, so the composite's +553 ppm/C is cancelled by a PTAT current. A weak-inversion beta-multiplier, built on a second copy of the same composite, makes I_bm = V(rtop) / R. The m DAC sinks m I_bm from the composite's top node N, and the q DAC returns a share q of the reference branch to that node. The reference branch then carries
+A two-stage Miller OTA and an NMOS pass device force the external 0.45 V reference across a 44.6 kOhm composite resistor (R_A || R_B + alpha R_B, with R_A of res_generic_po and R_B of res_high_po). The composite is sized so that the first derivative of its TC against the ratio of the two sheets is zero. Both poly types have a positive TC in this PDK, so the composite's +553 ppm/C is cancelled by a PTAT current. A weak-inversion beta-multiplier, built on a second copy of the same composite, makes I_bm = V(rtop) / R. The m DAC sinks m I_bm from the composite's top node N, mirrored from a diode of its own that a copy of the beta-multiplier's PMOS mirror feeds with I_bm, and the q DAC returns a share q of the reference branch to that node. The reference branch then carries
 
     I_ref = (V_N / R + m V(rtop) / R) / (1 + q)
 
@@ -18,12 +18,12 @@ The blocks are listed in the table below.
 | --- | --- | --- |
 | kedri_rcomp | composite resistor, reference copy and beta-multiplier copy | schematic, Magic layout |
 | kedri_mirror | cascoded PMOS output mirror, four outputs | schematic, Magic layout |
-| kedri_ota | two-stage Miller OTA with PMOS input pair, its output held at vss while hold is high | schematic |
-| kedri_pass | NMOS pass device | schematic |
-| kedri_bias | beta-multiplier with start-up and hold, OTA bias, cascode bias and the power-down switches | schematic |
-| kedri_mdac | PTAT sink m I_bm, a base and four binary bits mirrored from the beta-multiplier | schematic |
-| kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line, and the gate line's pull-up with en low | schematic |
-| kedri_bypass | RC filter on the supply of the m DAC's sign inverter | schematic |
+| kedri_ota | two-stage Miller OTA with PMOS input pair, its output held at vss while hold is high | schematic, Magic layout |
+| kedri_pass | NMOS pass device | schematic, Magic layout |
+| kedri_bias | beta-multiplier with start-up and hold, OTA bias, cascode bias, the m DAC's copy of I_bm and the power-down switches | schematic, Magic layout |
+| kedri_mdac | PTAT sink m I_bm, a diode of its own and a base and four binary bits of the same three-device stack | schematic, Magic layout |
+| kedri_qdac | cascoded PMOS source q I_ref into node N, a base and four binary bits on the mirror's gate line, and the gate line's pull-up with en low | schematic, Magic layout |
+| kedri_bypass | RC filter on the supply of the m DAC's sign inverter | schematic, Magic layout |
 | kedri_ctrl | enable, TC code and ready controller (section 7) | SystemVerilog RTL, routed by the OpenROAD flow |
 
 The controller drives the reference's en and code pins from the chip's register bank through standard cells on vdd, as shown in the diagram below.
@@ -50,7 +50,7 @@ The blocks of the reference are connected as shown in the diagram below.
        │ power-down │       └──▲─────────┘            │            │     │              │
        │            ├─ vbc ────┼──────────────────────┼─────────┬──┼────►│              │
        │            │          │ inn                  │         │  │     └──────────────┘
-       │ rtop nbias │          │                      │ source ┌▼──▼──────────┐
+       │rtop dac_ref│          │                      │ source ┌▼──▼──────────┐
        └──┬─────┬───┘          │                      │        │ kedri_qdac   │◄── tc0..tc3, en
           │     │              │                      │        │ q I_ref      │
           │  ┌──▼───────────┐  │                      │        └──────┬───────┘
@@ -99,93 +99,100 @@ The TC code pins and en are MOS gates that draw no DC current. Each DAC decodes 
 
 ## 4 Electrical characteristics
 
-The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff at code 0, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`, which writes the table to build/signoff/kedri/spec/table.md and prints no figure itself; `signoff sim signoff/kedri.toml BENCH --corner tt,ss,ff` prints each bench's figures. In the source column, "extracted" means that kedri_rcomp and kedri_mirror were simulated from their extracted layouts (wiring capacitance only), and kedri_ota, kedri_pass, kedri_bias, kedri_mdac, kedri_qdac and kedri_bypass from their schematics with junction areas and estimated wire loads. Those six blocks are not drawn.
+The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff at code 0, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`, which writes the table to build/signoff/kedri/spec/table.md and prints no figure itself; `signoff sim signoff/kedri.toml BENCH --corner tt,ss,ff` prints each bench's figures. In the source column, "extracted" means that all eight blocks (kedri_rcomp, kedri_mirror, kedri_ota, kedri_pass, kedri_bias, kedri_mdac, kedri_qdac and kedri_bypass) were simulated from their extracted layouts, wiring capacitance only. The wiring between the blocks is not drawn yet, so the top level connects them with ideal wires.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 | --- | --- | --- | --- | --- | --- |
 | Output current at typical, outputs at 0.9 V | 9.7 to 10.3 uA | 10.00 uA | tt | dc | extracted |
 | Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | dc | extracted |
-| Output TC, box method, -40 to 85 C | 200 ppm/C max | 29.0 ppm/C (tt 28.4, ff 27.9) | ss | tc | extracted |
-| Output TC change under opposite 20 % sheet skew, worse direction | 60 ppm/C max | 9.3 ppm/C | tt | skew | extracted |
-| The same, stretch row | 30 ppm/C max | 9.3 ppm/C | tt | skew | extracted |
-| Line regulation, 1.62 to 1.98 V, outputs at 0.9 V | 0.5 % max | 0.26 % (tt 0.17, ff 0.13) | ss | line | extracted |
-| Output-to-output mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.35 % | tt | match | extracted |
-| OTA loop phase margin | 55 deg min | 75.5 deg (tt 78.4, ss 79.9) | ff | loop | extracted |
-| Output error 20 us after the start of a 10 us supply ramp, codes -8, 0 and +7 | 1 % max | 3.1e-5 % | ss | startup | extracted |
-| Supply current, outputs included | 150 uA max | 67.6 uA | tt | startup | extracted |
-| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.060 % (tt 0.0062, ff 0.0061) | ss | model | model and extracted |
+| Output TC, box method, -40 to 85 C | 200 ppm/C max | 32.0 ppm/C (tt 27.2, ss 27.0) | ff | tc | extracted |
+| Output TC change under opposite 20 % sheet skew, worse direction | 60 ppm/C max | 4.0 ppm/C | tt | skew | extracted |
+| The same, stretch row | 30 ppm/C max | 4.0 ppm/C | tt | skew | extracted |
+| Line regulation, 1.62 to 1.98 V, outputs at 0.9 V | 0.5 % max | 0.27 % (tt 0.17, ff 0.14) | ss | line | extracted |
+| Output-to-output mismatch of outputs 1 and 4, sigma of 30 samples | 1 % max | 0.36 % | tt | match | extracted |
+| OTA loop phase margin | 55 deg min | 74.5 deg (tt 77.4, ss 78.9) | ff | loop | extracted |
+| Output error 20 us after the start of a 10 us supply ramp, codes -8, 0 and +7 | 1 % max | 8.5e-5 % | ss | startup | extracted |
+| Supply current, outputs included | 150 uA max | 69.8 uA | tt | startup | extracted |
+| Model against transistors, output current over -40 to 85 C | 0.5 % max | 0.056 % (tt 0.014, ff 0.016) | ss | model | model and extracted |
 
 The measures are defined as follows. The box TC is (I_max - I_min) / (I_mean x 125 C), each output on its own. The TC change under skew is taken for each skew direction both as the change of the least-squares slope of I(T) / I(27 C) and as the change of the box TC, both as magnitudes, and the row judges the largest of the four. Line regulation is (I_max - I_min) / I_mean over the supply sweep. Mismatch is 2 (I1 - I4) / (I1 + I4) in each sample. The output errors are |I(t) - I_final| / I_final, with I_final the mean of the last 5 us of the start-up and enable records and of the last 10 us before each code step.
 
-A simple series pair of the two poly types, sized to the same TC at typical, changes the output TC by 30.8 ppm/C under the same skew (skew bench at tt, extracted mirror, series pair from its schematic). The composite's 9.3 ppm/C is three times smaller. Before the two DACs were added the figures were 3.3 and 23.4 ppm/C; doc/failures.rst, entry 19, gives the cause.
+A simple series pair of the two poly types, sized to the same TC at typical, changes the output TC by 24.4 ppm/C under the same skew (skew bench at tt, extracted blocks, series pair from its schematic). The composite's 4.0 ppm/C is six times smaller. With the first m DAC, whose units were mirrored from the beta-multiplier's own diode, the figures were 9.3 and 30.8 ppm/C, and before any DAC 3.3 and 23.4 ppm/C; doc/failures.rst, entries 19 and 25, give the cause and the repair.
 
-Under mismatch the outputs spread as well as differ. The dc bench over 30 samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.65 % and a range of 9.79 to 10.14 uA.
+Under mismatch the outputs spread as well as differ. The dc bench over 30 samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.55 % and a range of 9.85 to 10.12 uA.
 
 The project's own rows guard the design margins, the drawn blocks, the model, power-down and start-up. They are listed in the table below, with the run that made each figure. The rows of the TC code are in section 5.
 
 | Row | Limit | Figure | Worst corner | Source and run |
 | --- | --- | --- | --- | --- |
 | Composite slope change under skew, against the series pair | 0.333 max | 0.157 | tt | extracted composite, rskew bench, `signoff run signoff/kedri.toml` |
+| Output TC change through m with the core's composite scaled by 0.859 and 1.123, codes -8, 0 and +7 | 2 ppm/C max | 0.96 ppm/C (tt 0.92, ff 0.92) | ss | extracted, mdac bench, same run |
 | OTA input pair, Vds - Vdsat | 50 mV min | 266 mV | ff | extracted, dc bench, same run |
 | Output mirror, Vds - Vdsat of every main and cascode device | 50 mV min | 73.1 mV | ss | extracted, dc bench, same run |
 | Pass device, Vds - Vdsat | 80 mV min | 175 mV | ss | extracted, dc bench, same run |
-| Model output TC, box method | 200 ppm/C max | 29.0 ppm/C | ss | model, model bench, same run |
-| Supply current with en low, at typical | 10 nA max | 0.69 nA | tt | extracted, pd bench, same run |
-| Supply current with en low, every corner | 1000 nA max | 26.8 nA | ff | extracted, pd bench, same run |
-| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.1e-8 % | ss | extracted, enable bench, same run |
-| Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0001 | tt | extracted, enable bench, same run |
-| Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0009 | ff | extracted, startup bench, same run |
+| Model output TC, box method | 200 ppm/C max | 31.8 ppm/C | ff | model, model bench, same run |
+| Supply current with en low, at typical | 10 nA max | 0.83 nA | tt | extracted, pd bench, same run |
+| Supply current with en low, every corner | 1000 nA max | 27.3 nA | ff | extracted, pd bench, same run |
+| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.8e-8 % | ss | extracted, enable bench, same run |
+| Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0000 | tt | extracted, enable bench, same run |
+| Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0024 | ff | extracted, startup bench, same run |
 | Composite resistance at 27 C | 44.11 to 45.01 kOhm | 44.55 kOhm | tt | extracted composite, `signoff run signoff/kedri_rcomp.toml` |
 | Composite TC at 27 C | 540 to 566 ppm/C | 552.8 to 553.4 ppm/C | tt, ss, ff | extracted composite, same run |
 | Mirror mismatch of outputs 1 and 4, sigma of 30 samples | 0.7 % max | 0.32 % | tt | extracted mirror, `signoff run signoff/kedri_mirror.toml` |
 | Mirror copy gain error | -1 to 1 % | -0.07 to 0.08 % | ss, ff | extracted mirror, same run |
+| OTA input offset, sigma of 30 samples | 2.0 mV max | 1.10 mV | ss | extracted OTA, `signoff run signoff/kedri_ota.toml` |
+| Pass gate voltage for 10 uA, node N at 0.45 V, 0.18 V across the device | 1.45 V max | 1.19 V | ss | extracted pass device, `signoff run signoff/kedri_pass.toml` |
+| Beta-multiplier current 10 us after the supply ramp, against its final value | 2 % max | 1.4e-5 % | ss | extracted bias block, `signoff run signoff/kedri_bias.toml` |
+| m DAC least bit against the diode's current | 0.0917 to 0.1014 | 0.0964 to 0.0969 (tt 0.0967) | ss, ff | extracted m DAC, `signoff run signoff/kedri_mdac.toml` |
+| q DAC least bit against the input branch's current | 0.0177 to 0.0216 | 0.0186 (tt 0.0196, ff 0.0204) | ss | extracted q DAC, `signoff run signoff/kedri_qdac.toml` |
+| Supply filter attenuation at 1 MHz, vdd to the sign inverter's supply | 12 dB min | 15.3 dB (tt 17.1, ss 18.6) | ff | extracted filter, `signoff run signoff/kedri_bypass.toml` |
 
 Every margin is read on a shadow device in the dc bench, a copy of the real device whose terminals follow its nets through unity buffers. The nets are named in one map, benches/taps.spice, and the bench fails when a net it names is missing from the simulated netlist.
 
-The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings`, at code 0 and, for the startup and enable benches, at codes -8, 0 and +7. Every row that applies there is met, and crossings/results.md holds the figures. The smallest mirror margin there is 68.2 mV (ss, -40 C, 1.62 V, resistors low) and the smallest OTA pair margin 103 mV (fs, 85 C, 1.62 V).
+The reference was also run at five crossing corners (slow and cold with low resistors, fast and hot with high resistors, fast and hot at 1.62 V, fs hot at 1.62 V, sf cold at 1.98 V) by `make crossings`, with every block extracted, at code 0 and, for the startup and enable benches, at codes -8, 0 and +7, with the tcode and codestep benches at every code. Every row that applies there is met, and crossings/results.md holds the figures. The smallest mirror margin there is 68.1 mV (ss, -40 C, 1.62 V, resistors low) and the smallest OTA pair margin 103 mV (fs, 85 C, 1.62 V). The slope at code +7 is +258.6 ppm/C at worst (sf, -40 C, 1.98 V, resistors high), 18.6 ppm/C above its row, and the slope at code -8 is -402.5 ppm/C at worst (fs hot), 122 ppm/C beyond its row.
 
 ## 5 Programmable TC
 
 The code on tc3 to tc0 is a two's complement number from -8 to +7. Each DAC inverts tc3 with its own inverter, which turns the code into the offset-binary count b = code + 8, and sets
 
-    m = 0.248 + 0.087 b        q = 0.0599 + 0.01747 b
+    m = 0.202 + 0.0975 b        q = 0.0507 + 0.0196 b
 
-so that m is 0.944 and q 0.1997 at code 0. q follows m as q = 0.0101 + 0.2008 m, which keeps (1 + m V(rtop) / V_N) / (1 + q) and with it the output at 27 C constant at tt. The m DAC's units are stacks of three nfet_01v8 mirrored from the beta-multiplier's diode, each bit switched on its drain side. The q DAC's units are stacks of two pfet_01v8_lvt on the mirror's gate line under their own cascodes, and each bit's current is steered either into node N by an NMOS or into vss by a PMOS, so the gate line does not move when the code changes.
+so that m is 0.982 and q 0.208 at code 0 (mdac and qdac_block benches at tt, extracted). q follows m as q = 0.0101 + 0.2008 m, which keeps (1 + m V(rtop) / V_N) / (1 + q) and with it the output at 27 C constant at tt. The m DAC's units are stacks of three nfet_01v8 of l = 2.15 um in series, mirrored from a diode of twelve such stacks that xp4, a fourth copy of the beta-multiplier's PMOS mirror, feeds with I_bm. Each bit is switched on its drain side. m is then a width ratio within one structure and holds while I_bm moves with the sheet skew, which the mdac bench checks by scaling the beta-multiplier's composite by 0.859 and 1.123 (row mdac_skew). The q DAC's units are stacks of two pfet_01v8_lvt on the mirror's gate line under their own cascodes, and each bit's current is steered either into node N by an NMOS or into vss by a PMOS, so the gate line does not move when the code changes.
 
 The rows of the TC code are given in the table below. They come from the tcode bench (the tc deck run at each of the 16 codes on a 25 C grid), the codestep bench and the model bench of `signoff run signoff/kedri.toml`, all extracted.
 
 | Row | Limit | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| TC slope at code -8, least squares over -40 to 85 C | -280 ppm/C max | -378.3 | -372.5 | -382.1 |
-| TC slope at code +7 | +240 ppm/C min | +278.0 | +275.5 | +278.8 |
-| Smallest step of the TC slope between adjacent codes | 20 ppm/C min | 36.1 | 35.7 | 36.3 |
-| Largest step | 70 ppm/C max | 52.9 | 52.2 | 53.3 |
-| Output at 27 C over the 16 codes, largest change from code 0 | 1.5 % max | 0.018 % | 0.39 % | 0.40 % |
-| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.024 % | 0.062 % | 0.085 % |
-| Model against transistors at codes -8 and +7 | 0.5 % max | 0.034 % | 0.082 % | 0.041 % |
+| TC slope at code -8, least squares over -40 to 85 C | -280 ppm/C max | -412.8 | -410.0 | -413.2 |
+| TC slope at code +7 | +240 ppm/C min | +293.4 | +280.2 | +307.2 |
+| Smallest step of the TC slope between adjacent codes | 20 ppm/C min | 37.9 | 37.1 | 38.6 |
+| Largest step | 70 ppm/C max | 58.2 | 56.9 | 59.5 |
+| Output at 27 C over the 16 codes, largest change from code 0 | 1.5 % max | 0.028 % | 0.34 % | 0.35 % |
+| Output error 20 us after the code steps from -8 to +7 and back | 1 % max | 0.076 % | 0.044 % | 0.046 % |
+| Model against transistors at codes -8 and +7 | 0.5 % max | 0.048 % | 0.075 % | 0.060 % |
 
-The least-squares TC slope and the 27 C output of every code are given in the table below (mean of the four outputs, tcode bench of `make plots`, extracted). The 27 C output moves with the code at ss and ff because the q DAC's narrow units track the mirror's units to -5.8 and +4.3 % there, against -1.5 and +0.3 % for the m DAC (lsb against tt, qdac and mdac benches, `signoff sim signoff/kedri.toml qdac mdac --corner tt,ss,ff`, extracted mirror, schematic DACs).
+The least-squares TC slope and the 27 C output of every code are given in the table below (mean of the four outputs, tcode bench of `signoff run signoff/kedri.toml`, extracted). The 27 C output moves with the code at ss and ff because the q DAC's narrow units track the mirror's units to -5.4 and +3.8 % there, against -0.3 and +0.2 % for the m DAC, whose units follow a diode of their own (least bit against tt, qdac_block and mdac_block benches of their own configurations, extracted).
 
 | Code | Slope tt (ppm/C) | Slope ss | Slope ff | Output at 27 C, tt (uA) | ss | ff |
 | --- | --- | --- | --- | --- | --- | --- |
-| -8 | -378.3 | -372.4 | -382.2 | 10.003 | 8.780 | 11.668 |
-| -7 | -325.4 | -320.2 | -328.9 | 10.003 | 8.785 | 11.662 |
-| -6 | -274.1 | -269.5 | -277.2 | 10.002 | 8.789 | 11.655 |
-| -5 | -224.3 | -220.3 | -227.0 | 10.002 | 8.794 | 11.649 |
-| -4 | -175.9 | -172.5 | -178.2 | 10.002 | 8.798 | 11.643 |
-| -3 | -128.8 | -126.1 | -130.8 | 10.002 | 8.802 | 11.638 |
-| -2 | -83.0 | -80.9 | -84.7 | 10.002 | 8.806 | 11.632 |
-| -1 | -38.5 | -37.0 | -39.9 | 10.001 | 8.810 | 11.627 |
-| +0 | +4.8 | +5.8 | +3.7 | 10.001 | 8.814 | 11.622 |
-| +1 | +46.9 | +47.4 | +46.2 | 10.001 | 8.818 | 11.617 |
-| +2 | +87.9 | +87.9 | +87.5 | 10.001 | 8.822 | 11.612 |
-| +3 | +127.9 | +127.4 | +127.7 | 10.001 | 8.825 | 11.607 |
-| +4 | +166.9 | +165.9 | +166.9 | 10.000 | 8.829 | 11.602 |
-| +5 | +204.8 | +203.4 | +205.2 | 10.000 | 8.832 | 11.598 |
-| +6 | +241.9 | +239.9 | +242.4 | 10.000 | 8.836 | 11.593 |
-| +7 | +278.0 | +275.6 | +278.8 | 10.000 | 8.839 | 11.589 |
+| -8 | -412.8 | -410.0 | -413.2 | 9.999 | 8.777 | 11.663 |
+| -7 | -354.6 | -353.1 | -353.7 | 9.998 | 8.781 | 11.657 |
+| -6 | -298.3 | -298.1 | -296.2 | 9.998 | 8.785 | 11.652 |
+| -5 | -243.8 | -244.9 | -240.6 | 9.997 | 8.789 | 11.647 |
+| -4 | -191.1 | -193.5 | -186.8 | 9.997 | 8.793 | 11.641 |
+| -3 | -140.1 | -143.6 | -134.7 | 9.997 | 8.797 | 11.636 |
+| -2 | -90.6 | -95.3 | -84.3 | 9.996 | 8.800 | 11.632 |
+| -1 | -42.7 | -48.4 | -35.4 | 9.996 | 8.804 | 11.627 |
+| +0 | +3.7 | -3.0 | +12.0 | 9.996 | 8.807 | 11.623 |
+| +1 | +48.8 | +41.0 | +58.0 | 9.995 | 8.810 | 11.618 |
+| +2 | +92.6 | +83.8 | +102.6 | 9.995 | 8.814 | 11.614 |
+| +3 | +135.1 | +125.4 | +145.9 | 9.995 | 8.817 | 11.610 |
+| +4 | +176.3 | +165.7 | +187.9 | 9.995 | 8.820 | 11.606 |
+| +5 | +216.4 | +205.0 | +228.8 | 9.994 | 8.823 | 11.602 |
+| +6 | +255.4 | +243.1 | +268.5 | 9.994 | 8.825 | 11.598 |
+| +7 | +293.4 | +280.2 | +307.2 | 9.994 | 8.828 | 11.594 |
 
-The loop stays stable at the end codes. The loop bench at codes -8 and +7 (`make loop-codes`, extracted) gives a phase margin of 78.9 and 78.0 deg at tt, 80.3 and 79.6 deg at ss, and 76.1 and 75.0 deg at ff, against 78.4, 79.9 and 75.5 deg at code 0.
+The loop stays stable at the end codes. The loop bench at codes -8 and +7 (`make loop-codes`, every block extracted) gives a phase margin of 77.9 and 77.0 deg at tt, 79.3 and 78.6 deg at ss, and 75.2 and 74.0 deg at ff, against 77.4, 78.9 and 74.5 deg at code 0 (`signoff run signoff/kedri.toml`).
 
 The output against temperature at five codes, and the TC slope against the code at the three corners, are shown in the figures below (tcode bench of `make plots`, extracted).
 
@@ -202,8 +209,8 @@ With en low no branch of the reference conducts and no node floats. The start-up
 | start-up pull-up chain | cut, its gates on the inverse of en | xmsupu1 to xmsupu3 in kedri_bias |
 | start-up injection | cut in series | xmsuen in kedri_bias |
 | hold | vdd | xpdhold in kedri_bias |
-| nbias, the core and both DAC arrays | vss | xpdnbias in kedri_bias |
-| p2, the core's PMOS mirror | vdd | xpdp2 in kedri_bias |
+| nbias, the core and its mirrors | vss | xpdnbias in kedri_bias |
+| p2, and with it xp4, the m DAC's copy of I_bm | vdd | xpdp2 in kedri_bias |
 | ibias, the OTA bias | vdd | xpdibias in kedri_bias |
 | cascode replica and vbc | replica cut at its top, vbc at vss | xrepsw and xholdvbc in kedri_bias |
 | OTA output, the pass gate | vss | xhold in kedri_ota |
@@ -211,19 +218,21 @@ With en low no branch of the reference conducts and no node floats. The start-up
 
 vbc is held at vss and not at vdd. With vbc at vdd every cascode would be off, node N would sit at 0, the OTA would wind up to its rail and every main device would be fully on, so the outputs would overshoot when the cascodes came back. When en rises, the reference starts through the same path as at power-up, and the code applied during power-down takes effect at once.
 
-The figures of power-down and enable are given in the table below, at codes -8, 0 and +7 where a bench runs them. The off current comes from the pd bench, which ramps the supply with en held low and takes the mean supply current over the last 10 us of a 50 us transient, with the outputs at 0.9 V. The leakage nodes are still discharging then, so the current still falls slowly and the figure bounds the settled value from above. The enable bench holds en low for 20 us after the supply is up and then raises it with a 5 ns edge through 1 kOhm. The figures come from `make plots` (pd from `signoff sim signoff/kedri.toml pd --corner tt,ss,ff`), with the composite and the mirror extracted and every other block from its schematic.
+The figures of power-down and enable are given in the table below, at codes -8, 0 and +7 where a bench runs them, from `signoff run signoff/kedri.toml` with every block extracted. The off current comes from the pd bench, which ramps the supply with en held low and takes the mean supply current over the last 10 us of a 50 us transient, with the outputs at 0.9 V. The leakage nodes are still discharging then, so the current still falls slowly and the figure bounds the settled value from above. The enable bench holds en low for 20 us after the supply is up and then raises it with a 5 ns edge through 1 kOhm. Each row can also be run on its own. `signoff sim signoff/kedri.toml pd --corner tt` runs pd_idd_typ, and `signoff sim signoff/kedri.toml enable startup --corner tt,ss,ff` the enable and start-up rows. pd_idd_all is judged at every corner only by `signoff run signoff/kedri.toml` (or its spec group alone, `--only spec`), because `signoff sim` at ss or ff also judges the tt-only pd_idd_typ there and exits 1 at ff, where the off current is 27 nA.
 
 | Parameter | Limit | tt | ss | ff | Bench and figure |
 | --- | --- | --- | --- | --- | --- |
-| Supply current with en low | 10 nA at tt, 1000 nA at every corner | 0.69 | 0.092 | 26.8 | pd, idd_na (nA) |
-| Time from en rising to every output within 1 % | | 3.1 | 4.8 | 2.2 | enable, settle_us (us) |
-| Worst output error 20 us after en rises | 1 % | 1.4e-8 | 2.1e-8 | 7.5e-9 | enable, error_pct (%) |
-| Peak output after en rises, over its final value | 1.2 | 1.0001 | 1.0000 | 1.0000 | enable, peak_ratio |
-| Peak output during start-up from the supply ramp, over its final value | 1.2 | 1.0002 | 1.0000 | 1.0009 | startup, peak_ratio |
+| Supply current with en low | 10 nA at tt, 1000 nA at every corner | 0.83 | 0.32 | 27.3 | pd, idd_na (nA) |
+| Time from en rising to every output within 1 % | | 2.4 | 3.6 | 1.9 | enable, settle_us (us) |
+| Worst output error 20 us after en rises | 1 % | 7.1e-9 | 2.8e-8 | 7.3e-9 | enable, error_pct (%) |
+| Peak output after en rises, over its final value | 1.2 | 1.0000 | 1.0000 | 1.0000 | enable, peak_ratio |
+| Peak output during start-up from the supply ramp, over its final value | 1.2 | 1.0000 | 1.0000 | 1.0024 | startup, peak_ratio |
+| Largest current into an output in the first 1 us after en rises | | 5.0 | 0.40 | 4.2 | enable, glitch_ua (uA) |
+| Largest charge into an output in the same microsecond | | 0.43 | 0.06 | 0.78 | enable, glitch_pc (pC) |
 
-The off current is leakage and rises steeply with temperature. The model bench's off run at tt gives 0.093, 0.66 and 5.8 nA at -40, 27 and 85 C (benches/model/off.sp, 50 us after the supply ramp, gmin lowered to 1e-15 S). At the five crossing corners (`make crossings`, crossings/results.md) both peaks stay at 1.0006 or below and every output is within 1e-7 % of its value 20 us after en rises.
+The off current is leakage and rises steeply with temperature. The model bench's off run at tt gives 0.44, 0.77 and 5.6 nA at -40, 27 and 85 C (benches/model/off.sp in the run of `make cards`, extracted, 50 us after the supply ramp, gmin lowered to 1e-15 S). At the five crossing corners (`make crossings`, crossings/results.md) both peaks stay at 1.0031 or below and every output is within 4e-8 % of its value 20 us after en rises.
 
-Before the outputs rise, a short pulse enters each output when hold falls and vbc rises from vss, because the cascodes' gate capacitance couples that step into the output nodes. With the outputs held at 0.9 V the pulse peaks at 2.5 uA and carries 0.31 pC at tt, and 4.0 uA and 0.56 pC at ff, within the first microsecond after en rises (enable bench of `make plots`). The outputs after en rises at the three corners are shown in the figure below (enable bench of `make plots`).
+Before the outputs rise, a short pulse enters each output when hold falls and vbc rises from vss, because the cascodes' gate capacitance couples that step into the output nodes. The enable bench prints the largest current and charge that any output takes in the first microsecond after en rises, with the outputs held at 0.9 V, and the code at which the current is largest. It is code -8 at every corner, and the figures are in the table above. The outputs after en rises at the three corners are shown in the figure below (enable bench of `make plots`).
 
 ![Outputs after en rises](enable.png)
 
@@ -281,29 +290,29 @@ The logic and flow rows have no process corner and are judged once. The planted 
 
 ## 8 Typical characteristics
 
-The figures that an integrator also expects of a bias reference are given in the table below at code 0 unless a row names the codes. They come from the noise, minsupply, vref, psrr and startup benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr startup --corner tt,ss,ff`, the loop bench of section 4 and the model bench, all extracted. Each bench prints the figures named in the last column.
+The figures that an integrator also expects of a bias reference are given in the table below at code 0 unless a row names the codes. They come from the noise, minsupply, vref and psrr benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr --corner tt,ss,ff`, and from the dc, startup, loop and model benches of `signoff run signoff/kedri.toml`, all with every block extracted. Each bench prints the figures named in the last column.
 
 | Parameter | tt | ss | ff | Unit | Bench and figure |
 | --- | --- | --- | --- | --- | --- |
 | Output current | 10.00 | 8.78 | 11.59 | uA | dc, iout_ua |
 | Minimum supply for every output within 1 % of its value at the corner's supply | 1.27 | 1.39 | 1.34 | V | minsupply, vdd_min_v |
-| Output current noise density at 10 Hz | 45.7 | 39.3 | 53.3 | pA/sqrt(Hz) | noise, noise_10hz_pa |
-| Output current noise density at 1 kHz | 7.1 | 6.1 | 8.3 | pA/sqrt(Hz) | noise, noise_1khz_pa |
-| Output current change for a change of vref | 19.0 | 17.3 | 21.4 | uA/V | vref, diout_dvref_ua_per_v |
-| Output ripple per volt of supply ripple at 1 kHz | 0.46 | 0.85 | 0.32 | %/V | psrr, ripple_1khz |
-| Output ripple per volt of supply ripple at 100 kHz | 0.55 | 1.08 | 0.37 | %/V | psrr, ripple_100khz |
-| Output ripple per volt of supply ripple at 1 MHz | 1.97 | 1.82 | 1.51 | %/V | psrr, ripple_1mhz |
-| Output ripple per volt of supply ripple at 10 MHz | 92.7 | 113.6 | 74.3 | %/V | psrr, ripple_10mhz |
-| Normalised vref sensitivity, (dI/I)/(dV/V) | 0.86 | 0.89 | 0.83 | | vref, vref_sensitivity |
-| Supply current, outputs included | 67.6 | 56.4 | 81.7 | uA | startup, idd_ua |
-| Loop unity-gain frequency | 673 | 520 | 859 | kHz | loop, ugf_khz |
-| Peak over the final output during start-up, codes -8, 0 and +7 | 1.0002 | 1.0000 | 1.0009 | | startup, peak_ratio |
-| Time from the start of the supply ramp to every output within 1 %, codes -8, 0 and +7 | 10.9 | 13.5 | 9.1 | us | startup, settle_us |
-| Output resistance at 0.9 V | 55.6 | 23.2 | 98.8 | MOhm | model, rout_mohm |
+| Output current noise density at 10 Hz | 30.1 | 26.5 | 34.8 | pA/sqrt(Hz) | noise, noise_10hz_pa |
+| Output current noise density at 1 kHz | 5.0 | 4.3 | 5.8 | pA/sqrt(Hz) | noise, noise_1khz_pa |
+| Output current change for a change of vref | 18.9 | 17.2 | 21.2 | uA/V | vref, diout_dvref_ua_per_v |
+| Output ripple per volt of supply ripple at 1 kHz | 0.47 | 0.85 | 0.34 | %/V | psrr, ripple_1khz |
+| Output ripple per volt of supply ripple at 100 kHz | 0.89 | 1.43 | 0.67 | %/V | psrr, ripple_100khz |
+| Output ripple per volt of supply ripple at 1 MHz | 0.87 | 2.06 | 1.36 | %/V | psrr, ripple_1mhz |
+| Output ripple per volt of supply ripple at 10 MHz | 92.8 | 112.7 | 74.6 | %/V | psrr, ripple_10mhz |
+| Normalised vref sensitivity, (dI/I)/(dV/V) | 0.85 | 0.88 | 0.82 | | vref, vref_sensitivity |
+| Supply current, outputs included | 69.8 | 58.0 | 84.8 | uA | startup, idd_ua |
+| Loop unity-gain frequency | 640 | 497 | 811 | kHz | loop, ugf_khz |
+| Peak over the final output during start-up, codes -8, 0 and +7 | 1.0000 | 1.0000 | 1.0024 | | startup, peak_ratio |
+| Time from the start of the supply ramp to every output within 1 %, codes -8, 0 and +7 | 10.2 | 12.6 | 8.6 | us | startup, settle_us |
+| Output resistance at 0.9 V | 55.9 | 23.5 | 98.9 | MOhm | model, rout_mohm |
 
 The noise figures are from .noise at the operating point, which the bench checks against a power-up transient. The bench also checks that both poly types show sqrt(4kTR) thermal noise. The PDK's poly models have no flicker noise, so the flicker noise in the 10 Hz figure comes from the MOS devices alone.
 
-The supply ripple is 100 |i_out(f)| / I_out for 1 V of AC on the supply, with every output held at 0.9 V by an ideal source, and the worst of the four outputs is given. Its operating point is checked against a power-up transient as well. Up to 100 kHz it stays close to the DC line regulation. Above the loop's unity-gain frequency the loop no longer holds node N, and above a few MHz each output follows the supply through about 120 fF inside the mirror. That capacitance is the cascodes' drain junctions to their n-well, their gate overlap to vbc, and wiring to vbc, the mid nodes and vdd, all of which move with the supply. A load with its own impedance sees less of this current. kedri_bypass feeds the m DAC's sign inverter through 500 kOhm and 2.1 pF, because at code 0 that inverter holds the bit-3 switch gates at the supply and coupled its ripple into node N. Without the filter the figures at 1 MHz were 4.32, 4.83 and 3.20 %/V at tt, ss and ff.
+The supply ripple is 100 |i_out(f)| / I_out for 1 V of AC on the supply, with every output held at 0.9 V by an ideal source, and the worst of the four outputs is given. Its operating point is checked against a power-up transient as well. At 1 kHz it is close to the DC line regulation, and it stays near 1 %/V at worst up to 100 kHz. Above the loop's unity-gain frequency the loop no longer holds node N, and above a few MHz each output follows the supply through about 120 fF inside the mirror. That capacitance is the cascodes' drain junctions to their n-well, their gate overlap to vbc, and wiring to vbc, the mid nodes and vdd, all of which move with the supply. A load with its own impedance sees less of this current. kedri_bypass feeds the m DAC's sign inverter through about 517 kOhm (500 um of res_high_po in 20 segments) and 2.1 pF, because at code 0 that inverter holds the bit-3 switch gates at the supply and coupled its ripple into node N. Without the filter the figures at 1 MHz were 4.32, 4.83 and 3.20 %/V at tt, ss and ff.
 
 The outputs rise without overshoot from the supply ramp. Before the start-up was repaired they peaked at 1.14, 1.61 and 1.02 times their final value at tt, ss and ff (doc/failures.rst, entry 20). The output resistance is 1 / (g I_out), with g the model bench's fit of the extracted mirror's output conductance.
 
@@ -341,37 +350,57 @@ The plots are drawn by `make plots` (kedri/plots.py) from fresh runs of those be
 
 ## 10 Layout
 
-The composite and the mirror are drawn by Magic Tcl scripts (layout/) from the PDK's device generators. Both pass DRC (Magic and KLayout) and LVS in their own sign-off configurations, `signoff run signoff/kedri_rcomp.toml` and `signoff run signoff/kedri_mirror.toml`. Their sizes are given in the table below.
+Every block is drawn by its own Magic Tcl script (layout/) from the PDK's device generators, with straight metal tracks and no router. Each passes DRC (Magic and KLayout) and LVS in its own sign-off configuration, signoff/kedri_BLOCK.toml, which also judges one row on that block alone at tt, ss and ff (section 4). Their sizes are given in the table below, from the same runs.
 
 | Block | Area | Size | Wiring capacitance |
 | --- | --- | --- | --- |
 | kedri_rcomp | 6762 um2 | 90.7 x 74.5 um | 153 fF |
 | kedri_mirror | 9401 um2 | 124.4 x 75.5 um | 1.83 pF |
+| kedri_ota | 5351 um2 | 142.6 x 37.5 um | 614 fF |
+| kedri_pass | 137 um2 | 11.4 x 12.0 um | 21 fF |
+| kedri_bias | 15404 um2 | 94.7 x 162.6 um | 1.18 pF |
+| kedri_mdac | 8654 um2 | 82.9 x 104.4 um | 645 fF |
+| kedri_qdac | 3732 um2 | 112.9 x 33.1 um | 973 fF |
+| kedri_bypass | 1816 um2 | 56.1 x 32.4 um | 109 fF |
 
-Two composites are placed in the reference, so the drawn blocks take 22925 um2. The OTA, the pass device, the bias block, the two DACs and the supply filter are not drawn, so no area is given for the whole reference.
+Two composites are placed in the reference, so the drawn blocks take 58019 um2, 0.058 mm2, before the wiring between them. The blocks are not yet placed and wired as one macro, so the benches connect them with ideal wires.
 
-The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 alpha R_B units of res_high_po interleaved in a second row, with a dummy at each end of every row and the substrate ring tapped. The mirror holds its 25 main units in one common-centroid array inside a ring of dummies, with the input and each output centred on the array and two dummies one column either side of the centre, and the 25 cascodes in two rows of their own.
+The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 alpha R_B units of res_high_po interleaved in a second row, with a dummy at each end of every row and the substrate ring tapped. The mirror holds its 25 main units in one common-centroid array inside a ring of dummies, with the input and each output centred on the array and two dummies one column either side of the centre, and the 25 cascodes in two rows of their own. The OTA's input pair is a common-centroid quad in one n-well with a dummy at each end, its NMOS load pair is a common-centroid row beside it, the bias mirror's 15 units share one row with the diodes at its centre, and the Miller capacitor is a MIM of 32 x 32 um with its bottom plate on the output. The pass device's four units sit in one p-tap ring. The bias block holds the 1 : 16 pair in one common-centroid array of 5 x 15 units inside a ring of dummies, with xmn1's four units about the centre, and the PMOS mirror in one row (dummy, xp3, xp2, xp1, xp4, dummy), so that the m DAC's copy xp4 sits beside the diode xp1. The m DAC's diode, base and bits are one array of three-device stacks inside a dummy ring, each group spread about the centre, and the q DAC's base and bits one array of two-device stacks inside a dummy ring, with the cascodes in a row of their own. The supply filter's 500 um resistor is folded into 20 equal segments beside its MIM.
+
+The blocks are shown in the figures below, each with its scale in um and the layers drawn (`make pictures`).
 
 ![kedri_rcomp](kedri_rcomp.png)
 
 ![kedri_mirror](kedri_mirror.png)
 
+![kedri_ota](kedri_ota.png)
+
+![kedri_pass](kedri_pass.png)
+
+![kedri_bias](kedri_bias.png)
+
+![kedri_mdac](kedri_mdac.png)
+
+![kedri_qdac](kedri_qdac.png)
+
+![kedri_bypass](kedri_bypass.png)
+
 ## 11 Behavioural model
 
 model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, en and tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents. With en low the outputs carry nothing and the supply draws i_off exp(off_tc1 dt + off_tc2 dt^2), the off current fitted at the corner's supply.
 
-The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with five copies of the m DAC (the base and each bit) over temperature and supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, the whole circuit against a falling supply for the headroom, and the whole circuit with en low at -40, 27 and 85 C for the off current. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.060 % at code 0 and within 0.082 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`). Its off current at the corner is 0.66, 0.085 and 26.8 nA at tt, ss and ff (model bench, off_na), fitted to the off run and within 0.001 % of it at each of the three temperatures (off_error_pct).
+The model bench fits every parameter at each corner from short block runs: the composite's units over temperature and under both sheet skews, the beta-multiplier with one m DAC stepped through its base and each bit over temperature, and over the supply, the loop without the mirror, the mirror with its bias, the mirror with five copies of the q DAC, the whole circuit against a falling supply for the headroom, and the whole circuit with en low at -40, 27 and 85 C for the off current. It then compares the model with the transistors at codes 0, -8 and +7. The model agrees within 0.056 % at code 0 and within 0.075 % at the end codes over tt, ss and ff (model bench of `signoff run signoff/kedri.toml`, extracted). Its off current at the corner is 0.77, 0.31 and 27.3 nA at tt, ss and ff (model bench, off_na), fitted to the off run and within 0.001 % of it at each of the three temperatures (off_error_pct). Its supply current with en high is the reference branch with its q share plus the OTA and bias branches in units of I_bm, fitted from the loop run. It is not fitted to the whole circuit, and it lies within 2.2, 2.0 and 2.4 % of the transistors' supply current over -40 to 85 C at code 0 at tt, ss and ff (model bench, idd_error_pct), below them at every point.
 
-The fitted cards of tt, ss and ff are committed as model/kedri_tt.model, model/kedri_ss.model and model/kedri_ff.model, each with the name of the run that wrote it. `make cards` writes them again from fresh runs of the model bench. From a fresh clone the model runs as
+The fitted cards of tt, ss and ff are committed as model/kedri_tt.model, model/kedri_ss.model and model/kedri_ff.model, each with the name of the run that wrote it. `make cards` writes them again from fresh runs of the model bench, and writes the tt card's values into model/kedri.va as its defaults, so a bare `.model NAME kedri` is the tt fit. From a fresh clone the model runs as
 
     make model
     ngspice -b model/example.sp
 
-in the project's root. The example deck loads the compiled model with `pre_osdi build/model/kedri.osdi` and places
+in the project's root. The example deck loads the compiled model with `pre_osdi build/model/kedri.osdi`, includes model/kedri_tt.model and places
 
     nkedri vdd 0 vref iout1 iout2 iout3 iout4 en tc0 tc1 tc2 tc3 kedri_tt
 
-pre_osdi reads its path from the folder that ngspice runs in, so from any other folder the absolute path of build/model/kedri.osdi must be given. The model bench itself runs inside the sign-off, as `make layout model` and then `signoff sim signoff/kedri.toml model --corner tt`.
+It holds en low for 10 us, raises it, steps the code from 0 to +7 at 30 us, and prints every output and the supply current with en low, at code 0 and at code +7, and then output 1 over temperature at both codes. ngspice looks for build/model/kedri.osdi and model/kedri_tt.model from the folder that it runs in, so from any other folder both absolute paths must be given. The model bench itself runs inside the sign-off, as `make layout model` and then `signoff sim signoff/kedri.toml model --corner tt`.
 
 The model gives output current against temperature, supply, vref, sheet skew, code and output voltage at DC, and the off current with en low. It has no start-up, no enable timing, no noise, no loop dynamics and no mismatch, and its supply headroom is a fit of the falling supply on a 20 mV grid, which puts the 99 % point at 1.28, 1.39 and 1.34 V at tt, ss and ff against the minsupply bench's 1.27, 1.39 and 1.34 V.
 
@@ -381,16 +410,29 @@ The model gives output current against temperature, supply, vref, sheet skew, co
 
 ## 12 Verification
 
-`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/ (kedri.toml of kind models, kedri_rcomp.toml and kedri_mirror.toml of kind analog). The controller's logic and flow rows have no process corner and are judged once. The last runs ended in SIGNOFF PASS on all three, with signoff/pending empty. Seven planted faults are caught: itc_doubled (every m DAC unit drawn twice as wide) fails iout_typ on the transistors and, as itc_doubled_model, model_tc through the model; qdac_msb_half (the q DAC's top bit with half its units) fails tc_code_iout; vbc_released (the cascode bias never held, so vbc rises with the supply while the reference is off) fails enable_peak; rcomp_series (the composite drawn as a series pair) fails rcomp_skew_ratio; rcomp_dummy_strap (a dummy strapped into the string) fails LVS; and ready_early (ready rising one clock cycle early) fails logic_bench.
+`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/: kedri.toml of kind models, and one configuration of kind analog for each of the eight drawn blocks. The controller's logic and flow rows have no process corner and are judged once. The last runs ended in SIGNOFF PASS on all nine, with signoff/pending empty. Nine planted faults are caught:
+
+| Fault | Patch | Caught by |
+| --- | --- | --- |
+| itc_doubled | the m DAC's diode drawn with six stacks in place of twelve, schematic and layout | iout_typ (11.64 uA at tt) |
+| itc_doubled_model | the same, through the model bench | model_tc (387 to 395 ppm/C) |
+| itc_doubled_block | the same, in the m DAC's own configuration | mdac_lsb |
+| qdac_msb_half | the q DAC's top bit with four units in place of eight, schematic and layout | tc_code_iout (6.5 to 6.7 %), and qdac_lsb in the q DAC's own configuration |
+| vbc_released | the cascode replica never cut and vbc never held, schematic and layout | enable_peak (1.31 at ss) |
+| rcomp_series | the composite drawn as a series pair | rcomp_skew_ratio |
+| rcomp_dummy_strap | a dummy strapped into the composite's string | LVS of kedri_rcomp |
+| ready_early | ready one clock cycle early | logic_bench (372 failures) |
+
+The whole reference was run with every block extracted and again with the six blocks drawn in this round from their schematics (no estimated wire loads), at tt, ss and ff. The DC figures agree within 0.01 %, and every TC figure within 0.03 ppm/C. The figures that moved are listed in doc/failures.rst, entry 28: the phase margin fell by 1.2 deg, the error after a code step rose from 0.013 % to 0.076 % at worst, the start-up peak at ff from 1.0008 to 1.0024, and the off current rose by 0.13 nA at tt.
 
 The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
 - Antenna and density rules were not run on the drawn blocks.
 - Wire resistance was not extracted, only capacitance.
-- The OTA, the pass device, the bias block, the two DACs and the supply filter are not drawn, so their wiring is estimated.
+- The blocks are not yet placed and wired as one macro, so the wiring between them is ideal.
 - Supply rejection over frequency has no limit. It was run at code 0 only, into outputs held by ideal sources.
 - The off current is read 40 to 50 us after the supply ramp, while the leakage nodes still discharge. It was not run to its settled value in CI, and the model's off current is fitted to the same reading.
 - Only the mixed bench drives en and the code from the controller through standard cells. Every other bench drives them from ideal sources through 1 kOhm.
+- The enable and mixed benches add 1 fF from every node to ground (doc/failures.rst, entry 27).
 - The controller's gate-level netlist was not simulated, and Magic's DRC of its routed GDS is not part of CI. Its timing was judged at the slow and fast Liberty corners only.
 - The poly models of the PDK have no flicker noise.
-- The model records were not run again after the two DACs were added, and the crossing corners were run at code 0 only.
