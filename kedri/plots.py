@@ -54,6 +54,10 @@ def corner_folder(runs, bench, corner):
     return _folder(Path(runs) / "spec" / bench / corner)
 
 
+DRAWN_CELLS = ("kedri_rcomp", "kedri_mirror", "kedri_ota", "kedri_pass", "kedri_bias", "kedri_mdac",
+               "kedri_qdac", "kedri_bypass")
+
+
 def netlist_note(folders):
     """Which drawn blocks every folder simulated from their extracted layouts.
 
@@ -66,19 +70,19 @@ def netlist_note(folders):
         if not cells.is_file():
             raise PlotError(f"{cells}: no such file")
         text = cells.read_text()
-        found.add(tuple(bool(re.search(rf"^\* {cell}, extracted by Magic\s*$", text, re.M))
-                        for cell in ("kedri_rcomp", "kedri_mirror")))
+        found.add(tuple(cell for cell in DRAWN_CELLS
+                        if re.search(rf"^\* {cell}, extracted by Magic\s*$", text, re.M)))
     if len(found) != 1:
         raise PlotError("the runs differ in which blocks were extracted: "
                         + ", ".join(str(folder) for folder in folders))
-    composite, mirror = found.pop()
-    if composite and mirror:
-        return "extracted composite and mirror"
-    if composite:
-        return "extracted composite, schematic mirror"
-    if mirror:
-        return "extracted mirror, schematic composite"
-    return "schematic netlists"
+    extracted = found.pop()
+    if len(extracted) == len(DRAWN_CELLS):
+        return "every block extracted"
+    if not extracted:
+        return "schematic netlists"
+    if len(extracted) == 1:
+        return f"extracted {extracted[0]}"
+    return "extracted " + ", ".join(extracted[:-1]) + " and " + extracted[-1]
 
 
 def settled(folder, key):

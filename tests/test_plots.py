@@ -59,7 +59,7 @@ def test_temperature_sweep_is_the_mean_of_four_outputs():
     assert sweep["temp"] == pytest.approx([-40, -10, 27, 60, 85])
     assert sweep["iout_ua"] == pytest.approx([9.96, 9.99, 10.00, 9.99, 9.97], abs=1e-9)
     assert sweep["vdd"] == pytest.approx(1.8)
-    assert note == "extracted composite and mirror"
+    assert note == "extracted kedri_rcomp and kedri_mirror"
 
 
 def test_skew_sweeps_are_normalised_to_27_c():
@@ -70,7 +70,7 @@ def test_skew_sweeps_are_normalised_to_27_c():
     assert set(sweeps) == set(slopes)
     for key, slope in slopes.items():
         assert sweeps[key]["ppm"] == pytest.approx(slope * (temps - 27), abs=1e-6)
-    assert note == "extracted composite and mirror"
+    assert note == "extracted kedri_rcomp and kedri_mirror"
 
 
 def test_normalisation_interpolates_between_points():
@@ -149,7 +149,7 @@ def test_mismatch_sigma_of_the_samples():
     assert sorted(samples["values"]) == pytest.approx([-0.2, 0, 0.1, 0.3])
     assert samples["mean"] == pytest.approx(0.05)
     assert samples["sigma"] == pytest.approx(math.sqrt(0.13 / 3))
-    assert note == "extracted composite and mirror"
+    assert note == "extracted kedri_rcomp and kedri_mirror"
 
 
 # -----------------------------------------------------------------------------
@@ -195,7 +195,7 @@ def test_short_temperature_sweep_fails(runs):
 def test_schematic_run_is_not_called_extracted(runs):
     _garble(runs / "corners/spec/tc/tt/cells.spice", "* kedri_mirror, extracted by Magic\n", "")
     _, note = plots.temperature_sweeps(runs / "corners", ONLY_TT)
-    assert note == "extracted composite, schematic mirror"
+    assert note == "extracted kedri_rcomp"
 
 
 def test_missing_cells_listing_fails(runs):
@@ -249,7 +249,7 @@ def test_code_slopes_by_corner(runs):
     assert list(slopes) == ["tt", "ss", "ff"]
     assert slopes["ss"]["slope_ppm"][0] == pytest.approx(-319)
     assert slopes["ff"]["slope_ppm"][-1] == pytest.approx(282)
-    assert note == "extracted composite and mirror"
+    assert note == "extracted kedri_rcomp and kedri_mirror"
 
 
 def test_code_sweeps_pick_their_codes(runs):
@@ -284,3 +284,14 @@ def test_command_fails_before_drawing(runs, tmp_path, capsys):
     assert plots.main(["--runs", str(runs), "--out", str(out)]) == 1
     assert "loop/ff/loop.dat: no such file" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_note_of_every_block_extracted(tmp_path):
+    text = "".join(f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends\n" for cell in plots.DRAWN_CELLS)
+    for name in ("one", "two"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "cells.spice").write_text(text)
+    assert plots.netlist_note([tmp_path / "one", tmp_path / "two"]) == "every block extracted"
+    (tmp_path / "two" / "cells.spice").write_text(text.replace("* kedri_qdac, extracted by Magic\n", ""))
+    with pytest.raises(plots.PlotError, match="differ in which blocks"):
+        plots.netlist_note([tmp_path / "one", tmp_path / "two"])

@@ -194,7 +194,7 @@ The least-squares TC slope and the 27 C output of every code are given in the ta
 
 The loop stays stable at the end codes. The loop bench at codes -8 and +7 (`make loop-codes`, every block extracted) gives a phase margin of 77.9 and 77.0 deg at tt, 79.3 and 78.6 deg at ss, and 75.2 and 74.0 deg at ff, against 77.4, 78.9 and 74.5 deg at code 0 (`signoff run signoff/kedri.toml`).
 
-The output against temperature at five codes, and the TC slope against the code at the three corners, are shown in the figures below (tcode bench of `make plots`, extracted).
+The output against temperature at five codes, and the TC slope against the code at the three corners, are shown in the figures below (tcode bench of `make plots`, every block extracted).
 
 ![Output over temperature at five codes](code_temperature.png)
 
@@ -318,31 +318,31 @@ The outputs rise without overshoot from the supply ramp. Before the start-up was
 
 ## 9 Curves
 
-The output current over temperature at the three corners is shown in the figure below (tc bench, extracted).
+The curves below come from `make plots`, which runs the benches afresh with every block extracted. The output current over temperature at the three corners is shown in the figure below (tc bench).
 
 ![Output current over temperature](iout_temperature.png)
 
-The output current under opposite 20 % sheet skew is shown in the figure below for the composite and for a simple series pair (skew bench at tt, extracted composite and mirror, series pair from its schematic).
+The output current under opposite 20 % sheet skew is shown in the figure below for the composite and for a simple series pair (skew bench at tt, series pair from its schematic).
 
 ![Skew comparison](skew.png)
 
-Line regulation at the three corners is shown in the figure below (line bench, extracted).
+Line regulation at the three corners is shown in the figure below (line bench).
 
 ![Line regulation](line.png)
 
-Start-up from a 10 us supply ramp at code 0 is shown in the figure below (startup bench, extracted).
+Start-up from a 10 us supply ramp at code 0 is shown in the figure below (startup bench).
 
 ![Start-up](startup.png)
 
-The output ripple per volt of supply ripple at the three corners is shown in the figure below (psrr bench, extracted, worst of the four outputs at code 0).
+The output ripple per volt of supply ripple at the three corners is shown in the figure below (psrr bench, worst of the four outputs at code 0).
 
 ![Supply ripple](ripple.png)
 
-The loop gain and phase at the three corners are shown in the figure below (loop bench, Middlebrook's method, extracted).
+The loop gain and phase at the three corners are shown in the figure below (loop bench, Middlebrook's method).
 
 ![Loop gain and phase](loop.png)
 
-The mismatch of outputs 1 and 4 over 30 samples at tt is shown in the figure below (match bench, extracted).
+The mismatch of outputs 1 and 4 over 30 samples at tt is shown in the figure below (match bench).
 
 ![Mismatch histogram](mismatch.png)
 
@@ -404,7 +404,7 @@ It holds en low for 10 us, raises it, steps the code from 0 to +7 at 30 us, and 
 
 The model gives output current against temperature, supply, vref, sheet skew, code and output voltage at DC, and the off current with en low. It has no start-up, no enable timing, no noise, no loop dynamics and no mismatch, and its supply headroom is a fit of the falling supply on a 20 mV grid, which puts the 99 % point at 1.28, 1.39 and 1.34 V at tt, ss and ff against the minsupply bench's 1.27, 1.39 and 1.34 V.
 
-`make records` fits the model at tt and sweeps it over opposite sheet skew of up to 30 % in each direction, three supplies and -40 to 85 C, and runs six of those points on the transistors. records/results.md holds the table, and the plot is shown below. These records were made before the two DACs were added and have not been run again since. Their output TC stayed between 30.6 and 34.5 ppm/C over the whole skew range, and the model was within 0.14 % of the transistors at every point run on both.
+`make records` fits the model at tt and sweeps it over opposite sheet skew of up to 30 % in each direction, three supplies and -40 to 85 C, and runs six of those points on the transistors. records/results.md holds the table, and the plot is shown below. They were run again with the DACs in and every block extracted. The model's output TC stays between 27.3 and 31.3 ppm/C over the whole skew range and the three supplies, and the model is within 0.43 % of the transistors at every point run on both, worst at +30 % skew. Before the DACs were added that difference was at most 0.14 %, and it grows with the skew, so the model is best used within the 20 % of the specification's skew row, where it is within 0.26 %.
 
 ![Model records](records.png)
 
