@@ -29,7 +29,7 @@ xpdin         in        en   vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=
 * The base is always on and carries a quarter of q at code 0, so it is one
 * wide unit. The least bit moves by -5.4 % at ss and +3.8 % at ff against tt
 * (qdac_block bench, extracted).
-xmain_base_a  st_base   in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=3.24 l=8.5       ad=0.940 as=0.940 pd=7.06  ps=7.06   $ 0.51 uA, width set on the tcode bench for q_min = 0.0507
+xmain_base_a  st_base   in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=3.24 l=8.5       ad=0.940 as=0.940 pd=7.06  ps=7.06   $ 0.51 uA, width set on the tcode bench for q_min = 0.051
 xmain_base_b  mid_base  in   st_base   vdd sky130_fd_pr__pfet_01v8_lvt w=3.24 l=8.5       ad=0.940 as=0.940 pd=7.06  ps=7.06   $ 0.51 uA, lower half of the stack
 xcasc_base    out       vbc  mid_base  vdd sky130_fd_pr__pfet_01v8_lvt w=15.16 l=1   nf=2 ad=2.20  as=4.40  pd=15.74 ps=31.48  $ 0.51 uA, the mirror cascode's current per um
 

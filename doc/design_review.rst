@@ -197,9 +197,9 @@ standard cells in the mixed-signal run, which was E2's last check.
        largest_count (4095) against the bench's cycle model, no failure
        (row logic_bench). mixed bench at tt, ss and ff, the RTL through
        d_cosim driving the reference at 1 MHz with settle_cycles 20: ready
-       rises 20.0 us after each change, with every output within 1.2e-5 %
-       of its final value (row mixed_ready, 1 %). ready_early fault: ready
-       one cycle early fails logic_bench.
+       rises 20.0 us after each change, with every output within 9.2e-6 %
+       of its final value with every block extracted (row mixed_ready, 1 %).
+       ready_early fault: ready one cycle early fails logic_bench.
    * - E2
      - With en low and vbc parked at vdd every cascode is off and the loop
        winds up, so the outputs overshoot by several times when en rises.

@@ -235,13 +235,25 @@ MDAC_SCALES = ("0.859", "1.123")
 
 
 def mdac(folder):
-    """Change of the output TC through m when the core's composite is scaled."""
+    """Change of the output TC through m when the core's composite is scaled.
+
+    Also m_base and m_lsb at 27 C from the nominal sweeps, whose code-0 sweep
+    must agree with the power-up transient at the corner.
+    """
     vnode = float(read_table(folder / "mdac_node.dat", ("vnode",))["vnode"][0])
+    settled = read_table(folder / "mdac_settle.dat", ("temp", "m"))
     columns = ("temp-sweep", "m", "vrtop")
     worst = 0.0
+    at_27 = {}
     for code in MDAC_CODES:
         nominal = read_table(folder / f"mdac_skew_{code}_1.dat", columns)
         temps = nominal["temp-sweep"]
+        at_27[code] = measure.value_at(temps, nominal["m"], 27.0)
+        if code == "0":
+            swept = measure.value_at(temps, nominal["m"], float(settled["temp"][0]))
+            final = float(settled["m"][0])
+            if not final > 0 or abs(swept / final - 1) > SETTLE_AGREEMENT:
+                raise measure.MeasureError(f"code 0: DC sweep gives m = {swept:.6g}, the power-up transient {final:.6g}")
         if temps[0] > -40 or temps[-1] < 85:
             raise measure.MeasureError(f"code {code}: sweep covers {temps[0]} to {temps[-1]} C, not -40 to 85 C")
         scaled = {}
@@ -255,6 +267,8 @@ def mdac(folder):
         _print("skew_code_ppm", code_worst)
         worst = max(worst, code_worst)
     _print("skew_ppm", worst)
+    _print("m_base", at_27["m8"])
+    _print("m_lsb", (at_27["p7"] - at_27["m8"]) / 15)
 
 
 def check_point(folder):

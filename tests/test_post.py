@@ -498,6 +498,7 @@ def test_vref_post_fails_on_bad_input(tmp_path, problem, capsys):
 def _mdac_run(folder, scale_of=lambda code, scale: 1.0, temps=None):
     temps = np.arange(-40.0, 86.0, 5.0) if temps is None else temps
     (folder / "mdac_node.dat").write_text("vnode\n0.45\n")
+    (folder / "mdac_settle.dat").write_text(f"temp m\n27.0 {0.95 * scale_of('0', '1'):.10e}\n")
     vrtop = 0.09 * (1 + 3e-3 * (temps - 27))
     for code, m in (("m8", 0.25), ("0", 0.95), ("p7", 1.56)):
         for scale in ("1", "0.859", "1.123"):
@@ -530,11 +531,13 @@ def test_mdac_post_takes_the_worst_code_and_scale(tmp_path, worst, capsys):
     assert figures["skew_code_ppm"][:2] == [pytest.approx(0.0, abs=1e-9)] * 2
 
 
-@pytest.mark.parametrize("problem", ["missing", "short", "shifted"])
+@pytest.mark.parametrize("problem", ["missing", "missing_settle", "short", "shifted"])
 def test_mdac_post_fails_on_bad_input(tmp_path, problem, capsys):
     _mdac_run(tmp_path)
     if problem == "missing":
         (tmp_path / "mdac_skew_0_1.123.dat").unlink()
+    elif problem == "missing_settle":
+        (tmp_path / "mdac_settle.dat").unlink()
     elif problem == "short":
         temps = np.arange(-40.0, 60.0, 5.0)
         _write(tmp_path / "mdac_skew_m8_1.dat", {"temp-sweep": temps, "m": np.ones_like(temps),
@@ -563,3 +566,19 @@ def test_enable_post_reads_the_glitch_after_en(tmp_path, worst, capsys):
     assert figures["glitch_ua"] == [pytest.approx(4.0, rel=0.02)]
     assert figures["glitch_pc"] == [pytest.approx(1.0, rel=0.05)]
     assert figures["glitch_code"] == [{"iout3_low": -8, "iout2_high": 7}[worst]]
+
+
+def test_mdac_post_prints_base_and_lsb_at_27_c(tmp_path, capsys):
+    _mdac_run(tmp_path)
+    assert post.main(["mdac", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["m_base"] == [pytest.approx(0.25, rel=1e-5)]
+    assert figures["m_lsb"] == [pytest.approx((1.56 - 0.25) / 15, rel=1e-5)]
+
+
+@pytest.mark.parametrize("settled", [0.9, 1.0])
+def test_mdac_post_fails_when_the_sweep_left_the_powered_up_state(tmp_path, settled, capsys):
+    _mdac_run(tmp_path)
+    (tmp_path / "mdac_settle.dat").write_text(f"temp m\n27.0 {settled}\n")
+    assert post.main(["mdac", "--dir", str(tmp_path)]) == 1
+    assert "power-up transient" in capsys.readouterr().err

@@ -155,7 +155,7 @@ The reference was also run at five crossing corners (slow and cold with low resi
 
 The code on tc3 to tc0 is a two's complement number from -8 to +7. Each DAC inverts tc3 with its own inverter, which turns the code into the offset-binary count b = code + 8, and sets
 
-    m = 0.202 + 0.0975 b        q = 0.0507 + 0.0196 b
+    m = 0.202 + 0.0975 b        q = 0.0510 + 0.0196 b
 
 so that m is 0.982 and q 0.208 at code 0 (mdac and qdac_block benches at tt, extracted). q follows m as q = 0.0101 + 0.2008 m, which keeps (1 + m V(rtop) / V_N) / (1 + q) and with it the output at 27 C constant at tt. The m DAC's units are stacks of three nfet_01v8 of l = 2.15 um in series, mirrored from a diode of twelve such stacks that xp4, a fourth copy of the beta-multiplier's PMOS mirror, feeds with I_bm. Each bit is switched on its drain side. m is then a width ratio within one structure and holds while I_bm moves with the sheet skew, which the mdac bench checks by scaling the beta-multiplier's composite by 0.859 and 1.123 (row mdac_skew). The q DAC's units are stacks of two pfet_01v8_lvt on the mirror's gate line under their own cascodes, and each bit's current is steered either into node N by an NMOS or into vss by a PMOS, so the gate line does not move when the code changes.
 
@@ -275,7 +275,7 @@ The module goes through the kit's stock OpenROAD flow on sky130hd by flow/run.sh
 | Worst setup slack, slow and fast | 10.05 and 12.77 ns |
 | Worst hold slack, slow and fast | 0.266 and 0.090 ns |
 
-The sign-off rows of the controller are given in the table below, from `signoff run signoff/kedri.toml`. The logic bench holds the RTL in Icarus against a cycle model written in the testbench, over directed cases (reset, enable, loads while off, on and settling, en falling mid-count, reset while on, settle_cycles of 0, 1000 and 4095) and a random sequence of 12000 cycles with a fixed seed, 21423 cycles in all. The reset test checks every output bit for x and z after reset with and without a running clock. The mixed bench runs the RTL in ngspice through d_cosim, with the whole reference on transistors (composite and mirror extracted, every other block from its schematic). Its outputs drive en and tc0 to tc3 through sky130_fd_sc_hd__buf_2 cells from the kit's SPICE at vdd. The clock is 1 MHz and settle_cycles is 20. The bench resets the controller during the supply ramp, enables the reference at code 0, loads +7 and then -8, and waits for ready after each change.
+The sign-off rows of the controller are given in the table below, from `signoff run signoff/kedri.toml`. The logic bench holds the RTL in Icarus against a cycle model written in the testbench, over directed cases (reset, enable, loads while off, on and settling, en falling mid-count, reset while on, settle_cycles of 0, 1000 and 4095) and a random sequence of 12000 cycles with a fixed seed, 21423 cycles in all. The reset test checks every output bit for x and z after reset with and without a running clock. The mixed bench runs the RTL in ngspice through d_cosim, with the whole reference on transistors (every block extracted). Its outputs drive en and tc0 to tc3 through sky130_fd_sc_hd__buf_2 cells from the kit's SPICE at vdd. The clock is 1 MHz and settle_cycles is 20. The bench resets the controller during the supply ramp, enables the reference at code 0, loads +7 and then -8, and waits for ready after each change.
 
 | Row | Limit | tt | ss | ff | Bench and figure |
 | --- | --- | --- | --- | --- | --- |
@@ -283,7 +283,7 @@ The sign-off rows of the controller are given in the table below, from `signoff 
 | Unknown outputs after reset | 0 | 0 | | | logic, reset_unknown |
 | Routing violations after the flow | 0 | 0 | | | flow, violations |
 | Worst setup or hold slack, slow and fast, 5 % derate | 0 ns min | 0.090 | | | flow, slack_ns (ns) |
-| Worst output error when ready rises | 1 % | 3.3e-6 | 1.9e-6 | 1.2e-5 | mixed, ready_error_pct (%) |
+| Worst output error when ready rises | 1 % | 3.6e-6 | 2.4e-6 | 9.2e-6 | mixed, ready_error_pct (%) |
 | Time from the last pin change to ready | | 20.0 | 20.0 | 20.0 | mixed, ready_delay_us (us) |
 
 The logic and flow rows have no process corner and are judged once. The planted slip ready_early, in which ready rises one cycle early, is caught by the logic bench. The gate-level netlist of the flow was not simulated, and the controller's layout is not yet placed beside the reference.
@@ -417,7 +417,7 @@ The model gives output current against temperature, supply, vref, sheet skew, co
 | itc_doubled | the m DAC's diode drawn with six stacks in place of twelve, schematic and layout | iout_typ (11.64 uA at tt) |
 | itc_doubled_model | the same, through the model bench | model_tc (387 to 395 ppm/C) |
 | itc_doubled_block | the same, in the m DAC's own configuration | mdac_lsb |
-| qdac_msb_half | the q DAC's top bit with four units in place of eight, schematic and layout | tc_code_iout (6.5 to 6.7 %), and qdac_lsb in the q DAC's own configuration |
+| qdac_msb_half | the q DAC's top bit with four units in place of eight, schematic and layout | iout_typ (10.70 uA at tt, since code 0 sets bit 3), and qdac_lsb in the q DAC's own configuration |
 | vbc_released | the cascode replica never cut and vbc never held, schematic and layout | enable_peak (1.31 at ss) |
 | rcomp_series | the composite drawn as a series pair | rcomp_skew_ratio |
 | rcomp_dummy_strap | a dummy strapped into the composite's string | LVS of kedri_rcomp |
