@@ -26,7 +26,7 @@ save tsense vsupply vsupply#branch vo1#branch vo2#branch vo3#branch vo4#branch
 * The power-up check holds the sweep to 0.2 %, so the transient runs at a
 * looser reltol. Its settled value is the mean of the last 10 us.
 option reltol=1e-4
-tran 200n 60u
+tran 200n 40u
 linearize
 let last = length(time) - 1
 let first = last - 50

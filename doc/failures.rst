@@ -329,9 +329,10 @@ The DAC now mirrors its units from a diode of its own, twelve stacks of the
 units' structure fed with I_bm by xp4, a fourth copy of the core's PMOS
 mirror, and widths in that one structure set the base and the bits. The
 figure fell to 0.92 ppm/C and the skew change to 4.0 ppm/C (series pair
-24.4) at tt, and m's tc1 to 6e-5 /C (signoff run, every block extracted). With that tc1 gone, code 0's
-slope fell by 13 ppm/C and the slope at code +7 to +258 ppm/C at tt, +246 at
-ss and +245 at sf_cold_high, inside the 15 ppm/C margin to the +240 row. The
+24.4) at tt, and m's tc1 to 6e-5 /C (signoff run, every block extracted).
+With that tc1 gone, code 0's slope fell by 13 ppm/C and the slope at code +7
+to +258 ppm/C at tt, +246 at ss and +245 at sf_cold_high, inside the
+15 ppm/C margin to the +240 row (schematic DACs, before resizing). The
 base was raised until code 0's slope at tt was back at +4 ppm/C (m = 0.982
 against 0.944), and the bit width until the +7 slope kept 15 ppm/C of margin
 at every corner and crossing (m_lsb = 0.0975 against 0.087). The q DAC's

@@ -406,7 +406,7 @@ def fit_model(folder, header_text, netlist):
 
     # the supply sweep, the off current and the mirror need no other fit, so
     # they run beside
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         headroom_run = pool.submit(fit_headroom, folder, header_file, netlist)
         off_table = pool.submit(off_run, folder, "off", header_file, [netlist, ROOT / "cells" / "kedri.spice"])
         counts, units, scale, resistor_error, temps = fit_resistors(
@@ -459,7 +459,7 @@ def compare(folder, header_text, netlist):
     cells = [netlist, ROOT / "cells" / "kedri.spice"]
 
     # the transistor sweeps need no fit, so they run beside the block fits
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         pending = {code: pool.submit(output_sweep, folder, f"transistors_code_{code + 8:02d}", header_file,
                                      cells, None, code, step) for code, step in STEPS.items()}
         params, resistor_error = fit_model(folder, header_text, netlist)

@@ -22,9 +22,9 @@ TC_DECK = ROOT / "benches" / "tc.sp"
 CODE_STEP = 25.0
 CODE_OPTIONS = ("option reltol=1e-6", "option reltol=1e-5")
 
-# The power-up check of each code ends at 40 us, 30 us after the supply ramp,
-# and reads its settled value over the last 10 us.
-CODE_TRAN = ("tran 200n 60u", "tran 200n 40u")
+# The power-up check of each code, as of the tc bench, ends at 40 us, 30 us
+# after the supply ramp, and reads its settled value over the last 10 us.
+CODE_TRAN = "tran 200n 40u"
 TNOM = 27.0
 
 
@@ -38,9 +38,8 @@ def code_deck(code, header_file, netlist):
     if body.count(CODE_OPTIONS[0]) != 1:
         raise CodeError(f"{TC_DECK} sets '{CODE_OPTIONS[0]}' {body.count(CODE_OPTIONS[0])} times, expected once")
     body = body.replace(*CODE_OPTIONS)
-    if body.count(CODE_TRAN[0]) != 1:
-        raise CodeError(f"{TC_DECK} runs '{CODE_TRAN[0]}' {body.count(CODE_TRAN[0])} times, expected once")
-    body = body.replace(*CODE_TRAN)
+    if body.count(CODE_TRAN) != 1:
+        raise CodeError(f"{TC_DECK} runs '{CODE_TRAN}' {body.count(CODE_TRAN)} times, expected once")
     lines = [f"KEDRI output TC at code {code:+d}", f".include {header_file}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'kedri.spice'}"]
     lines += [f".include {path}" for path in skew.HARNESS]
