@@ -287,8 +287,8 @@ extracted unless another run is named.
      - serious
      - Not used. Every unit and the diode are stacks of 7.88 to 11.33 um,
        in the bin above 7 um.
-     - mdac bench at tt, ss and ff: m_lsb 0.0975, 0.0969 and 0.0979, within
-       0.7 % of tt. signoff run signoff/kedri_mdac.toml: lsb 0.0964 to
+     - mdac bench at tt, ss and ff: m_lsb 0.0975, 0.0974 and 0.0976 at
+       27 C, within 0.2 % of tt. signoff run signoff/kedri_mdac.toml: lsb 0.0964 to
        0.0969 against the ideal diode current (row mdac_lsb).
    * - G3
      - Opposite 20 % skew moves I_bm by +16.4 and -11.0 %, and a check at
