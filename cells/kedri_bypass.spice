@@ -16,7 +16,7 @@
 * The 500 um body is drawn as 20 equal segments of 25 um in series, so that it
 * folds beside the capacitor. Every segment brings its own heads, which are
 * kept here so that the schematic simulates as drawn.
-xrfilt1   vdd    filt1  vss  sky130_fd_pr__res_high_po   w=0.35 l=25  $ 500 kOhm in all, corner near 150 kHz with xcfilt
+xrfilt1   vdd    filt1  vss  sky130_fd_pr__res_high_po   w=0.35 l=25  $ 517 kOhm in all with the heads at tt, corner near 150 kHz with xcfilt
 xrfilt2   filt1  filt2  vss  sky130_fd_pr__res_high_po   w=0.35 l=25
 xrfilt3   filt2  filt3  vss  sky130_fd_pr__res_high_po   w=0.35 l=25
 xrfilt4   filt3  filt4  vss  sky130_fd_pr__res_high_po   w=0.35 l=25

@@ -24,7 +24,7 @@ xpdin         in        en   vdd       vdd sky130_fd_pr__pfet_01v8     w=0.42 l=
 * The stack doubles the width that one device of that L would need for the
 * same current. Width sets how well a unit tracks the mirror over process,
 * and the gate area on in grows with its square. The main devices put
-* 352 um2 of gate on in, against 1381 um2 for the mirror's 25 units.
+* 354 um2 of gate on in, against 1381 um2 for the mirror's 25 units.
 *
 * The base is always on and carries a quarter of q at code 0, so it is one
 * wide unit. The least bit moves by -5.4 % at ss and +3.8 % at ff against tt
@@ -37,13 +37,13 @@ xcasc_base    out       vbc  mid_base  vdd sky130_fd_pr__pfet_01v8_lvt w=15.16 l
 * Bit 0, 1 unit
 * -----------------------------------------------------------------------------
 * One LSB unit. The q path moves I_ref by q/(1+q) of its own error, about a
-* sixth, so a unit of 19.8 um2, a third of the mirror unit, is enough for
+* sixth, so a unit of 19.9 um2, a third of the mirror unit, is enough for
 * matching. Every unit is its own instance so that it draws its own mismatch,
 * and all of them belong in one array with the base and a dummy ring.
-xmain0_1a     st0_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain0_1b     mid0      in   st0_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
+xmain0_1a     st0_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain0_1b     mid0      in   st0_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
 
-xcasc0_1      steer0    vbc  mid0      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
+xcasc0_1      steer0    vbc  mid0      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
 
 * The bit's current is steered, never stopped. A high control turns on the
 * NMOS into out with at least 1.17 V from gate to node N, where a PMOS could
@@ -60,13 +60,13 @@ xdump0        vss       tc0  steer0    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 * -----------------------------------------------------------------------------
 * Bit 1, 2 units
 * -----------------------------------------------------------------------------
-xmain1_1a     st1_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain1_1b     mid1      in   st1_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain1_2a     st1_2     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain1_2b     mid1      in   st1_2     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
+xmain1_1a     st1_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain1_1b     mid1      in   st1_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain1_2a     st1_2     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain1_2b     mid1      in   st1_2     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
 
-xcasc1_1      steer1    vbc  mid1      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc1_2      steer1    vbc  mid1      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
+xcasc1_1      steer1    vbc  mid1      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc1_2      steer1    vbc  mid1      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
 
 xsw1          out       tc1  steer1    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ into node N while the bit is set
 xdump1        vss       tc1  steer1    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ into vss while the bit is clear
@@ -74,19 +74,19 @@ xdump1        vss       tc1  steer1    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 * -----------------------------------------------------------------------------
 * Bit 2, 4 units
 * -----------------------------------------------------------------------------
-xmain2_1a     st2_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain2_1b     mid2      in   st2_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain2_2a     st2_2     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain2_2b     mid2      in   st2_2     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain2_3a     st2_3     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain2_3b     mid2      in   st2_3     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain2_4a     st2_4     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain2_4b     mid2      in   st2_4     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
+xmain2_1a     st2_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain2_1b     mid2      in   st2_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain2_2a     st2_2     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain2_2b     mid2      in   st2_2     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain2_3a     st2_3     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain2_3b     mid2      in   st2_3     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain2_4a     st2_4     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain2_4b     mid2      in   st2_4     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
 
-xcasc2_1      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc2_2      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc2_3      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc2_4      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
+xcasc2_1      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc2_2      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc2_3      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc2_4      steer2    vbc  mid2      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
 
 xsw2          out       tc2  steer2    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ into node N while the bit is set
 xdump2        vss       tc2  steer2    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ into vss while the bit is clear
@@ -94,31 +94,31 @@ xdump2        vss       tc2  steer2    vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=
 * -----------------------------------------------------------------------------
 * Bit 3, 8 units
 * -----------------------------------------------------------------------------
-xmain3_1a     st3_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_1b     mid3      in   st3_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain3_2a     st3_2     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_2b     mid3      in   st3_2     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain3_3a     st3_3     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_3b     mid3      in   st3_3     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain3_4a     st3_4     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_4b     mid3      in   st3_4     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain3_5a     st3_5     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_5b     mid3      in   st3_5     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain3_6a     st3_6     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_6b     mid3      in   st3_6     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain3_7a     st3_7     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_7b     mid3      in   st3_7     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
-xmain3_8a     st3_8     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, width set on the tcode bench for q_lsb
-xmain3_8b     mid3      in   st3_8     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.198 uA, lower half of the stack
+xmain3_1a     st3_1     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_1b     mid3      in   st3_1     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain3_2a     st3_2     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_2b     mid3      in   st3_2     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain3_3a     st3_3     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_3b     mid3      in   st3_3     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain3_4a     st3_4     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_4b     mid3      in   st3_4     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain3_5a     st3_5     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_5b     mid3      in   st3_5     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain3_6a     st3_6     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_6b     mid3      in   st3_6     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain3_7a     st3_7     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_7b     mid3      in   st3_7     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
+xmain3_8a     st3_8     in   vdd       vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, width set on the tcode bench for q_lsb
+xmain3_8b     mid3      in   st3_8     vdd sky130_fd_pr__pfet_01v8_lvt w=1.17 l=8.5       ad=0.339 as=0.339 pd=2.92  ps=2.92   $ 0.196 uA, lower half of the stack
 
-xcasc3_1      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc3_2      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc3_3      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc3_4      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc3_5      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc3_6      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc3_7      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
-xcasc3_8      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.198 uA, the mirror cascode's current per um
+xcasc3_1      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc3_2      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc3_3      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc3_4      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc3_5      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc3_6      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc3_7      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
+xcasc3_8      steer3    vbc  mid3      vdd sky130_fd_pr__pfet_01v8_lvt w=5.93 l=1         ad=1.72  as=1.72  pd=12.44 ps=12.44  $ 0.196 uA, the mirror cascode's current per um
 
 * tc3n closes this pair, since bit 3 is set when tc3 is low.
 xsw3          out       tc3n steer3    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15      ad=0.122 as=0.122 pd=1.42  ps=1.42   $ into node N while the bit is set

@@ -248,14 +248,14 @@ def mdac(folder):
     for code in MDAC_CODES:
         nominal = read_table(folder / f"mdac_skew_{code}_1.dat", columns)
         temps = nominal["temp-sweep"]
+        if temps[0] > -40 or temps[-1] < 85:
+            raise measure.MeasureError(f"code {code}: sweep covers {temps[0]} to {temps[-1]} C, not -40 to 85 C")
         at_27[code] = measure.value_at(temps, nominal["m"], 27.0)
         if code == "0":
             swept = measure.value_at(temps, nominal["m"], float(settled["temp"][0]))
             final = float(settled["m"][0])
             if not final > 0 or abs(swept / final - 1) > SETTLE_AGREEMENT:
                 raise measure.MeasureError(f"code 0: DC sweep gives m = {swept:.6g}, the power-up transient {final:.6g}")
-        if temps[0] > -40 or temps[-1] < 85:
-            raise measure.MeasureError(f"code {code}: sweep covers {temps[0]} to {temps[-1]} C, not -40 to 85 C")
         scaled = {}
         for scale in MDAC_SCALES:
             table = read_table(folder / f"mdac_skew_{code}_{scale}.dat", columns)
