@@ -4,7 +4,7 @@ KEDRI is a SKY130 bias-current reference for a wearable sensing chip. It sources
 
 A two-stage Miller OTA and an NMOS pass device force vref across the 44.6 kOhm composite. Both poly types have a positive TC in this kit, so no mix of them has zero TC. The composite is sized for +553 ppm/C instead, and a PTAT current from a beta-multiplier, built on a second copy of the same composite, cancels it at node N. A wide-swing cascoded PMOS mirror copies the reference branch 1:1 into the four outputs.
 
-A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from about -413 ppm/C at code -8 to +293 ppm/C at code +7 at tt, in steps of 37 to 60 ppm/C over the corners. The m DAC sets the PTAT sink m I_bm from node N, mirrored from a diode of its own that a copy of the beta-multiplier's PMOS mirror feeds, so m holds while I_bm moves with the sheet skew. The q DAC sets the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.35 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
+A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from -412.8 ppm/C at code -8 to +293.4 ppm/C at code +7 at tt, in steps of 37.1 to 59.5 ppm/C over tt, ss and ff (tcode bench of `signoff run signoff/kedri.toml`, every block extracted). The m DAC sets the PTAT sink m I_bm from node N, mirrored from a diode of its own that a copy of the beta-multiplier's PMOS mirror feeds, so m holds while I_bm moves with the sheet skew. The q DAC sets the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.35 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
 
 The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.83 nA at typical (pd bench of `signoff run signoff/kedri.toml`, every block extracted). When en rises the reference starts through its power-up path, and every output is within 1 % within 3.6 us at every corner (enable bench of the same run). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
 
@@ -107,7 +107,7 @@ The drawn blocks take 58019 um2 with both composites, before the wiring between 
 
 ## Commands
 
-`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts, the model and the controller's Icarus image and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 17 min 2 s on 8 cores in a fresh clone with an empty HOME, most of it in `signoff run signoff/kedri.toml` (10 min of rows and 5 min of planted faults), since every block is now simulated from its extracted layout. That is above the 15 minutes aimed at, and an earlier clean-clone run of nearly the same tree took 15 min 22 s.
+`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts, the model and the controller's Icarus image and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 17 min 3 s on 8 cores in a fresh clone with an empty HOME, most of it in `signoff run signoff/kedri.toml` (10 min of rows and 5 min of planted faults), since every block is now simulated from its extracted layout. That is above the 15 minutes aimed at, and an earlier clean-clone run of nearly the same tree took 15 min 22 s.
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. `make rtl` lints the controller with Verilator and compiles it with Icarus for the mixed-signal bench, and `make flow` runs the OpenROAD flow into `build/flow/orfs/`. No GDS, extracted netlist or compiled model is committed.
 

@@ -2,7 +2,7 @@
 
 ## 1 Description
 
-KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do. A signed 4-bit code sets the output TC from about -413 to +293 ppm/C for sensor compensation, while the output at 27 C stays put. An enable input switches the whole reference off for duty-cycled sensing, where it draws under 1 nA at typical, and back on within 5 us at every corner.
+KEDRI is a bias-current reference for SKY130 that sources four matched 10 uA outputs from a 1.62 to 1.98 V supply over -40 to 85 C. It needs no trim. Its temperature coefficient holds when the sheet resistances of res_high_po and res_generic_po drift apart, which a reference on a simple series pair of the two does not do. A signed 4-bit code sets the output TC from -412.8 to +293.4 ppm/C at tt for sensor compensation, while the output at 27 C stays put. An enable input switches the whole reference off for duty-cycled sensing, where it draws under 1 nA at typical, and back on within 5 us at every corner.
 
 A two-stage Miller OTA and an NMOS pass device force the external 0.45 V reference across a 44.6 kOhm composite resistor (R_A || R_B + alpha R_B, with R_A of res_generic_po and R_B of res_high_po). The composite is sized so that the first derivative of its TC against the ratio of the two sheets is zero. Both poly types have a positive TC in this PDK, so the composite's +553 ppm/C is cancelled by a PTAT current. A weak-inversion beta-multiplier, built on a second copy of the same composite, makes I_bm = V(rtop) / R. The m DAC sinks m I_bm from the composite's top node N, mirrored from a diode of its own that a copy of the beta-multiplier's PMOS mirror feeds with I_bm, and the q DAC returns a share q of the reference branch to that node. The reference branch then carries
 
