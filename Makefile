@@ -10,7 +10,10 @@ TYPICAL  := dc tc line loop startup
 # composite target TC at 27 C, from the bias bench's d ln V(rtop)/dT
 TARGET_PPM ?= 553
 
-.PHONY: all typical check test signoff layout model rtl flow cards pictures plots records loop-codes sizing crossings clean
+.PHONY: all typical check test signoff layout model rtl flow cards pictures plots records loop-codes sizing crossings macro-figures xschem clean
+
+comma := ,
+space := $(empty) $(empty)
 
 all: typical
 
@@ -30,8 +33,13 @@ typical: layout
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN    := kedri_rcomp kedri_mirror kedri_ota kedri_pass kedri_qdac kedri_bypass kedri_bias kedri_mdac
+MACRO    := kedri
 
-layout: $(DRAWN:%=build/layout/%.mag)
+layout: $(DRAWN:%=build/layout/%.mag) build/layout/$(MACRO).mag
+
+# The macro places the leaves as they are drawn, and writes its LEF beside
+# its layout.
+build/layout/$(MACRO).mag: $(DRAWN:%=build/layout/%.mag)
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
@@ -71,6 +79,10 @@ build/rtl/kedri_ctrl.vvp: rtl/kedri_ctrl.sv
 flow:
 	flow/run.sh
 
+# The xschem symbol's testbench, netlisted and run on the schematics at tt
+xschem:
+	xschem/run.sh
+
 # Fitted cards of tt, ss and ff for the datasheet's users, from fresh runs of
 # the model bench. Each card names the run that wrote it, and the tt card's
 # values become the defaults of model/kedri.va.
@@ -94,11 +106,15 @@ cards: layout model
 pictures: layout
 	$(PYTHON) -m pip install --quiet matplotlib
 	@mkdir -p build/pictures
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) $(MACRO); do \
 		klayout -b -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=build/pictures/$$cell.png -rd width=700 \
 		&& $(PYTHON) -m kedri.picture --png build/pictures/$$cell.png --out doc/$$cell.png --title $$cell \
 		|| exit 1; \
 	done
+	klayout -b -r layout/picture.py -rd gds=build/layout/$(MACRO).gds -rd png=build/pictures/$(MACRO)_wiring.png \
+		-rd width=900 -rd top=1
+	$(PYTHON) -m kedri.picture --png build/pictures/$(MACRO)_wiring.png --out doc/$(MACRO)_wiring.png \
+		--title "$(MACRO), top-level wiring"
 
 # Curves for the datasheet from fresh bench runs. The old runs are removed
 # first, so that no sample of an earlier, longer run is plotted.
@@ -122,12 +138,25 @@ check: test layout model signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The reference's run keeps every core busy for most of its time, so the
+# short runs of the blocks and the macro go beside it on two cores each. Each
+# run's output is kept and printed whole once all have ended.
+MAIN_CONFIG   := signoff/kedri.toml
+SIGNOFF_LOGS  := build/signoff-logs
+
 signoff: layout model rtl
 	@echo "== signoff/pending"
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no row is pending)"; fi
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
+	@status=0; \
+	$(SIGNOFF) run $(MAIN_CONFIG) > $(SIGNOFF_LOGS)/$(notdir $(MAIN_CONFIG)).log 2>&1 & main=$$!; \
+	for config in $(filter-out $(MAIN_CONFIG) %.limits.toml,$(CONFIGS)); do \
+		$(SIGNOFF) run $$config -j 2 > $(SIGNOFF_LOGS)/$$(basename $$config).log 2>&1 || status=1; \
+	done; \
+	wait $$main || status=1; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat $(SIGNOFF_LOGS)/$$(basename $$config).log; \
 	done; exit $$status
 
 # -----------------------------------------------------------------------------
@@ -156,6 +185,25 @@ crossings: layout
 	     echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
 	     echo; cat build/crossings/spec/table.md; } > crossings/results.md
 	@tail -n 1 build/crossings.log
+
+# The main benches once at each corner on the whole extracted macro, and on
+# the extracted leaves for comparison, outside CI. The series pair cannot be
+# swapped into the flat macro, so only the leaves' run prints its skew.
+MACRO_RUNS    := build/macro-figures
+MACRO_BENCHES := tc line startup enable skew
+
+macro-figures: layout
+	rm -rf $(MACRO_RUNS)
+	$(SIGNOFF) sim signoff/kedri.toml $(MACRO_BENCHES) --corner tt,ss,ff --out $(MACRO_RUNS)/leaves \
+		> $(MACRO_RUNS).leaves.log 2>&1 || { tail -n 20 $(MACRO_RUNS).leaves.log; exit 1; }
+	$(SIGNOFF) sim macro/kedri_macro_figures.toml $(MACRO_BENCHES) --corner tt,ss,ff --out $(MACRO_RUNS)/macro \
+		> $(MACRO_RUNS).macro.log 2>&1 || { tail -n 20 $(MACRO_RUNS).macro.log; exit 1; }
+	$(PYTHON) -m kedri.compare --leaves $(MACRO_RUNS)/leaves --macro $(MACRO_RUNS)/macro \
+		--benches $(subst $(space),$(comma),$(MACRO_BENCHES)) --corners tt,ss,ff --skip dtc_series_ppm \
+		--note "Written by make macro-figures from $(MACRO_RUNS)." \
+		--note "Leaves: signoff/kedri.toml, every leaf extracted, wiring capacitance only." \
+		--note "Macro: macro/kedri_macro_figures.toml, the whole macro extracted flat, wiring capacitance only." \
+		--note "" --out macro/results.md
 
 # Model records over opposite sheet skew up to 30 %, supply and temperature,
 # outside CI. A few of the points run on the transistors as well.

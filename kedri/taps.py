@@ -147,3 +147,90 @@ def check_run(folder):
     if missing:
         raise TapError(f"{deck}: no such net in the netlist: {', '.join(missing)}")
     return taps
+
+
+# -----------------------------------------------------------------------------
+# Flat tap map
+# -----------------------------------------------------------------------------
+# Extraction of the whole macro flattens every leaf, so a net x1/n of the
+# top level's instance x1 becomes x1_n. The flat map is written from the
+# hierarchical one, so that both benches tap the same nets.
+
+FLAT_HEADER = """\
+* =============================================================================
+* taps_flat.spice          tap map for the flattened macro
+* =============================================================================
+* Written by python3 -m kedri.taps flat from benches/taps.spice. Edit that
+* file and write this one again.
+"""
+
+
+def flat_node(node):
+    """xdut.x1.x2.n as the flattened macro names it, xdut.x1_x2_n."""
+    parts = node.split(".")
+    if len(parts) <= 2:
+        return node
+    if any(not part for part in parts):
+        raise TapError(f"garbled node {node}")
+    return parts[0] + "." + "_".join(parts[1:])
+
+
+def flatten(text):
+    """The tap map with every hierarchical node flattened below the top instance.
+
+    The map's own banner is replaced by the flat map's header, and every other
+    line is kept, with its columns where they were.
+    """
+    lines = text.splitlines()
+    start = 0
+    while start < len(lines) and lines[start].startswith("*"):
+        start += 1
+    if start == 0:
+        raise TapError("tap map has no banner")
+    out = [FLAT_HEADER.rstrip("\n")]
+    taps = 0
+    for line in lines[start:]:
+        if not line.strip() or line.startswith("*"):
+            out.append(line)
+            continue
+        tokens = line.split()
+        if not tokens[0].lower().startswith("e") or len(tokens) != 6:
+            raise TapError(f"not a tap: {line}")
+        node = tokens[3]
+        start = line.index(" " + node + " ") + 1
+        end = start + len(node)
+        while end < len(line) and line[end] == " ":
+            end += 1
+        field = flat_node(node).ljust(end - start - 1) + " "
+        out.append(line[:start] + field + line[end:])
+        taps += 1
+    if not taps:
+        raise TapError("tap map holds no tap")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python3 -m kedri.taps")
+    parser.add_argument("command", choices=["flat"])
+    parser.add_argument("--source", type=Path, default=Path("benches/taps.spice"))
+    parser.add_argument("--out", type=Path, default=Path("benches/taps_flat.spice"))
+    parser.add_argument("--check", action="store_true", help="fail if the written map differs")
+    args = parser.parse_args(argv)
+    try:
+        text = flatten(args.source.read_text())
+    except (OSError, TapError) as error:
+        print(f"taps: {error}", file=sys.stderr)
+        return 1
+    if args.check:
+        if not args.out.is_file() or args.out.read_text() != text:
+            print(f"taps: {args.out} is not the flat map of {args.source}", file=sys.stderr)
+            return 1
+        return 0
+    args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
