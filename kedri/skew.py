@@ -117,6 +117,37 @@ def _header_texts(header, folder):
     return texts
 
 
+def _sweep(folder, netlist, variant, top_file, direction, header_text, body):
+    """One tc sweep of the circuit under one set of sheets.
+
+    top_file is the top level to include, or None where the netlist holds it.
+    """
+    run = folder / f"{variant}_{direction}"
+    header_file = run / "header.spice"
+    run.mkdir(parents=True, exist_ok=True)
+    header_file.write_text(header_text)
+    tops = [f".include {top_file}"] if top_file else []
+    _run(run, "\n".join([f"KEDRI output TC, {variant}, {direction}",
+                         f".include {header_file}", f".include {netlist}"] + tops
+                        + [f".include {path}" for path in HARNESS] + [body, ""]))
+    table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
+    check_settled(run, table["temp-sweep"], table, "temp")
+    return table
+
+
+def _print_changes(figure, sweeps, directions):
+    """TC change of the summed outputs in each skew direction, slope and box."""
+    temps = sweeps["nominal"]["temp-sweep"]
+    if not all((sweeps[d]["temp-sweep"] == temps).all() for d in directions):
+        raise SkewError("sweeps differ in their temperatures")
+    total = {d: sum(sweeps[d][name] for name in OUTPUTS) for d in directions}
+    changes = measure.skew_changes(temps, total["nominal"], {d: total[d] for d in DIRECTIONS})
+    for direction in DIRECTIONS:
+        slope, box = changes[direction]
+        print(f"{figure} = {slope:.6g}")
+        print(f"{figure} = {box:.6g}")
+
+
 def circuit(folder, header, netlist):
     """Output TC of the whole circuit, nominal and skewed, composite and series pair."""
     top = (ROOT / "cells" / "kedri.spice").read_text()
@@ -129,37 +160,33 @@ def circuit(folder, header, netlist):
     body = _bench_body(ROOT / "benches" / "tc.sp")
     headers = _header_texts(header, folder)
 
-    def sweep(variant, top_file, direction, text):
-        run = folder / f"{variant}_{direction}"
-        header_file = run / "header.spice"
-        run.mkdir(parents=True, exist_ok=True)
-        header_file.write_text(text)
-        _run(run, "\n".join([f"KEDRI output TC, {variant}, {direction}",
-                             f".include {header_file}", f".include {netlist}",
-                             f".include {top_file}"] + [f".include {path}" for path in HARNESS]
-                            + [body, ""]))
-        table = read_table(run / "tc.dat", ("temp-sweep",) + OUTPUTS)
-        check_settled(run, table["temp-sweep"], table, "temp")
-        return table
-
     # six independent sweeps, three at a time beside the other benches
     with ThreadPoolExecutor(max_workers=3) as pool:
-        pending = {(variant, direction): pool.submit(sweep, variant, top_file, direction, text)
+        pending = {(variant, direction): pool.submit(_sweep, folder, netlist, variant, top_file,
+                                                     direction, text, body)
                    for variant, top_file in (("rcomp", ROOT / "cells" / "kedri.spice"), ("series", series_top))
                    for direction, text in headers.items()}
         sweeps = {key: future.result() for key, future in pending.items()}
 
-    temps = sweeps["rcomp", "nominal"]["temp-sweep"]
     for variant, figure in (("rcomp", "dtc_ppm"), ("series", "dtc_series_ppm")):
-        nominal = sweeps[variant, "nominal"]
-        if not all((sweeps[variant, d]["temp-sweep"] == temps).all() for d in headers):
-            raise SkewError("sweeps differ in their temperatures")
-        total = {d: sum(sweeps[variant, d][name] for name in OUTPUTS) for d in headers}
-        changes = measure.skew_changes(temps, total["nominal"], {d: total[d] for d in DIRECTIONS})
-        for direction in DIRECTIONS:
-            slope, box = changes[direction]
-            print(f"{figure} = {slope:.6g}")
-            print(f"{figure} = {box:.6g}")
+        _print_changes(figure, {d: sweeps[variant, d] for d in headers}, headers)
+
+
+def macro(folder, header, netlist):
+    """Output TC of the whole extracted macro, nominal and skewed.
+
+    The macro's netlist holds its top level, and its composites cannot be
+    swapped for the series pair, so only the composite is swept.
+    """
+    if not re.search(r"^\.subckt\s+kedri\s", Path(netlist).read_text(), re.M | re.I):
+        raise SkewError(f"{netlist} holds no subcircuit kedri")
+    body = _bench_body(ROOT / "benches" / "tc.sp")
+    headers = _header_texts(header, folder)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        pending = {direction: pool.submit(_sweep, folder, netlist, "macro", None, direction, text, body)
+                   for direction, text in headers.items()}
+        sweeps = {direction: future.result() for direction, future in pending.items()}
+    _print_changes("dtc_ppm", sweeps, headers)
 
 
 def resistor(folder, header, netlist):
@@ -200,11 +227,11 @@ def resistor(folder, header, netlist):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kedri.skew")
-    parser.add_argument("what", choices=("circuit", "resistor"))
+    parser.add_argument("what", choices=("circuit", "macro", "resistor"))
     args = parser.parse_args(argv)
     try:
         folder, header_text, netlist = command.bench_inputs()
-        {"circuit": circuit, "resistor": resistor}[args.what](folder, header_text, netlist)
+        {"circuit": circuit, "macro": macro, "resistor": resistor}[args.what](folder, header_text, netlist)
     except (command.InputError, SkewError, DataError, measure.MeasureError) as error:
         print(f"skew {args.what}: {error}", file=sys.stderr)
         return 1
