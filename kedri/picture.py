@@ -4,11 +4,13 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
 FIGURE_WIDTH = 7.0
 DPI = 100
+LEGEND_ROW = 0.15
 
 
 class PictureError(RuntimeError):
@@ -58,15 +60,18 @@ def draw(png, meta, out, title):
     (width, height), layers = read_meta(meta)
     image = plt.imread(png)
     aspect = height / width
-    figure, axes = plt.subplots(figsize=(FIGURE_WIDTH, max(2.5, min(9.0, 0.75 * FIGURE_WIDTH * aspect + 0.8))),
-                                dpi=DPI)
+    figure_height = max(2.5, min(9.0, 0.75 * FIGURE_WIDTH * aspect + 0.8))
+    figure, axes = plt.subplots(figsize=(FIGURE_WIDTH, figure_height), dpi=DPI)
     axes.imshow(image, extent=(0, width, 0, height))
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(title, fontsize=10)
     handles = [Patch(facecolor=colour, edgecolor="black", linewidth=0.3, label=label)
                for label, colour in legend_entries(layers)]
-    axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False)
+    # a long legend on a flat picture wraps into more columns
+    rows = max(1, int((figure_height - 0.6) / LEGEND_ROW))
+    axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False,
+                ncol=math.ceil(len(handles) / rows))
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

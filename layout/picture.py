@@ -1,7 +1,7 @@
 # =============================================================================
 # picture.py          PNG of a drawn block, KLayout in batch
 # =============================================================================
-# klayout -b -r layout/picture.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS]
+# klayout -b -r layout/picture.py -rd gds=GDS -rd png=PNG [-rd width=PIXELS] [-rd top=1]
 # The PNG is the bare view. PNG.json beside it holds the block's size and the
 # colours of the layers drawn, for the scale and legend that kedri.picture adds.
 
@@ -27,7 +27,13 @@ if not os.path.isfile(layers):
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(layers)
-view.max_hier()
+# top=1 draws the top cell's own wiring over the frames of its instances
+top_only = globals().get("top", "0") == "1"
+if top_only:
+    view.max_hier_levels = 1
+    view.set_config("cell-frame-color", "#404040")
+else:
+    view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -45,7 +51,11 @@ iterator = view.begin_layers()
 while not iterator.at_end():
     props = iterator.current()
     index = props.layer_index()
-    if props.visible and index >= 0 and not cellview.cell.bbox_per_layer(index).empty():
+    if top_only:
+        present = index >= 0 and not cellview.cell.shapes(index).is_empty()
+    else:
+        present = index >= 0 and not cellview.cell.bbox_per_layer(index).empty()
+    if props.visible and present:
         name = props.name or props.source
         colour = "#%06x" % (props.fill_color & 0xFFFFFF)
         if name not in [layer["name"] for layer in drawn]:
