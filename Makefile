@@ -138,10 +138,12 @@ check: test layout model signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The reference's run keeps every core busy for most of its time, so the
-# short runs of the blocks and the macro go beside it on two cores each. Each
-# run's output is kept and printed whole once all have ended.
+# The reference's rows keep every core busy, but its planted faults leave
+# most cores idle, so the short runs of the blocks and the macro start on four
+# cores each once its faults folder appears, or once it has ended. Each run's
+# output is kept and printed whole once all have ended.
 MAIN_CONFIG   := signoff/kedri.toml
+MAIN_FAULTS   := build/signoff/kedri/faults
 SIGNOFF_LOGS  := build/signoff-logs
 
 signoff: layout model rtl
@@ -150,8 +152,10 @@ signoff: layout model rtl
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@status=0; \
 	$(SIGNOFF) run $(MAIN_CONFIG) > $(SIGNOFF_LOGS)/$(notdir $(MAIN_CONFIG)).log 2>&1 & main=$$!; \
+	sleep 10; \
+	while kill -0 $$main 2>/dev/null && [ ! -d $(MAIN_FAULTS) ]; do sleep 5; done; \
 	for config in $(filter-out $(MAIN_CONFIG) %.limits.toml,$(CONFIGS)); do \
-		$(SIGNOFF) run $$config -j 2 > $(SIGNOFF_LOGS)/$$(basename $$config).log 2>&1 || status=1; \
+		$(SIGNOFF) run $$config -j 4 > $(SIGNOFF_LOGS)/$$(basename $$config).log 2>&1 || status=1; \
 	done; \
 	wait $$main || status=1; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

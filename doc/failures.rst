@@ -396,3 +396,32 @@ by more than 0.1 %:
   was not isolated.
 
 Every row is still met, so nothing was changed.
+
+29. Macro area above its budget
+===============================
+
+The macro's outline is 364.42 x 171.27 um, 62415 um2, against a budget of
+about 60000 um2. The eight leaves alone take 58019 um2, 97 % of the budget,
+and the best packing of their outlines found by a search, with 2 um
+between them and the pass device in the mirror's free corner, took
+62385 um2 before wiring. The leaves' own outlines hold the slack. The bias
+block's holds about 4300 um2 with no shape, 2400 um2 of it in a 13 um
+strip beside its main array. The fix is a denser bias block and a
+floorplan built around it. It was not done, and the datasheet gives the
+area as 4.0 % above the budget.
+
+30. Enable glitch on the whole macro
+====================================
+
+The enable bench was run on the whole extracted macro and on the leaves
+joined by ideal nets (make macro-figures). The current pushed into an
+output in the first microsecond after en rises moved from 5.0, 0.40 and
+4.2 uA to 2.6, 0.50 and 4.6 uA at tt, ss and ff, and its charge from 0.43,
+0.06 and 0.78 pC to 0.27, 0.07 and 0.98 pC, so the worst output and code
+changed too. Every other figure of the tc, line, startup, enable and skew
+benches moved by less than 1 ppm/C or 0.1 %. The glitch is the outputs'
+cascodes charging their nodes as en turns the reference on, and the macro
+adds the capacitance of the en and code tracks and of the output tracks
+and pins. The cause was not isolated further. The glitch has no row and
+stays under 1 pC, so nothing was changed, and the datasheet gives the
+macro's figures beside the leaves'.

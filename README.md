@@ -48,12 +48,14 @@ The reference itself is built from the blocks below.
 
 ## Results
 
-The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless a row names the codes. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). All eight blocks are drawn, and every bench simulates them from their extracted netlists (wiring capacitance only). The blocks are not yet placed and wired as one macro, so the wiring between them is ideal. The run writes this table to build/signoff/kedri/spec/table.md. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
+The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless a row names the codes, and the two rows marked "whole macro" those of `signoff run signoff/kedri_macro.toml`. The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, res and cap high) and ff (1.98 V, 85 C, res and cap low). All eight blocks are drawn, and placed and wired as one macro by layout/kedri.tcl. The benches of kedri.toml simulate every leaf from its extracted netlist (wiring capacitance only) and join the leaves with the ideal nets of cells/kedri.spice. The macro's rows simulate the flat extraction of the whole macro, so the wiring between the leaves is in them too. The run writes this table to build/signoff/kedri/spec/table.md. The full datasheet, with the source and run of every figure, is doc/datasheet.md.
 
 | Row | Limit | Worst | Corner | Netlist |
 | --- | --- | --- | --- | --- |
 | Output current at typical | 9.7 to 10.3 uA | 10.00 uA | tt | extracted blocks |
 | Output current at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | extracted blocks |
+| Output current at typical, whole macro | 9.7 to 10.3 uA | 10.00 uA | tt | whole extracted macro |
+| Output current at every corner, whole macro | 8.0 to 12.5 uA | 8.78 to 11.59 uA | ss, ff | whole extracted macro |
 | Output TC, box method, -40 to 85 C | 200 ppm/C max | 32.0 ppm/C | ff | extracted blocks |
 | Output TC change under opposite 20 % sheet skew | 60 ppm/C max (stretch 30) | 4.0 ppm/C | tt | extracted blocks |
 | The same for a simple series pair | printed only | 24.4 ppm/C | tt | extracted blocks, schematic series pair |
@@ -86,7 +88,7 @@ The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless
 
 The dc bench over 30 mismatch samples at tt (`signoff sim signoff/kedri.toml dc --corner tt --samples 30`, extracted blocks) gives 120 output currents with a mean of 9.99 uA, a sigma of 0.55 % and a range of 9.85 to 10.12 uA.
 
-Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own row on the extracted netlist at tt, ss and ff. The table gives the figures of `signoff run signoff/kedri_BLOCK.toml` for each block, all from the extracted block.
+Each drawn block, and the macro, has its own sign-off of kind analog, with DRC, LVS and its own rows on the extracted netlist at tt, ss and ff. The table gives the figures of `signoff run signoff/kedri_BLOCK.toml` for each block and of `signoff run signoff/kedri_macro.toml` for the macro, all from the extracted layout.
 
 | Block | Row | Limit | Figure | Area |
 | --- | --- | --- | --- | --- |
@@ -100,8 +102,10 @@ Each drawn block has its own sign-off of kind analog, with DRC, LVS and its own 
 | kedri_mdac | least bit against the diode's current | 0.0917 to 0.1014 | 0.0964 to 0.0969 | 8654 um2 |
 | kedri_qdac | least bit against the input branch's current | 0.0177 to 0.0216 | 0.0186 to 0.0204 | 3732 um2 |
 | kedri_bypass | attenuation at 1 MHz | 12 dB min | 15.3 dB | 1816 um2 |
+| kedri (macro) | output current of every output, whole macro, at tt | 9.7 to 10.3 uA | 10.00 uA | 62415 um2 |
+| kedri (macro) | the same at every corner | 8.0 to 12.5 uA | 8.78 to 11.59 uA | |
 
-The drawn blocks take 58019 um2 with both composites, before the wiring between them. Their layouts are shown in doc/ (kedri_BLOCK.png) and in the datasheet, section 10. The five crossing corners are recorded in `crossings/results.md`, run with every block extracted, at code 0, with the start-up and enable benches at codes -8, 0 and +7 and the tcode and codestep benches at every code. Every row that applies is met there, and the code's end slopes keep at least 18.6 ppm/C of margin to their rows.
+The drawn blocks take 58019 um2 with both composites. The macro that places and wires them is 364.42 x 171.27 um, 62415 um2, which is 4.0 % above the budget of 0.06 mm2 (doc/failures.rst, entry 29). Its configuration, signoff/kedri_macro.toml, checks DRC, LVS of the flattened macro against cells/kedri.spice and its leaves, and its LEF abstract (lef/kedri.lef), and holds every output of the whole extracted macro to the output current limits at tt, ss and ff. The layouts are shown in doc/ (kedri_BLOCK.png, kedri.png and kedri_wiring.png) and in the datasheet, sections 10 and 11, which also give the macro's pins and placement rules. The five crossing corners are recorded in `crossings/results.md`, run with every block extracted, at code 0, with the start-up and enable benches at codes -8, 0 and +7 and the tcode and codestep benches at every code. Every row that applies is met there, and the code's end slopes keep at least 18.6 ppm/C of margin to their rows.
 
 `signoff/pending` lists what is not met or not built, and every run prints it. It is empty, and `signoff run` ends in SIGNOFF PASS on each configuration. The design review's findings and their coverage are in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
 
@@ -111,22 +115,25 @@ The drawn blocks take 58019 um2 with both composites, before the wiring between 
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. `make rtl` lints the controller with Verilator and compiles it with Icarus for the mixed-signal bench, and `make flow` runs the OpenROAD flow into `build/flow/orfs/`. No GDS, extracted netlist or compiled model is committed.
 
-Seven design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the dc, tc, line, loop, startup, enable, tcode and codestep benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff, writes the cards in `model/` and the tt card's values into the model's defaults, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, each with a scale and a legend of the layers, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. The last three install matplotlib.
+Nine design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the dc, tc, line, loop, startup, enable, tcode and codestep benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff, writes the cards in `model/` and the tt card's values into the model's defaults, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, each with a scale and a legend of the layers, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. These three install matplotlib. `make macro-figures` runs the tc, line, startup, enable and skew benches at tt, ss and ff on the whole extracted macro and on the extracted leaves, and writes both side by side in `macro/results.md`. `make xschem` netlists the testbench of the macro's xschem symbol (`xschem/`) and runs it on the schematics at tt.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the plots), and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
+The project needs ngspice 45 with d_cosim, the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD and the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with numpy and pytest (and matplotlib for the plots), and `signoff`, the sign-off command, which runs the benches at every corner and judges each figure against the limits in `signoff/kedri.limits.toml`. A run ends in one verdict line. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything which failed is listed as pending.
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
 | cells/ | one SPICE subcircuit for each block, and the top level kedri.spice |
-| benches/ | ngspice decks, one for each row group, the shared harness and its three-code copy, the code and enable inputs, the tap map, the block decks of the model bench in benches/model, and the controller's testbenches in benches/logic |
+| benches/ | ngspice decks, one for each row group, the shared harness and its three-code copy, the code and enable inputs, the tap map and its flat copy for the macro (written by `python3 -m kedri.taps flat`), the block decks of the model bench in benches/model, and the controller's testbenches in benches/logic |
 | model/ | the Verilog-A model, its fitted cards of tt, ss and ff (generated by `make cards`), and an example deck |
 | kedri/ | measurements, the logic and flow benches, the tap check, the skew, code and model benches and their fits, the model records, the plots, the layout pictures' scale and legend, and the composite sizing, in Python |
-| signoff/ | the sign-off configuration of the reference, one for each drawn block, the locked limits and the pending list |
-| layout/ | one Magic Tcl script for each block, and the picture script |
+| signoff/ | the sign-off configuration of the reference, one for each drawn block, one for the macro, the locked limits and the pending list |
+| layout/ | one Magic Tcl script for each block, the macro's script kedri.tcl, and the picture script |
+| lef/ | the macro's LEF abstract, written by layout/kedri.tcl |
+| xschem/ | the macro's xschem symbol, its testbench, an rc file and the script that netlists and runs it |
+| macro/ | the configuration of `make macro-figures` and its recorded results |
 | rtl/ | the controller, kedri_ctrl.sv |
 | flow/ | the controller's OpenROAD flow script, its configuration, constraints and one-corner timing script |
 | tests/ | pytest cases, the test inputs in tests/cases and the planted faults in tests/faults |

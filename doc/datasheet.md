@@ -232,7 +232,7 @@ The figures of power-down and enable are given in the table below, at codes -8, 
 
 The off current is leakage and rises steeply with temperature. The model bench's off run at tt gives 0.44, 0.77 and 5.6 nA at -40, 27 and 85 C (benches/model/off.sp in the run of `make cards`, extracted, 50 us after the supply ramp, gmin lowered to 1e-15 S). At the five crossing corners (`make crossings`, crossings/results.md) both peaks stay at 1.0031 or below and every output is within 4e-8 % of its value 20 us after en rises.
 
-Before the outputs rise, a short pulse enters each output when hold falls and vbc rises from vss, because the cascodes' gate capacitance couples that step into the output nodes. The enable bench prints the largest current and charge that any output takes in the first microsecond after en rises, with the outputs held at 0.9 V, and the code at which the current is largest. It is code -8 at every corner, and the figures are in the table above. The outputs after en rises at the three corners are shown in the figure below (enable bench of `make plots`).
+Before the outputs rise, a short pulse enters each output when hold falls and vbc rises from vss, because the cascodes' gate capacitance couples that step into the output nodes. The enable bench prints the largest current and charge that any output takes in the first microsecond after en rises, with the outputs held at 0.9 V, and the code at which the current is largest. It is code -8 at every corner, and the figures are in the table above. On the whole macro the pulse is 2.6, 0.50 and 4.6 uA at tt, ss and ff, and its worst code is +7 at ss and ff (section 11). The outputs after en rises at the three corners are shown in the figure below (enable bench of `make plots`).
 
 ![Outputs after en rises](enable.png)
 
@@ -363,7 +363,7 @@ Every block is drawn by its own Magic Tcl script (layout/) from the PDK's device
 | kedri_qdac | 3732 um2 | 112.9 x 33.1 um | 973 fF |
 | kedri_bypass | 1816 um2 | 56.1 x 32.4 um | 109 fF |
 
-Two composites are placed in the reference, so the drawn blocks take 58019 um2, 0.058 mm2, before the wiring between them. The blocks are not yet placed and wired as one macro, so the benches connect them with ideal wires.
+Two composites are placed in the reference, so the drawn blocks take 58019 um2 (0.058 mm2). Section 11 places and wires them as one macro.
 
 The composite holds its 25 res_generic_po units in one row and its 9 R_B and 10 alpha R_B units of res_high_po interleaved in a second row, with a dummy at each end of every row and the substrate ring tapped. The mirror holds its 25 main units in one common-centroid array inside a ring of dummies, with the input and each output centred on the array and two dummies one column either side of the centre, and the 25 cascodes in two rows of their own. The OTA's input pair is a common-centroid quad in one n-well with a dummy at each end, its NMOS load pair is a common-centroid row beside it, the bias mirror's 15 units share one row with the diodes at its centre, and the Miller capacitor is a MIM of 32 x 32 um with its bottom plate on the output. The pass device's four units sit in one p-tap ring. The bias block holds the 1 : 16 pair in one common-centroid array of 5 x 15 units inside a ring of dummies, with xmn1's four units about the centre, and the PMOS mirror in one row (dummy, xp3, xp2, xp1, xp4, dummy), so that the m DAC's copy xp4 sits beside the diode xp1. The m DAC's diode, base and bits are one array of three-device stacks inside a dummy ring, each group spread about the centre, and the q DAC's base and bits one array of two-device stacks inside a dummy ring, with the cascodes in a row of their own. The supply filter's 500 um resistor is folded into 20 equal segments beside its MIM.
 
@@ -385,7 +385,72 @@ The blocks are shown in the figures below, each with its scale in um and the lay
 
 ![kedri_bypass](kedri_bypass.png)
 
-## 11 Behavioural model
+## 11 Macro
+
+The macro, cell kedri, is drawn by layout/kedri.tcl, which places the nine leaf instances of cells/kedri.spice and wires them with straight tracks. It passes DRC (Magic and KLayout), and LVS against cells/kedri.spice and the schematics of its leaves, in its own configuration, signoff/kedri_macro.toml, which also checks its LEF abstract and judges the output current on the whole extracted macro. Its size is given in the table below (`signoff run signoff/kedri_macro.toml`).
+
+| Parameter | Value |
+| --- | --- |
+| Size | 364.42 x 171.27 um |
+| Area | 62415 um2 (0.0624 mm2), 4.0 % above the 0.06 mm2 budget |
+| Leaves | 58019 um2, 93 % of the outline |
+| Wiring capacitance, leaves and top level | 6.14 pF |
+| Devices | 378 after LVS merges parallel units |
+
+The leaves stand 2 um apart. The two composites sit side by side at the lower left, mirrored about their common edge, and the bias block lies above them, over the replica composite whose top it reads. The m DAC lies beside the reference composite at node N, with the mirror above it and the pass device in the mirror's free upper corner beside its input. The OTA, the supply filter and the q DAC take the columns at the right. The q DAC was planned between the bias block and node N, but its long outline fits only the right-hand column, so its lines to node N, vbc and the mirror's input run up to 240 um on metal5. The area is above the budget because the leaves alone fill 97 % of it, and the gaps and unequal outlines of the leaves take the rest. The bias block's outline holds about 4300 um2 with no shape, 2400 um2 of it in a 13 um strip beside its main array, so a denser bias block is where the budget can be met. It was not redrawn (doc/failures.rst, entry 29).
+
+Every net of the top level runs on one metal5 track, 1.6 um wide, and each leaf port reaches its track through a via stack and a straight metal4 drop. The leaves use metal4 only over their MIM capacitors, at the foot of the OTA and of the supply filter, and no drop crosses them. The supply straps are 5 um of metal5 across the full width, vss at y = 58 to 63 um and vdd at y = 166 to 171 um. At the supply current of 69.8 uA at tt and 84.8 uA at ff (startup bench, `make macro-figures`) a strap drops at most 0.25 mV end to end, and the drop from the reference composite to the vss strap, 59 um of 0.6 um metal4, raises the composite's foot by about 55 uV, which lowers the output by about 0.012 %. These are estimates from the drawn widths and Magic's sheet resistance at the high corner (56 mOhm/sq on metal4, 36 mOhm/sq on metal5), since the macro is extracted with its wiring capacitance only.
+
+The pins are listed in the table below, from lef/kedri.lef. The signal pins end at the right edge, each on its own metal5 track, and the supply pins are the whole straps. Positions are in um from the lower-left corner.
+
+| Pin | Direction | Layer | x | y |
+| --- | --- | --- | --- | --- |
+| vdd | supply | met5 | 0 to 364.42 | 166.0 to 171.0 |
+| vss | ground | met5 | 0 to 364.42 | 58.0 to 63.0 |
+| vref | input | met5 | 315.97 to 364.42 | 128.8 to 130.4 |
+| iout1 | output | met5 | 255.60 to 364.42 | 162.2 to 163.8 |
+| iout2 | output | met5 | 284.60 to 364.42 | 65.2 to 66.8 |
+| iout3 | output | met5 | 282.60 to 364.42 | 68.4 to 70.0 |
+| iout4 | output | met5 | 280.60 to 364.42 | 71.6 to 73.2 |
+| en | input | met5 | 333.05 to 364.42 | 104.0 to 105.6 |
+| tc0 | input | met5 | 335.35 to 364.42 | 91.2 to 92.8 |
+| tc1 | input | met5 | 334.89 to 364.42 | 94.4 to 96.0 |
+| tc2 | input | met5 | 334.43 to 364.42 | 97.6 to 99.2 |
+| tc3 | input | met5 | 333.97 to 364.42 | 100.8 to 102.4 |
+
+The macro uses every layer from li1 to met5, and the LEF obstructs li1 to met4 over the whole outline and met5 over its tracks, so no layer is left free above it. The following rules apply when the macro is placed:
+- Route no net over the macro, and keep clocks and other switching nets at least 10 um from its outline. The mirror's gate line (mirror_in, about 10 pF of gate) and the cascode bias vbc (about 14 pF) run across the middle of the macro on metal5, and vbc also runs along the top edge in the bias block, 15 um inside the outline.
+- Connect vdd and vss to the chip's grid at either end of their straps or along them. Each strap is 5 um wide and carries under 0.1 mA.
+- Route each output from the right edge to its load on metal4 or metal5, away from switching nets. An output is a cascoded current source, so the resistance of its route does not matter, but the load must keep vdd - V(iout) above 0.43 V (section 3).
+- Place the controller beside the right edge, where en and tc0 to tc3 end, and drive those pins from buffers on the macro's own vdd and vss, so that a high level is the macro's vdd.
+
+The output current of the whole extracted macro, with the wiring between the leaves, is 10.00 uA at tt and 8.78 to 11.59 uA over tt, ss and ff (rows macro_iout_typ and macro_iout_all of `signoff run signoff/kedri_macro.toml`, macro bench). These equal the figures of the leaves within 0.003 %, because the macro adds only wiring capacitance, which no DC figure sees.
+
+`make macro-figures` runs the tc, line, startup, enable and skew benches once at tt, ss and ff on the whole extracted macro and on the extracted leaves joined by ideal nets, and writes every figure of both in macro/results.md. The main figures are given in the table below, leaves first and macro second. The skew bench is run on the composite alone in the macro, since the series pair cannot be swapped into a flat netlist.
+
+| Figure | Bench | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| Output TC, box method (ppm/C) | tc | 27.2 / 27.2 | 27.0 / 27.0 | 32.0 / 32.0 |
+| Output TC change under 20 % sheet skew, worse direction (ppm/C) | skew | 4.0 / 4.0 | 3.2 / 3.2 | 4.1 / 4.1 |
+| Line regulation (%) | line | 0.17 / 0.17 | 0.27 / 0.27 | 0.14 / 0.14 |
+| Supply current (uA) | startup | 69.8 / 69.8 | 58.0 / 58.0 | 84.8 / 84.8 |
+| Output error 20 us after the supply ramp starts, worst (%) | startup | 2.5e-5 / 2.7e-5 | 8.5e-5 / 9.0e-5 | 3.7e-6 / 4.2e-6 |
+| Peak output during start-up over its final value | startup | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0024 / 1.0025 |
+| Time from en rising to every output within 1 % (us) | enable | 2.4 / 2.3 | 3.6 / 3.5 | 1.9 / 1.9 |
+| Largest current into an output in the first 1 us after en rises (uA) | enable | 5.0 / 2.6 | 0.40 / 0.50 | 4.2 / 4.6 |
+| Largest charge into an output in the same microsecond (pC) | enable | 0.43 / 0.27 | 0.06 / 0.07 | 0.78 / 0.98 |
+
+Every TC, skew, line and supply-current figure is the same on the macro to five significant digits, the start-up error and peak moved by less than 0.1 %, and the settling times by up to 0.15 us. Only the current and charge pushed into the outputs when en rises moved by more than 0.1 %, since they follow the capacitance of the pins and tracks that en and the outputs drive (doc/failures.rst, entry 30). They have no row.
+
+The macro is shown in the figures below (`make pictures`): the whole layout, and the top-level wiring over the outlines of the leaves.
+
+![kedri](kedri.png)
+
+![kedri top-level wiring](kedri_wiring.png)
+
+For integrators who draw in xschem, xschem/kedri.sym is a symbol of the macro with the pins of cells/kedri.spice in their order, and xschem/kedri_tb.sch a testbench that feeds it as the dc bench does and prints the settled output currents. `make xschem` netlists the testbench and runs it on the schematics at tt, and gives 9.99686 uA on every output, as the dc bench does. The views of the macro are cells/kedri.spice with its leaves (SPICE), layout/kedri.tcl (layout, built by `make layout`), lef/kedri.lef (LEF), model/kedri.va (Verilog-A) and xschem/kedri.sym (symbol).
+
+## 12 Behavioural model
 
 model/kedri.va is a Verilog-A model for OpenVAF with the top level's pins, en and tc0 to tc3 included (a pin above vdd / 2 reads 1). It computes R(T) of the composite from each poly type's head and body and their tc1 and tc2, with the two sheet skews (gen_skew, high_skew) as parameters, then V(rtop)(T), m and q of the code from a base and four bit weights each with its own tc1 and tc2, the loop offset, and the mirror's copy ratio, output conductance and compliance, and the equation of section 1. Every current falls as tanh((vdd - v_floor) / v_soft) below the knee of the supply, so the outputs fall below the fitted minimum supply of the corner. The supply current is (1 + q) I_ref plus the bias currents. With en low the outputs carry nothing and the supply draws i_off exp(off_tc1 dt + off_tc2 dt^2), the off current fitted at the corner's supply.
 
@@ -408,9 +473,9 @@ The model gives output current against temperature, supply, vref, sheet skew, co
 
 ![Model records](records.png)
 
-## 12 Verification
+## 13 Verification
 
-`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/: kedri.toml of kind models, and one configuration of kind analog for each of the eight drawn blocks. The controller's logic and flow rows have no process corner and are judged once. The last runs ended in SIGNOFF PASS on all nine, with signoff/pending empty. Nine planted faults are caught:
+`signoff run` judges every row above at tt, ss and ff on each configuration in signoff/: kedri.toml of kind models, one configuration of kind analog for each of the eight drawn blocks, and kedri_macro.toml for the whole macro. The controller's logic and flow rows have no process corner and are judged once. The last runs ended in SIGNOFF PASS on all ten, with signoff/pending empty. Ten planted faults are caught:
 
 | Fault | Patch | Caught by |
 | --- | --- | --- |
@@ -422,14 +487,14 @@ The model gives output current against temperature, supply, vref, sheet skew, co
 | rcomp_series | the composite drawn as a series pair | rcomp_skew_ratio |
 | rcomp_dummy_strap | a dummy strapped into the composite's string | LVS of kedri_rcomp |
 | ready_early | ready one clock cycle early | logic_bench (372 failures) |
+| mirror_supply_open | the drop from the mirror's supply rail to the vdd strap left out of the macro's wiring | LVS of the macro (the mirror's sources and n-well on a net of their own) |
 
 The whole reference was run with every block extracted and again with the six blocks drawn in this round from their schematics (no estimated wire loads), at tt, ss and ff. The DC figures agree within 0.01 %, and every TC figure within 0.03 ppm/C. The figures that moved are listed in doc/failures.rst, entry 28: the phase margin fell by 1.2 deg, the error after a code step rose from 0.013 % to 0.076 % at worst, the start-up peak at ff from 1.0008 to 1.0024, and the off current rose by 0.13 nA at tt.
 
 The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
-- Antenna and density rules were not run on the drawn blocks.
-- Wire resistance was not extracted, only capacitance.
-- The blocks are not yet placed and wired as one macro, so the wiring between them is ideal.
+- Antenna and density rules were not run on the drawn blocks or the macro.
+- The macro's row and its comparison with the leaves (section 11) are simulated with the wiring capacitance of the whole macro, but neither the macro nor the leaves with their wire resistance.
 - Supply rejection over frequency has no limit. It was run at code 0 only, into outputs held by ideal sources.
 - The off current is read 40 to 50 us after the supply ramp, while the leakage nodes still discharge. It was not run to its settled value in CI, and the model's off current is fitted to the same reading.
 - Only the mixed bench drives en and the code from the controller through standard cells. Every other bench drives them from ideal sources through 1 kOhm.
