@@ -425,3 +425,8 @@ adds the capacitance of the en and code tracks and of the output tracks
 and pins. The cause was not isolated further. The glitch has no row and
 stays under 1 pC, so nothing was changed, and the datasheet gives the
 macro's figures beside the leaves'.
+
+The first comparison judged the charge, printed in pC, against a bound of
+0.1 percentage points, so its move at ss, 0.060 to 0.067 pC, was not
+marked. The comparison now holds a charge to 0.1 % of its value, as it
+does a current, and marks 6 of the 45 figures (macro/results.md).

@@ -9,10 +9,11 @@ from pathlib import Path
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
-# largest move of a figure that is not a finding, by the ending of its name
+# largest move of a figure that is not a finding, by the ending of its name:
+# a TC in ppm/C, a percentage, a charge in pC and a current in uA
 BOUNDS = (("_ppm", "absolute", 1.0, "ppm/C"),
           ("_pct", "absolute", 0.1, "%"),
-          ("_pc", "absolute", 0.1, "%"),
+          ("_pc", "relative", 0.1, "%"),
           ("_ua", "relative", 0.1, "%"))
 
 
@@ -122,7 +123,7 @@ def main(argv=None):
         return 1
     findings = [row for row in rows if row[6]]
     summary = (f"{len(findings)} of {len(rows)} figures moved by more than their bound "
-               "(1 ppm/C for a TC, 0.1 % of a current, 0.1 points of a percentage).")
+               "(1 ppm/C for a TC, 0.1 % of a current or a charge, 0.1 points of a percentage).")
     args.out.write_text("\n".join(args.note + [summary, "", table(rows)]))
     print(summary)
     return 0

@@ -61,6 +61,18 @@ def test_current_bound_is_relative():
     assert compare.change("iout_ua", [10.0], [5.0])[1] is True
 
 
+def test_charge_bound_is_relative():
+    # a charge in pC is no percentage: 0.06 to 0.067 pC is an 11 % move
+    assert compare.change("glitch_pc", [0.06], [0.0665])[1] is True
+    assert compare.change("glitch_pc", [0.43], [0.4303])[1] is False
+    assert compare.change("glitch_pc", [0.43], [0.86])[1] is True
+
+
+def test_percentage_bound_is_absolute():
+    assert compare.change("line_pct", [0.17], [0.26])[1] is False
+    assert compare.change("line_pct", [0.17], [0.28])[1] is True
+
+
 def test_change_keeps_its_sign_in_both_orders():
     down, _ = compare.change("line_pct", [0.27, 0.13], [0.27, 0.53])
     up, _ = compare.change("line_pct", [0.27, 0.53], [0.27, 0.13])

@@ -424,7 +424,7 @@ The macro uses every layer from li1 to met5, and the LEF obstructs li1 to met4 o
 - Route each output from the right edge to its load on metal4 or metal5, away from switching nets. An output is a cascoded current source, so the resistance of its route does not matter, but the load must keep vdd - V(iout) above 0.43 V (section 3).
 - Place the controller beside the right edge, where en and tc0 to tc3 end, and drive those pins from buffers on the macro's own vdd and vss, so that a high level is the macro's vdd.
 
-The output current of the whole extracted macro, with the wiring between the leaves, is 10.00 uA at tt and 8.78 to 11.59 uA over tt, ss and ff (rows macro_iout_typ and macro_iout_all of `signoff run signoff/kedri_macro.toml`, macro bench). These equal the figures of the leaves within 0.003 %, because the macro adds only wiring capacitance, which no DC figure sees.
+The output current of the whole extracted macro, with the wiring between the leaves, is 10.00 uA at tt and 8.78 to 11.59 uA over tt, ss and ff (rows macro_iout_typ and macro_iout_all of `signoff run signoff/kedri_macro.toml`, macro bench). They agree with the figures of the leaves in kedri.toml's dc bench to six digits at tt and ff and within 0.006 % at ss (8.7823 to 8.7826 against 8.7821 to 8.7822 uA in one clean-clone run of `make check`), since the macro adds only wiring capacitance and no DC path, and the difference is well inside ngspice's default relative tolerance of 1e-3.
 
 `make macro-figures` runs the tc, line, startup, enable and skew benches once at tt, ss and ff on the whole extracted macro and on the extracted leaves joined by ideal nets, and writes every figure of both in macro/results.md. The main figures are given in the table below, leaves first and macro second. The skew bench is run on the composite alone in the macro, since the series pair cannot be swapped into a flat netlist.
 

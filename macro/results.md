@@ -2,7 +2,7 @@ Written by make macro-figures from build/macro-figures.
 Leaves: signoff/kedri.toml, every leaf extracted, wiring capacitance only.
 Macro: macro/kedri_macro_figures.toml, the whole macro extracted flat, wiring capacitance only.
 
-5 of 45 figures moved by more than their bound (1 ppm/C for a TC, 0.1 % of a current, 0.1 points of a percentage).
+6 of 45 figures moved by more than their bound (1 ppm/C for a TC, 0.1 % of a current or a charge, 0.1 points of a percentage).
 
 | Bench | Corner | Figure | Leaves | Macro | Largest change | Finding |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Macro: macro/kedri_macro_figures.toml, the whole macro extracted flat, wiring ca
 | enable | tt | settle_us | 2.275 to 2.375 | 2.225 to 2.325 | -0.1 | no bound |
 | enable | ss | error_pct | 1.20126e-09 to 2.82043e-08 | 1.10991e-11 to 3.77576e-08 | +1.67e-08 | no |
 | enable | ss | glitch_code | -8 | 7 | +15 | no bound |
-| enable | ss | glitch_pc | 0.0598292 | 0.0665119 | +0.00668 | no |
+| enable | ss | glitch_pc | 0.0598292 | 0.0665119 | +0.00668 | yes |
 | enable | ss | glitch_ua | 0.3978 | 0.501266 | +0.103 | yes |
 | enable | ss | peak_ratio | 1 | 1 | +0 | no bound |
 | enable | ss | settle_us | 3.525 to 3.625 | 3.375 to 3.475 | -0.15 | no bound |
