@@ -183,18 +183,22 @@ crossings: layout
 	&& { $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corners --out build/crossings \
 	     > build/crossings.log 2>&1; echo "signoff sim exit status $$?" >> build/crossings.log; } \
 	&& netlists=$$(grep -h '^Not a sign-off' build/crossings.log | head -n 1 | sed 's/^Not a sign-off. //; s/; runs in.*//') \
-	&& { echo "Written by make crossings from build/crossings/spec/table.md."; \
+	&& { grep '^enable ' build/crossings.log > build/crossings.enable \
+	     || { echo "crossings: build/crossings.log holds no enable figures" >&2; false; }; } \
+	&& { echo "Written by make crossings from build/crossings/spec/table.md and the enable lines of build/crossings.log."; \
 	     echo "Benches: $(CROSSING_BENCHES), at the corners $$corners of $(CROSSING_CONFIG)."; \
 	     echo "Netlists: $$netlists, as signoff sim reports them. Every block listed in signoff/kedri.toml with a layout is simulated from its extracted layout, wiring capacitance only."; \
 	     echo "iout_typ holds at tt only, so its misses here are expected; iout_all bounds these corners."; \
-	     echo; cat build/crossings/spec/table.md; } > crossings/results.md
+	     echo; cat build/crossings/spec/table.md; \
+	     echo; echo "The enable bench's figures at each corner, codes -8, 0 and +7, as signoff sim prints them. glitch_ua and glitch_pc are the largest current and charge into an output in the first microsecond after en rises, and glitch_code the code of the largest current."; \
+	     echo; sed 's/^/    /' build/crossings.enable; } > crossings/results.md
 	@tail -n 1 build/crossings.log
 
 # The main benches once at each corner on the whole extracted macro, and on
 # the extracted leaves for comparison, outside CI. The series pair cannot be
 # swapped into the flat macro, so only the leaves' run prints its skew.
 MACRO_RUNS    := build/macro-figures
-MACRO_BENCHES := tc line startup enable skew
+MACRO_BENCHES := tc line startup enable skew psrr
 
 macro-figures: layout
 	rm -rf $(MACRO_RUNS)

@@ -14,6 +14,14 @@ vload    vload 0    pwl(0 0 10u {vout})
 .param en_edge = 5n
 ven      en_src 0   pwl(0 0 {en_rise} 0 {en_rise+en_edge} {vdd})
 
+* A pulse 10 to 25 ns wide at half height enters every output 75 to 150 ns
+* after en rises at tt and ff. Each corner of vmark is a time point that the
+* simulator must land on, so its 25 periods hold the step to 10 ns over the
+* first microsecond after en rises, and the record holds the simulator's own
+* points. Corners every 2 ns move the pulse's peak by under 0.5 %.
+vmark    mark 0     pulse(0 1 {en_rise} 10n 10n 10n 40n 25)
+rmark    mark 0     1meg
+
 * At the default reltol the trapezoidal rule lets the sense currents ring and
 * drift by a few percent at ff after power-down.
 *
@@ -29,7 +37,8 @@ save en_zero
 save vo1_low#branch vo2_low#branch vo3_low#branch vo4_low#branch
 save vo1_zero#branch vo2_zero#branch vo3_zero#branch vo4_zero#branch
 save vo1_high#branch vo2_high#branch vo3_high#branch vo4_high#branch
-* The step of benches/startup.sp, which resolves the start-up peak
+* Outside vmark's microsecond the step is at most 50 ns, as in
+* benches/startup.sp, which resolves the start-up peak.
 tran 50n 65u
 
 * code 0 keeps the plain names
@@ -46,7 +55,6 @@ let iout1_high = vo1_high#branch
 let iout2_high = vo2_high#branch
 let iout3_high = vo3_high#branch
 let iout4_high = vo4_high#branch
-linearize en iout1 iout2 iout3 iout4 iout1_low iout2_low iout3_low iout4_low iout1_high iout2_high iout3_high iout4_high
 wrdata enable.dat en iout1 iout2 iout3 iout4 iout1_low iout2_low iout3_low iout4_low iout1_high iout2_high iout3_high iout4_high
 .endc
 .end

@@ -174,7 +174,8 @@ to build the model.
 ==================================================
 
 Four cases were found in the plans for power-down, the programmable TC, the
-controller and the whole core drawn (KEDRI architecture, section 8). The TC
+controller and the whole core drawn (KEDRI architecture, section 8), and a
+fifth, E5, in the enable bench's record. The TC
 code, the power-down, the start-up repair and the controller are built, so
 every finding is covered. The controller drives en and the code through
 standard cells in the mixed-signal run, which was E2's last check.
@@ -249,6 +250,13 @@ standard cells in the mixed-signal run, which was E2's last check.
        codes (signoff run, every block extracted). The lsb is now 0.0975
        with code 0 at m = 0.982, because the repaired units lost the tc1
        that lifted the old +7 slope.
+   * - E5
+     - A 50 ns record under-reads the 10 to 25 ns pulse into the outputs
+       after en rises.
+     - moderate
+     - 10 ns step there, simulator's points recorded.
+     - enable bench, make crossings: peak 1.17 at ff_reshigh (row
+       enable_peak).
 
 5. Review of the m DAC repair and the drawing plan
 ==================================================

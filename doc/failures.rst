@@ -430,3 +430,39 @@ The first comparison judged the charge, printed in pC, against a bound of
 0.1 percentage points, so its move at ss, 0.060 to 0.067 pC, was not
 marked. The comparison now holds a charge to 0.1 % of its value, as it
 does a current, and marks 6 of the 45 figures (macro/results.md).
+
+31. Enable pulse under-sampled by the bench's record
+====================================================
+
+The enable bench wrote its record through linearize on the 50 ns grid of
+its tran step, and the simulator's own step could reach 50 ns as well. The
+pulse that enters every output when en rises is 10 to 25 ns wide at half
+height at tt and ff, so the record caught only part of it. The old record
+gave 5.0, 0.40 and 4.2 uA at tt, ss and ff, against 5.3, 0.63 and 9.8 uA
+resolved, and at the crossing corner ff, 85 C, 1.98 V, resistors high, it
+gave a peak of 1.0000 times the final output, against 1.17 resolved, within
+row enable_peak (1.2). The large move of the pulse from the leaves to the
+macro in entry 30 came from the same sampling. Resolved, the macro's pulse
+is 5.9, 0.54 and 9.7 uA and its charge 0.30, 0.069 and 1.0 pC.
+
+Fix: a source with a corner every 10 ns over the first microsecond after en
+rises holds the step to 10 ns there, where the simulator then steps by
+about 1 ns through the pulse, and the record holds the simulator's points.
+Corners every 2 ns moved the peak by under 0.5 % at tt and ff. The post
+fails on a record that steps by more than 10 ns in that microsecond.
+signoff sim of the bench at tt, extraction included, took 2.0 minutes,
+against 1.6 before and 4.8 with the step held to 10 ns over the whole run.
+The start-up bench, run with a 10 ns step and the simulator's points at ff
+and at the crossing corner above, gave the same peaks as its 50 ns record,
+1.0024 and 1.0031.
+
+32. Supply ripple on the whole macro
+====================================
+
+The psrr bench was run on the whole extracted macro (make macro-figures).
+The worst output's ripple at 1 MHz is 2.08, 3.75 and 2.10 %/V at tt, ss and
+ff, against 0.87, 2.06 and 1.36 %/V on the leaves joined by ideal nets, and
+up to 15 % higher at 100 kHz and 6 % at 10 MHz. At 1 kHz the two agree. The
+leaves are the same in both runs, so the extra coupling comes from the
+top-level wiring's capacitance. The ripple has no row, so nothing was
+changed, and the datasheet gives both.

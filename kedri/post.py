@@ -106,6 +106,9 @@ ENABLE_EDGE_TOLERANCE = 0.1e-6
 ENABLE_CHECK = 20e-6
 ENABLE_FINAL = 30e-6
 ENABLE_GLITCH = 1e-6
+# The pulse into the outputs is 10 to 25 ns wide at half height, so a coarser
+# step in the first microsecond misses part of it.
+ENABLE_GLITCH_STEP = 10e-9
 CODE_OF_SUFFIX = {"_low": -8, "": 0, "_high": 7}
 
 
@@ -117,6 +120,13 @@ def enable(folder):
         raise measure.MeasureError(f"en rises at {edge * 1e6:.4g} us, not at {ENABLE_EDGE * 1e6:g} us")
     final_from = edge + ENABLE_FINAL
     _check_final_window(time, final_from)
+    window = (time >= edge) & (time <= edge + ENABLE_GLITCH)
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasureError("fewer than 10 samples in the first microsecond after en rises")
+    coarsest = float(np.max(np.diff(time[window])))
+    if coarsest > ENABLE_GLITCH_STEP * (1 + 1e-6):
+        raise measure.MeasureError(f"the record steps by up to {coarsest * 1e9:.4g} ns in the first microsecond "
+                                   f"after en rises, more than {ENABLE_GLITCH_STEP * 1e9:g} ns")
     after = time >= edge
     for name in CODE_OUTPUTS:
         _print("error_pct", measure.settling_error_pct(time, table[name], edge + ENABLE_CHECK, final_from))
@@ -126,9 +136,6 @@ def enable(folder):
         _print("settle_us", (measure.settling_time(time[after], table[name][after], final_from) - edge) * 1e6)
 
     # current pushed into the outputs in the first microsecond after en rises
-    window = (time >= edge) & (time <= edge + ENABLE_GLITCH)
-    if np.count_nonzero(window) < 10:
-        raise measure.MeasureError("fewer than 10 samples in the first microsecond after en rises")
     glitches = {}
     for name in CODE_OUTPUTS:
         current = np.abs(table[name][window])

@@ -223,8 +223,8 @@ def test_startup_post_fails_on_bad_input(tmp_path, problem, capsys):
     assert "error_pct" not in capsys.readouterr().out
 
 
-def _enable_run(folder, outputs, rise=30e-6, falling=False):
-    time = np.linspace(0, 65e-6, 6501)
+def _enable_run(folder, outputs, rise=30e-6, falling=False, time=None):
+    time = np.linspace(0, 65e-6, 6501) if time is None else time
     en = np.clip((time - rise) / 5e-9, 0, 1) * 1.8
     _codes_run(folder / "enable.dat", time, outputs, en=1.8 - en if falling else en)
     return time
@@ -264,9 +264,11 @@ def test_enable_post_takes_the_peak_after_en_only(tmp_path, peaked, capsys):
     assert max(ratios) == pytest.approx(1.4, rel=1e-4)
 
 
-@pytest.mark.parametrize("problem", ["falling", "early", "missing_en", "garbled", "missing"])
+@pytest.mark.parametrize("problem", ["falling", "early", "missing_en", "garbled", "missing", "coarse"])
 def test_enable_post_fails_on_bad_input(tmp_path, problem, capsys):
-    _enable_run(tmp_path, {}, rise=10e-6 if problem == "early" else 30e-6, falling=problem == "falling")
+    # coarse: the 50 ns grid of a record that under-samples the pulse
+    _enable_run(tmp_path, {}, rise=10e-6 if problem == "early" else 30e-6, falling=problem == "falling",
+                time=np.linspace(0, 65e-6, 1301) if problem == "coarse" else None)
     path = tmp_path / "enable.dat"
     if problem == "missing_en":
         table = read_table(path, ["time"] + CODE_OUTPUTS)
@@ -566,6 +568,33 @@ def test_enable_post_reads_the_glitch_after_en(tmp_path, worst, capsys):
     assert figures["glitch_ua"] == [pytest.approx(4.0, rel=0.02)]
     assert figures["glitch_pc"] == [pytest.approx(1.0, rel=0.05)]
     assert figures["glitch_code"] == [{"iout3_low": -8, "iout2_high": 7}[worst]]
+
+
+def _simulator_points():
+    """Steps of 50 ns, and of 1 ns over the first microsecond after en rises, as the bench records them."""
+    return np.concatenate([np.arange(0, 30e-6, 50e-9), np.arange(30e-6, 31.2e-6, 1e-9),
+                           np.arange(31.2e-6, 65e-6 + 1e-9, 50e-9)])
+
+
+@pytest.mark.parametrize("worst", ["iout4_low", "iout1_high"])
+def test_enable_post_reads_a_narrow_pulse_on_the_simulators_points(tmp_path, worst, capsys):
+    # triangles 40 ns wide at 80 ns after en rises: 12 uA and 0.24 pC, 3 uA
+    # elsewhere; the outputs rise to 10 uA from 1.5 us after en
+    time = _simulator_points()
+    triangle = np.clip(1 - np.abs(time - 30.08e-6) / 20e-9, 0, None)
+    rising = _after(time, 1e-6, rise=31.5e-6)
+    outputs = {name: rising + 3e-6 * triangle for name in CODE_OUTPUTS}
+    outputs[worst] = rising + 12e-6 * triangle
+    _enable_run(tmp_path, outputs, time=time)
+    assert post.main(["enable", "--dir", str(tmp_path)]) == 0
+    figures = _figures(capsys.readouterr().out)
+    assert figures["glitch_ua"] == [pytest.approx(12.0, rel=1e-3)]
+    assert figures["glitch_pc"] == [pytest.approx(0.24, rel=1e-3)]
+    assert figures["glitch_code"] == [{"iout4_low": -8, "iout1_high": 7}[worst]]
+    ratios = figures["peak_ratio"]
+    assert ratios[CODE_OUTPUTS.index(worst)] == pytest.approx(1.2, rel=1e-3)
+    assert max(ratios) == ratios[CODE_OUTPUTS.index(worst)]
+    assert min(ratios) == pytest.approx(1.0, rel=1e-3)
 
 
 def test_mdac_post_prints_base_and_lsb_at_27_c(tmp_path, capsys):

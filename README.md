@@ -6,7 +6,7 @@ A two-stage Miller OTA and an NMOS pass device force vref across the 44.6 kOhm c
 
 A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from -412.8 ppm/C at code -8 to +293.4 ppm/C at code +7 at tt, in steps of 37.1 to 59.5 ppm/C over tt, ss and ff (tcode bench of `signoff run signoff/kedri.toml`, every block extracted). The m DAC sets the PTAT sink m I_bm from node N, mirrored from a diode of its own that a copy of the beta-multiplier's PMOS mirror feeds, so m holds while I_bm moves with the sheet skew. The q DAC sets the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.35 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
 
-The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.83 nA at typical (pd bench of `signoff run signoff/kedri.toml`, every block extracted). When en rises the reference starts through its power-up path, and every output is within 1 % within 3.6 us at every corner (enable bench of the same run). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp and from en.
+The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.83 nA at typical (pd bench of `signoff run signoff/kedri.toml`, every block extracted). When en rises the reference starts through its power-up path, and every output is within 1 % within 3.6 us at every corner (enable bench of the same run). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp. When en rises, a pulse of 5.3, 0.63 and 9.8 uA at tt, ss and ff, and at most 0.82 pC, enters every output within the first microsecond, before the output rises (enable bench). At the fast, hot, high-resistance crossing corner (ff, 85 C, 1.98 V, resistors high) it reaches 1.17 times the final output (`make crossings`). The outputs also overshoot when en rises again after a power-down as short as 0.1 us.
 
 The controller, rtl/kedri_ctrl.sv, drives en and the code from the chip's register bank. It applies a new code or enable on one clock edge and raises ready a programmable number of clock cycles later (settle_cycles, 12 bits, 1000 for 20 us at 50 MHz), once the outputs have settled. It reaches the pins through standard cells on vdd, and is routed by the kit's stock OpenROAD flow (flow/run.sh).
 
@@ -77,7 +77,7 @@ The table gives the figures of `signoff run signoff/kedri.toml` at code 0 unless
 | Model output TC, box method | 200 ppm/C max | 31.8 ppm/C | ff | Verilog-A model |
 | Supply current with en low, at typical | 10 nA max | 0.83 nA | tt | extracted blocks |
 | Supply current with en low, every corner | 1000 nA max | 27.3 nA | ff | extracted blocks |
-| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.8e-8 % | ss | extracted blocks |
+| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 3.1e-8 % | ss | extracted blocks |
 | Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0000 | tt | extracted blocks |
 | Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0024 | ff | extracted blocks |
 | Controller: logic bench failures against its cycle model | 0 | 0 | none | RTL in Icarus |
@@ -115,7 +115,7 @@ The drawn blocks take 58019 um2 with both composites. The macro that places and 
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. `make rtl` lints the controller with Verilator and compiles it with Icarus for the mixed-signal bench, and `make flow` runs the OpenROAD flow into `build/flow/orfs/`. No GDS, extracted netlist or compiled model is committed.
 
-Nine design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the dc, tc, line, loop, startup, enable, tcode and codestep benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff, writes the cards in `model/` and the tt card's values into the model's defaults, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, each with a scale and a legend of the layers, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. These three install matplotlib. `make macro-figures` runs the tc, line, startup, enable and skew benches at tt, ss and ff on the whole extracted macro and on the extracted leaves, and writes both side by side in `macro/results.md`. `make xschem` netlists the testbench of the macro's xschem symbol (`xschem/`) and runs it on the schematics at tt.
+Nine design commands are kept beside them, outside CI. `make sizing` re-derives the unit counts of the composite from the kit's resistor models, and `make crossings` runs the dc, tc, line, loop, startup, enable, tcode and codestep benches at the crossing corners and writes `crossings/results.md`. `make cards` fits the model at tt, ss and ff, writes the cards in `model/` and the tt card's values into the model's defaults, and `make loop-codes` runs the loop bench at codes -8 and +7 at every corner. `make pictures` draws the layout pictures in `doc/` with KLayout, each with a scale and a legend of the layers, and `make plots` the datasheet's curves from fresh bench runs. `make records` fits the model at tt, sweeps it over opposite sheet skew of up to 30 %, supply and temperature, runs six of those points on the transistors, and writes `records/` and `doc/records.png`. These three install matplotlib. `make macro-figures` runs the tc, line, startup, enable, skew and psrr benches at tt, ss and ff on the whole extracted macro and on the extracted leaves, and writes both side by side in `macro/results.md`. `make xschem` netlists the testbench of the macro's xschem symbol (`xschem/`) and runs it on the schematics at tt.
 
 ## Tools
 

@@ -10,7 +10,7 @@ A two-stage Miller OTA and an NMOS pass device force the external 0.45 V referen
 
 with V_N held at vref by the loop. The weight of the correction depends on neither sheet resistance, so the skew-flat TC of the composite carries through to the outputs. A wide-swing cascoded PMOS mirror copies I_ref 1:1 into the four outputs.
 
-The beta-multiplier's start-up detector drives a node hold, which is high from power-up until the core carries about a fifth of its current, and whenever en is low. While hold is high the cascode replica is cut at its top, vbc is held at vss so that every cascode is fully on, and the OTA's output, the pass gate, is held at vss. The loop therefore starts from a known state with a working input branch, and the outputs rise without overshoot. With en low the core, the OTA bias and the mirror's gate line are pulled to their off rails as well (section 6).
+The beta-multiplier's start-up detector drives a node hold, which is high from power-up until the core carries about a fifth of its current, and whenever en is low. While hold is high the cascode replica is cut at its top, vbc is held at vss so that every cascode is fully on, and the OTA's output, the pass gate, is held at vss. The loop therefore starts from a known state with a working input branch, and the outputs rise from a supply ramp without overshoot. When en rises, a pulse of 5.3, 0.63 and 9.8 uA at tt, ss and ff enters every output within the first microsecond, before the output rises, and at the fast, hot, high-resistance crossing corner it reaches 1.17 times the final output (section 6). The outputs also overshoot when en rises again after a power-down as short as 0.1 us. With en low the core, the OTA bias and the mirror's gate line are pulled to their off rails as well (section 6).
 
 The blocks are listed in the table below.
 
@@ -99,7 +99,7 @@ The TC code pins and en are MOS gates that draw no DC current. Each DAC decodes 
 
 ## 4 Electrical characteristics
 
-The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff at code 0, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`, which writes the table to build/signoff/kedri/spec/table.md and prints no figure itself; `signoff sim signoff/kedri.toml BENCH --corner tt,ss,ff` prints each bench's figures. In the source column, "extracted" means that all eight blocks (kedri_rcomp, kedri_mirror, kedri_ota, kedri_pass, kedri_bias, kedri_mdac, kedri_qdac and kedri_bypass) were simulated from their extracted layouts, wiring capacitance only. The wiring between the blocks is not drawn yet, so the top level connects them with ideal wires.
+The binding rows of the specification are given in the table below with their limits, the worst figure over tt, ss and ff at code 0, and the corner where it occurs. Every figure comes from `signoff run signoff/kedri.toml`, which writes the table to build/signoff/kedri/spec/table.md and prints no figure itself; `signoff sim signoff/kedri.toml BENCH --corner tt,ss,ff` prints each bench's figures. In the source column, "extracted" means that all eight blocks (kedri_rcomp, kedri_mirror, kedri_ota, kedri_pass, kedri_bias, kedri_mdac, kedri_qdac and kedri_bypass) were simulated from their extracted layouts, wiring capacitance only. The rows of kedri.toml join the extracted leaves with the ideal nets of cells/kedri.spice, and the macro's rows (section 11) run on the whole extracted macro, with the wiring between the leaves.
 
 | Row | Limit | Figure | Worst corner | Bench | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -133,7 +133,7 @@ The project's own rows guard the design margins, the drawn blocks, the model, po
 | Model output TC, box method | 200 ppm/C max | 31.8 ppm/C | ff | model, model bench, same run |
 | Supply current with en low, at typical | 10 nA max | 0.83 nA | tt | extracted, pd bench, same run |
 | Supply current with en low, every corner | 1000 nA max | 27.3 nA | ff | extracted, pd bench, same run |
-| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 2.8e-8 % | ss | extracted, enable bench, same run |
+| Output error 20 us after en rises, codes -8, 0 and +7 | 1 % max | 3.1e-8 % | ss | extracted, enable bench, same run |
 | Peak output after en rises over its final value, codes -8, 0 and +7 | 1.2 max | 1.0000 | tt | extracted, enable bench, same run |
 | Peak output during start-up over its final value, codes -8, 0 and +7 | 1.2 max | 1.0024 | ff | extracted, startup bench, same run |
 | Composite resistance at 27 C | 44.11 to 45.01 kOhm | 44.55 kOhm | tt | extracted composite, `signoff run signoff/kedri_rcomp.toml` |
@@ -223,16 +223,18 @@ The figures of power-down and enable are given in the table below, at codes -8, 
 | Parameter | Limit | tt | ss | ff | Bench and figure |
 | --- | --- | --- | --- | --- | --- |
 | Supply current with en low | 10 nA at tt, 1000 nA at every corner | 0.83 | 0.32 | 27.3 | pd, idd_na (nA) |
-| Time from en rising to every output within 1 % | | 2.4 | 3.6 | 1.9 | enable, settle_us (us) |
-| Worst output error 20 us after en rises | 1 % | 7.1e-9 | 2.8e-8 | 7.3e-9 | enable, error_pct (%) |
+| Time from en rising to every output within 1 % | | 2.4 | 3.6 | 2.0 | enable, settle_us (us) |
+| Worst output error 20 us after en rises | 1 % | 1.2e-8 | 3.1e-8 | 1.0e-8 | enable, error_pct (%) |
 | Peak output after en rises, over its final value | 1.2 | 1.0000 | 1.0000 | 1.0000 | enable, peak_ratio |
 | Peak output during start-up from the supply ramp, over its final value | 1.2 | 1.0000 | 1.0000 | 1.0024 | startup, peak_ratio |
-| Largest current into an output in the first 1 us after en rises | | 5.0 | 0.40 | 4.2 | enable, glitch_ua (uA) |
-| Largest charge into an output in the same microsecond | | 0.43 | 0.06 | 0.78 | enable, glitch_pc (pC) |
+| Largest current into an output in the first 1 us after en rises | | 5.3 | 0.63 | 9.8 | enable, glitch_ua (uA) |
+| Largest charge into an output in the same microsecond | | 0.30 | 0.064 | 0.82 | enable, glitch_pc (pC) |
 
-The off current is leakage and rises steeply with temperature. The model bench's off run at tt gives 0.44, 0.77 and 5.6 nA at -40, 27 and 85 C (benches/model/off.sp in the run of `make cards`, extracted, 50 us after the supply ramp, gmin lowered to 1e-15 S). At the five crossing corners (`make crossings`, crossings/results.md) both peaks stay at 1.0031 or below and every output is within 4e-8 % of its value 20 us after en rises.
+The off current is leakage and rises steeply with temperature. The model bench's off run at tt gives 0.44, 0.77 and 5.6 nA at -40, 27 and 85 C (benches/model/off.sp in the run of `make cards`, extracted, 50 us after the supply ramp, gmin lowered to 1e-15 S). At the five crossing corners (`make crossings`, crossings/results.md) the start-up peak stays at 1.0031 or below and every output is within 4e-8 % of its value 20 us after en rises. At ff, 85 C, 1.98 V with the resistors high, the pulse when en rises is 9.9 uA and 0.61 pC, while the output settles to 8.5 uA, so the outputs peak at 1.17 times their final value there (row enable_peak, 1.2). At the other four crossing corners the pulse is 0.80 to 3.7 uA and at most 0.82 pC, and the peak after en rises is 1.0000.
 
-Before the outputs rise, a short pulse enters each output when hold falls and vbc rises from vss, because the cascodes' gate capacitance couples that step into the output nodes. The enable bench prints the largest current and charge that any output takes in the first microsecond after en rises, with the outputs held at 0.9 V, and the code at which the current is largest. It is code -8 at every corner, and the figures are in the table above. On the whole macro the pulse is 2.6, 0.50 and 4.6 uA at tt, ss and ff, and its worst code is +7 at ss and ff (section 11). The outputs after en rises at the three corners are shown in the figure below (enable bench of `make plots`).
+Before the outputs rise, a short pulse enters each output when hold falls and vbc rises from vss, because the cascodes' gate capacitance couples that step into the output nodes. At tt and ff it is 10 to 25 ns wide at half height and peaks 75 to 150 ns after en rises. At ss it is smaller and wider. The enable bench holds its step to 10 ns over the first microsecond after en rises and records the simulator's own points, so the pulse is resolved. It prints the largest current and charge that any output takes in that microsecond, with the outputs held at 0.9 V, and the code at which the current is largest. It is code -8 at every corner, and the figures are in the table above. At tt, ss and ff the pulse stays below the final output, so the peak ratio there is 1.0000. On the whole macro the pulse is 5.9, 0.54 and 9.7 uA and 0.30, 0.069 and 1.0 pC at tt, ss and ff, also at code -8 (section 11).
+
+The enable bench holds en low for 20 us. After a power-down as short as 0.1 us the outputs overshoot when en rises again. No bench runs so short a power-down, so no figure is given. The outputs after en rises at the three corners are shown in the figure below (enable bench of `make plots`).
 
 ![Outputs after en rises](enable.png)
 
@@ -290,7 +292,7 @@ The logic and flow rows have no process corner and are judged once. The planted 
 
 ## 8 Typical characteristics
 
-The figures that an integrator also expects of a bias reference are given in the table below at code 0 unless a row names the codes. They come from the noise, minsupply, vref and psrr benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr --corner tt,ss,ff`, and from the dc, startup, loop and model benches of `signoff run signoff/kedri.toml`, all with every block extracted. Each bench prints the figures named in the last column.
+The figures that an integrator also expects of a bias reference are given in the table below at code 0 unless a row names the codes. They come from the noise, minsupply, vref and psrr benches, `signoff sim signoff/kedri.toml noise minsupply vref psrr --corner tt,ss,ff`, and from the dc, startup, loop and model benches of `signoff run signoff/kedri.toml`, all with every block extracted. Each bench prints the figures named in the last column. Every one of these benches joins the extracted leaves with the ideal nets of cells/kedri.spice, so the supply-ripple rows are those of the leaves. The whole macro's ripple is higher above 1 kHz and is given after the table.
 
 | Parameter | tt | ss | ff | Unit | Bench and figure |
 | --- | --- | --- | --- | --- | --- |
@@ -313,6 +315,15 @@ The figures that an integrator also expects of a bias reference are given in the
 The noise figures are from .noise at the operating point, which the bench checks against a power-up transient. The bench also checks that both poly types show sqrt(4kTR) thermal noise. The PDK's poly models have no flicker noise, so the flicker noise in the 10 Hz figure comes from the MOS devices alone.
 
 The supply ripple is 100 |i_out(f)| / I_out for 1 V of AC on the supply, with every output held at 0.9 V by an ideal source, and the worst of the four outputs is given. Its operating point is checked against a power-up transient as well. At 1 kHz it is close to the DC line regulation, and it stays near 1 %/V at worst up to 100 kHz. Above the loop's unity-gain frequency the loop no longer holds node N, and above a few MHz each output follows the supply through about 120 fF inside the mirror. That capacitance is the cascodes' drain junctions to their n-well, their gate overlap to vbc, and wiring to vbc, the mid nodes and vdd, all of which move with the supply. A load with its own impedance sees less of this current. kedri_bypass feeds the m DAC's sign inverter through about 517 kOhm (500 um of res_high_po in 20 segments) and 2.1 pF, because at code 0 that inverter holds the bit-3 switch gates at the supply and coupled its ripple into node N. Without the filter the figures at 1 MHz were 4.32, 4.83 and 3.20 %/V at tt, ss and ff.
+
+On the whole extracted macro the same bench (psrr bench of `make macro-figures`, macro/results.md) gives the worst output's ripple in the table below, with the wiring between the leaves. The top-level wiring's capacitance couples more of the supply into the outputs, so the ripple near 1 MHz is 1.5 to 2.4 times that of the leaves. At 1 kHz the two agree.
+
+| Parameter | tt | ss | ff | Unit |
+| --- | --- | --- | --- | --- |
+| Output ripple per volt of supply ripple at 1 kHz, whole macro | 0.47 | 0.85 | 0.34 | %/V |
+| Output ripple per volt of supply ripple at 100 kHz, whole macro | 1.00 | 1.56 | 0.77 | %/V |
+| Output ripple per volt of supply ripple at 1 MHz, whole macro | 2.08 | 3.75 | 2.10 | %/V |
+| Output ripple per volt of supply ripple at 10 MHz, whole macro | 98.2 | 118.7 | 79.3 | %/V |
 
 The outputs rise without overshoot from the supply ramp. Before the start-up was repaired they peaked at 1.14, 1.61 and 1.02 times their final value at tt, ss and ff (doc/failures.rst, entry 20). The output resistance is 1 / (g I_out), with g the model bench's fit of the extracted mirror's output conductance.
 
@@ -426,7 +437,7 @@ The macro uses every layer from li1 to met5, and the LEF obstructs li1 to met4 o
 
 The output current of the whole extracted macro, with the wiring between the leaves, is 10.00 uA at tt and 8.78 to 11.59 uA over tt, ss and ff (rows macro_iout_typ and macro_iout_all of `signoff run signoff/kedri_macro.toml`, macro bench). They agree with the figures of the leaves in kedri.toml's dc bench to six digits at tt and ff and within 0.006 % at ss (8.7823 to 8.7826 against 8.7821 to 8.7822 uA in one clean-clone run of `make check`), since the macro adds only wiring capacitance and no DC path, and the difference is well inside ngspice's default relative tolerance of 1e-3.
 
-`make macro-figures` runs the tc, line, startup, enable and skew benches once at tt, ss and ff on the whole extracted macro and on the extracted leaves joined by ideal nets, and writes every figure of both in macro/results.md. The main figures are given in the table below, leaves first and macro second. The skew bench is run on the composite alone in the macro, since the series pair cannot be swapped into a flat netlist.
+`make macro-figures` runs the tc, line, startup, enable, skew and psrr benches once at tt, ss and ff on the whole extracted macro and on the extracted leaves joined by ideal nets, and writes every figure of both in macro/results.md. The main figures are given in the table below, leaves first and macro second. The skew bench is run on the composite alone in the macro, since the series pair cannot be swapped into a flat netlist.
 
 | Figure | Bench | tt | ss | ff |
 | --- | --- | --- | --- | --- |
@@ -436,11 +447,14 @@ The output current of the whole extracted macro, with the wiring between the lea
 | Supply current (uA) | startup | 69.8 / 69.8 | 58.0 / 58.0 | 84.8 / 84.8 |
 | Output error 20 us after the supply ramp starts, worst (%) | startup | 2.5e-5 / 2.7e-5 | 8.5e-5 / 9.0e-5 | 3.7e-6 / 4.2e-6 |
 | Peak output during start-up over its final value | startup | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0024 / 1.0025 |
-| Time from en rising to every output within 1 % (us) | enable | 2.4 / 2.3 | 3.6 / 3.5 | 1.9 / 1.9 |
-| Largest current into an output in the first 1 us after en rises (uA) | enable | 5.0 / 2.6 | 0.40 / 0.50 | 4.2 / 4.6 |
-| Largest charge into an output in the same microsecond (pC) | enable | 0.43 / 0.27 | 0.06 / 0.07 | 0.78 / 0.98 |
+| Time from en rising to every output within 1 % (us) | enable | 2.4 / 2.3 | 3.6 / 3.5 | 2.0 / 1.9 |
+| Largest current into an output in the first 1 us after en rises (uA) | enable | 5.3 / 5.9 | 0.63 / 0.54 | 9.8 / 9.7 |
+| Largest charge into an output in the same microsecond (pC) | enable | 0.30 / 0.30 | 0.064 / 0.069 | 0.82 / 1.0 |
+| Output ripple per volt of supply ripple at 100 kHz (%/V) | psrr | 0.89 / 1.00 | 1.43 / 1.56 | 0.67 / 0.77 |
+| Output ripple per volt of supply ripple at 1 MHz (%/V) | psrr | 0.87 / 2.08 | 2.06 / 3.75 | 1.36 / 2.10 |
+| Output ripple per volt of supply ripple at 10 MHz (%/V) | psrr | 92.8 / 98.2 | 112.7 / 118.7 | 74.6 / 79.3 |
 
-Every TC, skew, line and supply-current figure is the same on the macro to five significant digits, the start-up error and peak moved by less than 0.1 %, and the settling times by up to 0.15 us. Only the current and charge pushed into the outputs when en rises moved by more than 0.1 %, since they follow the capacitance of the pins and tracks that en and the outputs drive (doc/failures.rst, entry 30). They have no row.
+Every TC, skew, line and supply-current figure is the same on the macro to five significant digits, the start-up error and peak moved by less than 0.1 %, and the settling times by up to 0.17 us. Two groups of figures moved by more than 0.1 %. The pulse into the outputs when en rises moved by -13 to +12 % in current and by up to +28 % in charge (doc/failures.rst, entries 30 and 31). The supply ripple above 1 kHz rose, to 1.5 to 2.4 times the leaves' at 1 MHz, from the top-level wiring's capacitance (section 8, and doc/failures.rst, entry 32). Neither has a row.
 
 The macro is shown in the figures below (`make pictures`): the whole layout, and the top-level wiring over the outlines of the leaves.
 
@@ -495,7 +509,8 @@ The following was not run or not covered:
 - Mismatch is sampled 30 times at tt only, and the TC code's rows are judged without mismatch.
 - Antenna and density rules were not run on the drawn blocks or the macro.
 - The macro's row and its comparison with the leaves (section 11) are simulated with the wiring capacitance of the whole macro, but neither the macro nor the leaves with their wire resistance.
-- Supply rejection over frequency has no limit. It was run at code 0 only, into outputs held by ideal sources.
+- Supply rejection over frequency has no limit. It was run at code 0 only, into outputs held by ideal sources, on the leaves joined by ideal nets and on the whole macro (`make macro-figures`, outside CI).
+- The enable bench holds en low for 20 us. No bench runs a shorter power-down, after which the outputs overshoot (section 6).
 - The off current is read 40 to 50 us after the supply ramp, while the leakage nodes still discharge. It was not run to its settled value in CI, and the model's off current is fitted to the same reading.
 - Only the mixed bench drives en and the code from the controller through standard cells. Every other bench drives them from ideal sources through 1 kOhm.
 - The enable and mixed benches add 1 fF from every node to ground (doc/failures.rst, entry 27).
