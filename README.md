@@ -111,7 +111,7 @@ The drawn blocks take 58019 um2 with both composites. The macro that places and 
 
 ## Commands
 
-`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts, the model and the controller's Icarus image and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 9 min 6 s on 8 cores in a fresh clone with an empty HOME (commit 4897f7f), most of it in `signoff run signoff/kedri.toml` (355 s of rows and 167 s of planted faults), since every block is simulated from its extracted layout. The sign-offs of the blocks and of the macro start on four cores each once the reference's faults begin, and end before them.
+`make` builds the layouts and simulates the reference at typical (dc, tc, line, loop and startup benches), printing each row's figure. `make check` runs the measurement tests, builds the layouts, the model and the controller's Icarus image and then runs `signoff run` on each configuration in `signoff/`. CI runs `.ci/run`, which installs what the tests import and calls `make check`. It took 18 min 51 s on 8 cores in a fresh clone with an empty HOME (commit ad394ba), most of it in `signoff run signoff/kedri.toml` (700 s of rows and 393 s of planted faults), since every block is simulated from its extracted layout. The sign-offs of the blocks and of the macro start on four cores each once the reference's faults begin, and end before them.
 
 `make layout` runs each script in `layout/` through Magic in batch and writes the views to `build/layout/`, and `make model` compiles `model/kedri.va` with OpenVAF into `build/model/`. `make rtl` lints the controller with Verilator and compiles it with Icarus for the mixed-signal bench, and `make flow` runs the OpenROAD flow into `build/flow/orfs/`. No GDS, extracted netlist or compiled model is committed.
 
