@@ -448,6 +448,7 @@ The output current of the whole extracted macro, with the wiring between the lea
 | Output error 20 us after the supply ramp starts, worst (%) | startup | 2.5e-5 / 2.7e-5 | 8.5e-5 / 9.0e-5 | 3.7e-6 / 4.2e-6 |
 | Peak output during start-up over its final value | startup | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0024 / 1.0025 |
 | Time from en rising to every output within 1 % (us) | enable | 2.4 / 2.3 | 3.6 / 3.5 | 2.0 / 1.9 |
+| Peak output after en rises over its final value | enable | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0000 / 1.0000 |
 | Largest current into an output in the first 1 us after en rises (uA) | enable | 5.3 / 5.9 | 0.63 / 0.54 | 9.8 / 9.7 |
 | Largest charge into an output in the same microsecond (pC) | enable | 0.30 / 0.30 | 0.064 / 0.069 | 0.82 / 1.0 |
 | Output ripple per volt of supply ripple at 100 kHz (%/V) | psrr | 0.89 / 1.00 | 1.43 / 1.56 | 0.67 / 0.77 |
