@@ -449,15 +449,16 @@ Fix: a source with a corner every 10 ns over the first microsecond after en
 rises holds the step to 10 ns there, where the simulator then steps by
 about 1 ns through the pulse, and the record holds the simulator's points.
 Corners every 2 ns moved the peak by under 0.5 % at tt and ff. The post
-fails on a record that steps by more than 10 ns in that microsecond.
-signoff sim of the bench at tt, extraction included, took 2.0 minutes,
-against 1.6 before and 4.8 with the step held to 10 ns over the whole run.
-On one machine a clean-clone .ci/run took 18 min 51 s, against 16 min 49 s
-before the fix, most of the difference in the planted fault vbc_released,
-which runs the enable bench at tt, ss and ff.
-The start-up bench, run with a 10 ns step and the simulator's points at ff
-and at the crossing corner above, gave the same peaks as its 50 ns record,
+fails on a record that steps by more than 10 ns in that microsecond. The
+start-up bench, run with a 10 ns step and the simulator's points at ff and
+at the crossing corner above, gave the same peaks as its 50 ns record,
 1.0024 and 1.0031.
+
+signoff sim of the enable bench at tt, extraction included, took 2.0
+minutes, against 1.6 before and 4.8 with the step held to 10 ns over the
+whole run. On one machine a clean-clone .ci/run took 18 min 51 s, against
+16 min 49 s before the fix, most of the difference in the planted fault
+vbc_released, which runs the enable bench at tt, ss and ff.
 
 32. Supply ripple on the whole macro
 ====================================

@@ -6,7 +6,7 @@ A two-stage Miller OTA and an NMOS pass device force vref across the 44.6 kOhm c
 
 A signed 4-bit code on tc0 to tc3 sets the output TC for sensor compensation, from -412.8 ppm/C at code -8 to +293.4 ppm/C at code +7 at tt, in steps of 37.1 to 59.5 ppm/C over tt, ss and ff (tcode bench of `signoff run signoff/kedri.toml`, every block extracted). The m DAC sets the PTAT sink m I_bm from node N, mirrored from a diode of its own that a copy of the beta-multiplier's PMOS mirror feeds, so m holds while I_bm moves with the sheet skew. The q DAC sets the share q of the reference branch fed back to node N. Both follow the code together, so the output at 27 C stays within 0.35 % of its value at code 0. Code 0 (every pin low) is the design that the specification's rows judge.
 
-The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.83 nA at typical (pd bench of `signoff run signoff/kedri.toml`, every block extracted). When en rises the reference starts through its power-up path, and every output is within 1 % within 3.6 us at every corner (enable bench of the same run). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp. When en rises, a pulse of 5.3, 0.63 and 9.8 uA at tt, ss and ff, and at most 0.82 pC, enters every output within the first microsecond, before the output rises (enable bench). At the fast, hot, high-resistance crossing corner (ff, 85 C, 1.98 V, resistors high) it reaches 1.17 times the final output (`make crossings`). The outputs also overshoot when en rises again after a power-down as short as 0.1 us.
+The input en (high is on) switches the whole reference off for duty-cycled sensing. With en low every branch is cut and every node is pulled to a rail, and the supply draws 0.83 nA at typical (pd bench of `signoff run signoff/kedri.toml`, every block extracted). When en rises the reference starts through its power-up path, and every output is within 1 % within 3.6 us at every corner (enable bench of the same run). The start-up detector holds the cascode bias and the pass gate at vss until the core runs, so the outputs rise without overshoot from a supply ramp. When en rises, a pulse of 5.3, 0.63 and 9.8 uA at tt, ss and ff, and at most 0.82 pC, enters every output within the first microsecond, before the output rises (enable bench of the same run). At the fast, hot, high-resistance crossing corner (ff, 85 C, 1.98 V, resistors high) it reaches 1.17 times the final output (enable bench of `make crossings`, every block extracted). The outputs also overshoot when en rises again after a power-down as short as 0.1 us.
 
 The controller, rtl/kedri_ctrl.sv, drives en and the code from the chip's register bank. It applies a new code or enable on one clock edge and raises ready a programmable number of clock cycles later (settle_cycles, 12 bits, 1000 for 20 us at 50 MHz), once the outputs have settled. It reaches the pins through standard cells on vdd, and is routed by the kit's stock OpenROAD flow (flow/run.sh).
 

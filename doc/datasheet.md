@@ -10,7 +10,7 @@ A two-stage Miller OTA and an NMOS pass device force the external 0.45 V referen
 
 with V_N held at vref by the loop. The weight of the correction depends on neither sheet resistance, so the skew-flat TC of the composite carries through to the outputs. A wide-swing cascoded PMOS mirror copies I_ref 1:1 into the four outputs.
 
-The beta-multiplier's start-up detector drives a node hold, which is high from power-up until the core carries about a fifth of its current, and whenever en is low. While hold is high the cascode replica is cut at its top, vbc is held at vss so that every cascode is fully on, and the OTA's output, the pass gate, is held at vss. The loop therefore starts from a known state with a working input branch, and the outputs rise from a supply ramp without overshoot. When en rises, a pulse of 5.3, 0.63 and 9.8 uA at tt, ss and ff enters every output within the first microsecond, before the output rises, and at the fast, hot, high-resistance crossing corner it reaches 1.17 times the final output (section 6). The outputs also overshoot when en rises again after a power-down as short as 0.1 us. With en low the core, the OTA bias and the mirror's gate line are pulled to their off rails as well (section 6).
+The beta-multiplier's start-up detector drives a node hold, which is high from power-up until the core carries about a fifth of its current, and whenever en is low. While hold is high the cascode replica is cut at its top, vbc is held at vss so that every cascode is fully on, and the OTA's output, the pass gate, is held at vss. The loop therefore starts from a known state with a working input branch, and the outputs rise from a supply ramp without overshoot. When en rises, a pulse of 5.3, 0.63 and 9.8 uA at tt, ss and ff enters every output within the first microsecond, before the output rises, and at the fast, hot, high-resistance crossing corner it reaches 1.17 times the final output (enable bench of `signoff run signoff/kedri.toml` and of `make crossings`, every block extracted, section 6). The outputs also overshoot when en rises again after a power-down as short as 0.1 us. With en low the core, the OTA bias and the mirror's gate line are pulled to their off rails as well (section 6).
 
 The blocks are listed in the table below.
 
